@@ -1,0 +1,46 @@
+* tafxc in-band IIP3, 500 MHz LO
+
+.include ../spice/tafxc_core.spice
+.include ../spice/tafxc_top.spice
+.param flo=500e6 fif=10e6 frf1={flo+2*fif} frf2={flo+3*fif} emf1=6.3246e-3 emf2=6.3246e-3
+.include transient.cir
+.options method=gear reltol=1e-4
+
+.save v(i1c) v(i1s) v(i2c) v(i2s)
+
+.control
+set num_threads=1
+let window = 100e-9
+let available = 6.3246e-3 / 2
+
+* two tones at +20 and +30 MHz, IM3 at +10 MHz
+tran 5p 250n 0 5p
+meas tran im1_c integ v(i1c) from=150n to=250n
+meas tran im1_s integ v(i1s) from=150n to=250n
+meas tran im2_c integ v(i2c) from=150n to=250n
+meas tran im2_s integ v(i2s) from=150n to=250n
+let im3_1 = mag((2 / window) * (im1_c - j(im1_s)))
+let im3_2 = mag((2 / window) * (im2_c - j(im2_s)))
+
+* one tone at +10 MHz for the gain there
+alter @vtone1[sin] = [ 0 6.3246e-3 510e6 ]
+alter @vtone2[sin] = [ 0 0 530e6 ]
+tran 5p 250n 0 5p
+meas tran one1_c integ v(i1c) from=150n to=250n
+meas tran one1_s integ v(i1s) from=150n to=250n
+meas tran one2_c integ v(i2c) from=150n to=250n
+meas tran one2_s integ v(i2s) from=150n to=250n
+let gain1 = mag((2 / window) * (one1_c - j(one1_s))) / available
+let gain2 = mag((2 / window) * (one2_c - j(one2_s))) / available
+
+* refer IM3 to the input
+let iip3_1 = -40 + db(available * gain1 / im3_1) / 2
+let iip3_2 = -40 + db(available * gain2 / im3_2) / 2
+let gain1_db = db(gain1)
+let gain2_db = db(gain2)
+echo "gain10_db = $&gain1_db"
+echo "gain10_db = $&gain2_db"
+echo "iip3_dbm = $&iip3_1"
+echo "iip3_dbm = $&iip3_2"
+.endc
+.end

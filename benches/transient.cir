@@ -1,0 +1,42 @@
+* transient testbench around tafxc_top
+
+.include adc.cir
+
+* supply, bias and mode
+vdd vdd 0 {vdd}
+ibias vdd ibias 50u
+vmode mode 0 {vdd}
+
+* reset held through the operating point, released at 20 ns
+vrst rsts 0 pwl(0 0 20n 0 20.03n {vdd})
+rrst rsts rst_n 50
+
+* clock at twice the LO through 50 ohm with 30 ps edges
+vclkp clkps 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+vclkn clkns 0 pulse({vdd} 0 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+rclkp clkps clkp 50
+rclkn clkns clkn 50
+
+* two tones from a 50 ohm source through a DC block
+vtone1 rfsrc rfmid sin(0 {emf1} {frf1})
+vtone2 rfmid 0 sin(0 {emf2} {frf2})
+rsrc rfsrc rfblk 50
+cblk rfblk rfin 100n
+
+xdut vdd 0 rfin clkp clkn ibias mode rst_n o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn tafxc_top
+
+* output loads
+xadc1i o1ip o1in 0 tafxc_adc
+xadc1q o1qp o1qn 0 tafxc_adc
+xadc2i o2ip o2in 0 tafxc_adc
+xadc2q o2qp o2qn 0 tafxc_adc
+
+* quadrature products of each output at fif
+bi1c i1c 0 v = (v(o1ip) - v(o1in)) * cos(2 * pi * fif * time)
+bi1s i1s 0 v = (v(o1ip) - v(o1in)) * sin(2 * pi * fif * time)
+bq1c q1c 0 v = (v(o1qp) - v(o1qn)) * cos(2 * pi * fif * time)
+bq1s q1s 0 v = (v(o1qp) - v(o1qn)) * sin(2 * pi * fif * time)
+bi2c i2c 0 v = (v(o2ip) - v(o2in)) * cos(2 * pi * fif * time)
+bi2s i2s 0 v = (v(o2ip) - v(o2in)) * sin(2 * pi * fif * time)
+bq2c q2c 0 v = (v(o2qp) - v(o2qn)) * cos(2 * pi * fif * time)
+bq2s q2s 0 v = (v(o2qp) - v(o2qn)) * sin(2 * pi * fif * time)

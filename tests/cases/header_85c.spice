@@ -1,0 +1,2 @@
+* matched load case at 85 C
+.temp 85

@@ -1,0 +1,2 @@
+* matched load case at -40 C
+.temp -40

@@ -1,0 +1,306 @@
+# Noise estimate tests
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tafxc import noise
+from tafxc.noise import Device, EstimateError, Point
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+def chain(levels, harmonics=noise.HARMONICS):
+    """A point for each harmonic, from per-device (p1, p2) powers and the unweighted level of each harmonic."""
+    rf = {}
+    for n in harmonics:
+        scale = levels(n)
+        outputs = {"rf1": {}, "rf2": {}, "rfsum": {}}
+        for name, (first, second) in DEVICES_RF.items():
+            outputs["rf1"][name] = first * scale
+            outputs["rf2"][name] = second * scale
+            outputs["rfsum"][name] = (math.sqrt(first) + SIGNS[name] * math.sqrt(second)) ** 2 * scale
+        rf[n] = Point(outputs)
+    return rf
+
+
+def quiet_baseband(devices):
+    return Point({output: {name: 0.0 for name in devices} for output in noise.OUTPUTS_BB})
+
+
+def matched(temp_c):
+    """A 50 ohm source into a 50 ohm load at temp_c, both seen alike by both receivers."""
+    kelvin = temp_c + 273.15
+    DEVICES_RF.clear()
+    SIGNS.clear()
+    DEVICES_RF.update({"rsrc": (4 * BOLTZMANN * kelvin * 50,) * 2, "r.xstage.rload": (4 * BOLTZMANN * kelvin * 50,) * 2})
+    SIGNS.update({"rsrc": 1, "r.xstage.rload": 1})
+    return {"rsrc": Device("rsrc", False), "r.xstage.rload": Device("r.xstage.rload", False), "rbb": Device("rbb", True)}
+
+
+DEVICES_RF = {}
+SIGNS = {}
+
+
+def narrow(n):
+    return 1.0 if n == 1 else 0.0
+
+
+def flat(n):
+    return 1.0
+
+
+# source referred to 290 K
+
+@pytest.mark.parametrize("temp_c, expected_db", [(85, 3.49), (-40, 2.56)])
+def test_matched_load_reads_its_temperature(temp_c, expected_db):
+    print(f"matched load at {temp_c} C")
+    devices = matched(temp_c)
+    factor = noise.noise_factor(chain(narrow), quiet_baseband(devices), devices, temp_c, (1.0, 1.0), 1)
+    assert noise.db(factor) == pytest.approx(expected_db, abs=0.005)
+
+
+def test_source_not_taken_at_the_corner_temperature():
+    print("a matched load at 85 C must not read 3.01 dB")
+    devices = matched(85)
+    factor = noise.noise_factor(chain(narrow), quiet_baseband(devices), devices, 85, (1.0, 1.0), 1)
+    assert abs(noise.db(factor) - 3.01) > 0.4
+
+
+# harmonic folding
+
+def test_flat_chain_folds_pi_squared_over_eight():
+    print("flat chain against its fundamental-only figure")
+    devices = matched(27)
+    fundamental = noise.noise_factor(chain(narrow), quiet_baseband(devices), devices, 27, (1.0, 1.0), 1)
+    folded = noise.noise_factor(chain(flat), quiet_baseband(devices), devices, 27, (1.0, 1.0), 1)
+    assert noise.db(folded) - noise.db(fundamental) == pytest.approx(0.91, abs=0.005)
+    assert folded / fundamental == pytest.approx(math.pi ** 2 / 8, rel=1e-9)
+
+
+def test_falling_chain_folds_less_than_a_flat_one():
+    print("a chain that falls with frequency folds less")
+    devices = matched(27)
+    falling = noise.noise_factor(chain(lambda n: 1.0 / n ** 2), quiet_baseband(devices), devices, 27, (1.0, 1.0), 1)
+    folded = noise.noise_factor(chain(flat), quiet_baseband(devices), devices, 27, (1.0, 1.0), 1)
+    fundamental = noise.noise_factor(chain(narrow), quiet_baseband(devices), devices, 27, (1.0, 1.0), 1)
+    assert fundamental < falling < folded
+
+
+def test_harmonic_sidebands():
+    print("sidebands kept by I + jQ")
+    assert noise.harmonic_frequency(1, 500e6) == pytest.approx(510e6)
+    assert noise.harmonic_frequency(3, 500e6) == pytest.approx(1490e6)
+    assert noise.harmonic_frequency(5, 500e6) == pytest.approx(2510e6)
+    assert noise.harmonic_frequency(7, 500e6) == pytest.approx(3490e6)
+
+
+def test_missing_harmonic_is_refused():
+    print("a gap in the harmonics")
+    devices = matched(27)
+    rf = chain(flat)
+    del rf[5]
+    with pytest.raises(EstimateError):
+        noise.noise_factor(rf, quiet_baseband(devices), devices, 27, (1.0, 1.0), 1)
+
+
+# cross term
+
+def correlated_case(sign):
+    """The source seen alike by both receivers, and a device at half its power seen with the given sign."""
+    DEVICES_RF.clear()
+    SIGNS.clear()
+    DEVICES_RF.update({"rsrc": (1.0, 1.0), "n.xdut.xm1.nsg13_lv_nmos": (0.5, 0.5)})
+    SIGNS.update({"rsrc": 1, "n.xdut.xm1.nsg13_lv_nmos": sign})
+    return {"rsrc": Device("rsrc", False), "n.xdut.xm1.nsg13_lv_nmos": Device("x", False), "rbb": Device("rbb", True)}
+
+
+@pytest.mark.parametrize("sign, expected", [(-1, 0.5), (1, 1.5)])
+def test_cross_term_keeps_sign_and_size(sign, expected):
+    print(f"device seen with sign {sign} by the other receiver")
+    devices = correlated_case(sign)
+    factor = noise.noise_factor(chain(narrow), quiet_baseband(devices), devices, noise.T0 - 273.15, (1.0, 1.0), None)
+    assert factor == pytest.approx(expected, rel=1e-9)
+
+
+def test_single_receiver_ignores_the_other():
+    print("single-receiver figure of the same case")
+    devices = correlated_case(-1)
+    factor = noise.noise_factor(chain(narrow), quiet_baseband(devices), devices, noise.T0 - 273.15, (1.0, 1.0), 1)
+    assert factor == pytest.approx(1.5, rel=1e-9)
+
+
+def test_baseband_terms_are_referred_through_the_transimpedance():
+    print("baseband noise against the RF gain")
+    devices = correlated_case(1)
+    baseband = quiet_baseband(devices)
+    baseband.powers["bb1"]["rbb"] = 4.0 * noise.CONVERSION ** 2 * 100.0 ** 2
+    factor = noise.noise_factor(chain(narrow), baseband, devices, noise.T0 - 273.15, (100.0, 100.0), 1)
+    assert factor == pytest.approx(1.5 + 4.0, rel=1e-9)
+
+
+def test_receivers_in_opposite_phase_fail():
+    print("receivers 180 degrees apart")
+    DEVICES_RF.clear()
+    SIGNS.clear()
+    DEVICES_RF.update({"rsrc": (1.0, 1.0), "n.xdut.xm1.nsg13_lv_nmos": (0.5, 0.5)})
+    SIGNS.update({"rsrc": -1, "n.xdut.xm1.nsg13_lv_nmos": 1})
+    devices = {"rsrc": Device("rsrc", False), "n.xdut.xm1.nsg13_lv_nmos": Device("x", False), "rbb": Device("rbb", True)}
+    with pytest.raises(EstimateError):
+        noise.noise_factor(chain(narrow), quiet_baseband(devices), devices, 27, (1.0, 1.0), None)
+
+
+# worst of several
+
+@pytest.mark.parametrize("values", [(3.1, 2.9), (2.9, 3.1), (2.9, 3.1, 3.0)])
+def test_worst_takes_the_largest_in_any_order(values):
+    print(f"worst of {values}")
+    assert noise.worst(values) == 3.1
+
+
+def test_worst_refuses_nothing_and_nan():
+    print("worst of nothing, and of nan")
+    with pytest.raises(EstimateError):
+        noise.worst([])
+    with pytest.raises(EstimateError):
+        noise.worst([2.0, float("nan")])
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.5), (0.5, 1.0)])
+def test_worse_receiver_is_reported(first, second):
+    print(f"receivers with device powers {first} and {second}")
+    DEVICES_RF.clear()
+    SIGNS.clear()
+    DEVICES_RF.update({"rsrc": (1.0, 1.0), "n.xdut.xm1.nsg13_lv_nmos": (first, second)})
+    SIGNS.update({"rsrc": 1, "n.xdut.xm1.nsg13_lv_nmos": 1})
+    devices = {"rsrc": Device("rsrc", False), "n.xdut.xm1.nsg13_lv_nmos": Device("x", False), "rbb": Device("rbb", True)}
+    rf = chain(narrow)
+    results = {"matched": ({}, (1.0, 1.0), quiet_baseband(devices), {lo: rf for lo in noise.LO_HZ})}
+    figures = noise.figures_of(results, devices, noise.T0 - 273.15)
+    assert figures["nf_single_db"] == pytest.approx([10 * math.log10(2.0)] * 3, abs=1e-9)
+
+
+# switch gates
+
+def gates(on):
+    return {f"xdut.p{phase}_{rx}": (1.2 if f"p{phase}_{rx}" in on else 0.0) for rx in (1, 2) for phase in (0, 90, 180, 270)}
+
+
+def test_gates_held_at_p0_pass():
+    print("P0 held in both receivers")
+    noise.check_gates(gates({"p0_1", "p0_2"}), 1.2)
+
+
+@pytest.mark.parametrize("on", [{"p0_1"}, {"p90_1", "p0_2"}, {"p0_1", "p0_2", "p180_2"}])
+def test_gates_not_held_fail(on):
+    print(f"gates on: {sorted(on)}")
+    with pytest.raises(EstimateError):
+        noise.check_gates(gates(on), 1.2)
+
+
+def test_gate_half_on_fails():
+    print("P0 of receiver 2 at mid-rail")
+    values = gates({"p0_1", "p0_2"})
+    values["xdut.p0_2"] = 0.6
+    with pytest.raises(EstimateError):
+        noise.check_gates(values, 1.2)
+
+
+# log reading
+
+def test_log_without_a_noise_source_fails():
+    print("a log that lacks one device")
+    devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
+    lines = ["@@ gates matched", "@@ zt matched 1", "zt1 = 1", "@@ zt matched 2", "zt2 = 1"]
+    for output in noise.OUTPUTS_BB:
+        lines += [f"@@ bb matched {output}", "onoise_rsrc = 1e-9", "onoise_rbb = 1e-9"]
+    for lo in noise.LO_HZ:
+        for n in noise.HARMONICS:
+            for output in noise.OUTPUTS_RF:
+                lines += [f"@@ rf matched {lo:.6g} {n} {output}", "onoise_rsrc = 1e-9"]
+    lines.append("@@ done")
+    with pytest.raises(EstimateError, match="lacks the noise of rbb"):
+        noise.parse_log("\n".join(lines), devices, ["matched"])
+
+
+def test_log_cut_short_fails():
+    print("a log that stops early")
+    devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
+    with pytest.raises(EstimateError):
+        noise.parse_log("@@ gates matched\nv(x) = 1.2\n", devices, ["matched"])
+
+
+def test_garbled_log_fails():
+    print("a garbled log")
+    devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
+    with pytest.raises(EstimateError):
+        noise.parse_log("@@ zt matched 1\nzt1 = banana\n@@ done\n", devices, ["matched"])
+
+
+def test_garbled_netlist_fails():
+    print("a subcircuit with no name")
+    with pytest.raises(EstimateError):
+        noise.read_subcircuits([".subckt\nxm1 a b c d sg13_lv_nmos\n.ends\n"])
+
+
+def test_unknown_cell_fails():
+    print("an instance of a cell that no netlist defines")
+    with pytest.raises(EstimateError, match="no netlist defines"):
+        noise.devices_of([["rsrc", "a", "b", "50"], ["xdut", "a", "b", "tafxc_missing"]], {})
+
+
+def test_sense_variant_of_the_top():
+    print("sense variant of the top level")
+    text = noise.sense_variant((ROOT / "spice/tafxc_top.spice").read_text())
+    head = text.splitlines()[0].split()
+    assert head[1] == "tafxc_top_sense"
+    assert head[-8:] == ["i1p", "i1p_tia", "i1n", "i1n_tia", "i2p", "i2p_tia", "i2n", "i2n_tia"]
+    assert "xtia1i VDD VSS i1p_tia i1n_tia OUT1_IP OUT1_IN itia1i tafxc_tia" in text
+
+
+def test_sense_variant_without_tia_fails():
+    print("a top level with no TIA")
+    with pytest.raises(EstimateError):
+        noise.sense_variant(".subckt tafxc_top a b\nx1 a b tafxc_core\n.ends\n")
+
+
+def test_command_without_netlist_fails(tmp_path):
+    print("the command with a missing netlist")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    done = subprocess.run([sys.executable, "-m", "tafxc.noise", "--header", str(header), "--netlist", str(tmp_path / "none.spice"),
+                           "--folder", str(tmp_path), "--temp", "27", "--vdd", "1.2"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+    assert "nf_" not in done.stdout
+
+
+def test_command_without_corner_fails(tmp_path):
+    print("the command with no corner temperature")
+    done = subprocess.run([sys.executable, "-m", "tafxc.noise", "--header", "x", "--netlist", "y", "--folder", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "nf_" not in done.stdout
+
+
+# whole estimate through ngspice
+
+@pytest.mark.parametrize("temp_c, header", [(85, "header_85c.spice"), (-40, "header_m40c.spice")])
+def test_matched_load_through_ngspice(tmp_path, temp_c, header):
+    print(f"matched load through ngspice at {temp_c} C")
+    case = CASES / "matched_load.cir"
+    text = case.read_text()
+    devices = noise.devices_of(noise.top_elements(text), noise.read_subcircuits([text]))
+    assert set(devices) == {"rsrc", "r.xstage.rload", "rbb"}
+    results = noise.simulate(tmp_path, [CASES / header, case], devices)
+    zt = results["matched"][1]
+    assert zt == pytest.approx([1000.0, 1000.0], rel=1e-6)
+    figures = noise.figures_of(results, devices, temp_c)
+    expected = 10 * math.log10((1 + (temp_c + 273.15) / noise.T0) * math.pi ** 2 / 8)
+    for value in figures["nf_single_db"] + figures["nf_corr_db"]:
+        assert value == pytest.approx(expected, abs=0.01)
