@@ -1,12 +1,15 @@
 # tafxc build
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tafxc_lnta tafxc_mixer tafxc_tia tafxc_lo tafxc_clk tafxc_bias
 NETLISTS := $(CELLS:%=build/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := noise s11 gain iip3 band
 
-.PHONY: all netlists results test clean
+.PHONY: all netlists results test pytest signoff clean
 
 all: results
 
@@ -21,6 +24,26 @@ build/%.spice: xschem/%.sch | build
 
 build:
 	mkdir -p build
+
+# typical-corner results of every bench
+results: netlists
+	@mkdir -p build/results
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at typical"; \
+	  signoff sim signoff/tafxc.toml $$bench --corner typical 2>&1 | tee build/results/$$bench.log || exit 1; \
+	done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+# the sign-off of every configuration, whole
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build
