@@ -4,7 +4,7 @@
 .include ../spice/tafxc_top.spice
 .param flo=1e9 fif=10e6 frf1={flo+fif} frf2={flo+3*fif} emf1=6.3246e-3 emf2=0
 .include transient.cir
-.options method=gear reltol=1e-4
+.options method=gear klu
 
 .save v(i1c) v(i1s) v(q1c) v(q1s) v(i2c) v(i2s) v(q2c) v(q2s) v(xdut.p0_1) v(xdut.p0_2) i(vdd)
 
@@ -40,11 +40,11 @@ let p0_last_1 = -1
 let p0_first_2 = -1
 let p0_last_2 = -1
 meas tran p0_first_1 when v(xdut.p0_1)=0.6 rise=1 td=150n
-meas tran p0_last_1 when v(xdut.p0_1)=0.6 rise=101 td=150n
+meas tran p0_last_1 when v(xdut.p0_1)=0.6 rise=100 td=150n
 meas tran p0_first_2 when v(xdut.p0_2)=0.6 rise=1 td=150n
-meas tran p0_last_2 when v(xdut.p0_2)=0.6 rise=101 td=150n
-let period_1 = (p0_last_1 - p0_first_1) / 100
-let period_2 = (p0_last_2 - p0_first_2) / 100
+meas tran p0_last_2 when v(xdut.p0_2)=0.6 rise=100 td=150n
+let period_1 = (p0_last_1 - p0_first_1) / 99
+let period_2 = (p0_last_2 - p0_first_2) / 99
 let lo_period = 1e-9
 let divides_1 = (p0_first_1 gt 0) and (p0_last_1 gt 0) and (abs(period_1 / lo_period - 1) lt 0.01)
 let divides_2 = (p0_first_2 gt 0) and (p0_last_2 gt 0) and (abs(period_2 / lo_period - 1) lt 0.01)
@@ -53,11 +53,11 @@ let period_2_ns = 1e9 * period_2
 echo "p0_period_ns = $&period_1_ns"
 echo "p0_period_ns = $&period_2_ns"
 
-* wanted and image sidebands of I + jQ
-let wanted_1 = mag(i1 + j(q1)) / 2
-let image_1 = mag(i1 - j(q1)) / 2
-let wanted_2 = mag(i2 + j(q2)) / 2
-let image_2 = mag(i2 - j(q2)) / 2
+* wanted and image sidebands, Q leads I by 90 degrees for a tone above the LO
+let wanted_1 = mag(i1 - j(q1)) / 2
+let image_1 = mag(i1 + j(q1)) / 2
+let wanted_2 = mag(i2 - j(q2)) / 2
+let image_2 = mag(i2 + j(q2)) / 2
 let wanted_1_db = db(wanted_1 / available)
 let wanted_2_db = db(wanted_2 / available)
 echo "wanted_gain_db = $&wanted_1_db"

@@ -4,7 +4,7 @@
 .include ../spice/tafxc_top.spice
 .param flo=500e6 fif=10e6 frf1={flo+2*fif} frf2={flo+3*fif} emf1=6.3246e-3 emf2=6.3246e-3
 .include transient.cir
-.options method=gear reltol=1e-4
+.options method=gear klu
 
 .save v(i1c) v(i1s) v(i2c) v(i2s)
 

@@ -52,6 +52,8 @@ echo "gate_p270_2_v = $&g270_2"
 let on = (abs(g0_1 - supply) lt 0.05) and (abs(g0_2 - supply) lt 0.05)
 let off_1 = (g90_1 lt 0.05) and (g180_1 lt 0.05) and (g270_1 lt 0.05)
 let off_2 = (g90_2 lt 0.05) and (g180_2 lt 0.05) and (g270_2 lt 0.05)
+let held = on and off_1 and off_2
+set held_flag = "$&held"
 let rfin_dc = v(rfin)
 echo "rfin_dc_v = $&rfin_dc"
 
@@ -60,7 +62,7 @@ ac lin 91 100e6 1e9
 let s11 = 2 * v(rfblk) - 1
 let s11_mag_db = db(s11)
 meas ac s11_worst max s11_mag_db from=100e6 to=1e9
-if on and off_1 and off_2
+if $held_flag
   echo "s11_db = $&s11_worst"
 else
   echo "no s11 figure: P0 is not held on alone in both receivers"

@@ -1,6 +1,6 @@
 * transient testbench around tafxc_top
 
-.include adc.cir
+.include /work/main/benches/adc.cir
 
 * supply, bias and mode
 vdd vdd 0 {vdd}

@@ -283,14 +283,31 @@ def sense_variant(text, cell="tafxc_top", tia="tafxc_tia", paths=("i1p", "i1n", 
 
 # deck
 
+def grid(lo_hz=LO_HZ, harmonics=HARMONICS, if_hz=IF_HZ):
+    """One linear sweep from the IF in steps of twice the IF, and the index of every frequency the estimate reads."""
+    step = 2 * if_hz
+    wanted = {(lo, n): harmonic_frequency(n, lo, if_hz) for lo in lo_hz for n in harmonics}
+    index = {}
+    for key, frequency in wanted.items():
+        place = (frequency - if_hz) / step
+        if abs(place - round(place)) > 1e-6:
+            raise EstimateError(f"{frequency:g} Hz is off the sweep's grid of {step:g} Hz")
+        index[key] = int(round(place))
+    points = max(index.values()) + 1
+    return points, if_hz, if_hz + (points - 1) * step, index
+
+
 def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), modes=(("matched", None),)):
     lines = ["* tafxc noise estimate", *[f".include {path}" for path in includes], ".control", "set num_threads=1"]
     vectors = sorted(f"onoise_{device.vector}" for device in devices.values())
+    points, start, stop, index = grid(lo_hz, harmonics)
+    rf_places = sorted(set(index.values()))
 
-    def dump(tag):
+    def dump(tag, places):
         lines.append(f"echo @@ {tag}")
-        for start in range(0, len(vectors), 16):
-            lines.append("print " + " ".join(vectors[start:start + 16]))
+        items = [f"{vector}[{place}]" for place in places for vector in vectors]
+        for first in range(0, len(items), 16):
+            lines.append("print " + " ".join(items[first:first + 16]))
         lines.append("destroy all")
 
     for mode, alter in modes:
@@ -316,16 +333,11 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
             lines.append("destroy all")
         lines.append("alter @vrf[acmag] = 1")
 
-        # itemise the noise at the IF and at each folded harmonic
-        for output in OUTPUTS_BB:
-            lines.append(f"noise v({output}) vrf lin 1 {IF_HZ:g} {IF_HZ:g} 1")
-            dump(f"bb {mode} {output}")
-        for lo in lo_hz:
-            for harmonic in harmonics:
-                frequency = harmonic_frequency(harmonic, lo)
-                for output in OUTPUTS_RF:
-                    lines.append(f"noise v({output}) vrf lin 1 {frequency:.6g} {frequency:.6g} 1")
-                    dump(f"rf {mode} {lo:.6g} {harmonic} {output}")
+        # itemise the noise over one sweep for each output
+        for output in OUTPUTS_BB + OUTPUTS_RF:
+            lines.append(f"noise v({output}) vrf lin {points} {start:.9g} {stop:.9g} 1")
+            lines.append("setplot previous")
+            dump(f"sweep {mode} {output}", [0] if output in OUTPUTS_BB else rf_places)
     lines += ["echo @@ done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -336,6 +348,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
     """Noise powers, transimpedances and gate voltages from ngspice's log, each checked to be there."""
     wanted = {f"onoise_{device.vector}": name for name, device in devices.items()}
+    _, _, _, index = grid(lo_hz, harmonics)
     blocks, tag = {}, None
     for line in text.splitlines():
         line = line.strip()
@@ -354,13 +367,14 @@ def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
             raise EstimateError(f"the log has no section {tag!r}")
         return blocks[tag]
 
-    def powers(tag):
+    def powers(tag, place):
         values = block(tag)
         found = {}
         for vector, name in wanted.items():
-            if vector not in values:
-                raise EstimateError(f"section {tag!r} lacks the noise of {name}")
-            density = values[vector]
+            key = f"{vector}[{place}]"
+            if key not in values:
+                raise EstimateError(f"section {tag!r} lacks the noise of {name} at point {place}")
+            density = values[key]
             if not math.isfinite(density) or density < 0:
                 raise EstimateError(f"section {tag!r} gives {name} a noise of {density}")
             found[name] = density ** 2
@@ -381,8 +395,8 @@ def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
             if value is None or not value > 0 or not math.isfinite(value):
                 raise EstimateError(f"no transimpedance of receiver {receiver} in mode {mode}")
             transimpedance.append(value)
-        baseband = Point({output: powers(f"bb {mode} {output}") for output in OUTPUTS_BB})
-        rf = {lo: {n: Point({output: powers(f"rf {mode} {lo:.6g} {n} {output}") for output in OUTPUTS_RF}) for n in harmonics}
+        baseband = Point({output: powers(f"sweep {mode} {output}", 0) for output in OUTPUTS_BB})
+        rf = {lo: {n: Point({output: powers(f"sweep {mode} {output}", index[lo, n]) for output in OUTPUTS_RF}) for n in harmonics}
               for lo in lo_hz}
         result[mode] = (gate_values, transimpedance, baseband, rf)
     return result
@@ -463,13 +477,15 @@ def simulate(folder, includes, devices, gates=(), modes=(("matched", None),)):
     deck = folder / "noise.sp"
     deck.write_text(deck_text(includes, devices, gates=gates, modes=modes))
     print(f"noise: running ngspice on {deck}", flush=True)
-    log = folder / "noise.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    # keep the messages apart, so they never split a printed line
+    log, messages = folder / "noise.log", folder / "noise.err"
+    with open(log, "w") as out, open(messages, "w") as err:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=err, cwd=folder)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error\b|simulation interrupted|no such vector", text, re.I):
-        first = next((line for line in text.splitlines() if re.search(r"error|no such vector", line, re.I)), "exit code")
-        raise EstimateError(f"ngspice failed ({first.strip()}); see {log}")
+    both = text + messages.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*Error\b|simulation interrupted|no such vector", both, re.I):
+        first = next((line for line in both.splitlines() if re.search(r"error|no such vector", line, re.I)), "exit code")
+        raise EstimateError(f"ngspice failed ({first.strip()}); see {log} and {messages}")
     return parse_log(text, devices, [mode for mode, _ in modes], gates=gates)
 
 

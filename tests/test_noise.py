@@ -216,16 +216,26 @@ def test_gate_half_on_fails():
 def test_log_without_a_noise_source_fails():
     print("a log that lacks one device")
     devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
+    _, _, _, index = noise.grid()
     lines = ["@@ gates matched", "@@ zt matched 1", "zt1 = 1", "@@ zt matched 2", "zt2 = 1"]
     for output in noise.OUTPUTS_BB:
-        lines += [f"@@ bb matched {output}", "onoise_rsrc = 1e-9", "onoise_rbb = 1e-9"]
-    for lo in noise.LO_HZ:
-        for n in noise.HARMONICS:
-            for output in noise.OUTPUTS_RF:
-                lines += [f"@@ rf matched {lo:.6g} {n} {output}", "onoise_rsrc = 1e-9"]
+        lines += [f"@@ sweep matched {output}", "onoise_rsrc[0] = 1e-9", "onoise_rbb[0] = 1e-9"]
+    for output in noise.OUTPUTS_RF:
+        lines.append(f"@@ sweep matched {output}")
+        lines += [f"onoise_rsrc[{place}] = 1e-9" for place in sorted(set(index.values()))]
     lines.append("@@ done")
     with pytest.raises(EstimateError, match="lacks the noise of rbb"):
         noise.parse_log("\n".join(lines), devices, ["matched"])
+
+
+def test_grid_holds_every_sideband():
+    print("sweep grid")
+    points, start, stop, index = noise.grid()
+    for (lo, n), place in index.items():
+        assert start + place * 2 * noise.IF_HZ == pytest.approx(noise.harmonic_frequency(n, lo))
+    assert stop == pytest.approx(14.99e9)
+    with pytest.raises(EstimateError):
+        noise.grid(lo_hz=(505e6,))
 
 
 def test_log_cut_short_fails():

@@ -1,0 +1,115 @@
+tafxc_clk block bench
+
+* select the corner
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+.temp 27
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../../build/tafxc_clk.spice
+.include ../../build/tafxc_lo.spice
+
+.param fghz=2.2 tedge=30p trel=3n
+.param tper={1/(fghz*1e9)} thigh={0.5/(fghz*1e9)-tedge}
+
+* supply the clock block and the dividers separately
+Vddc vddc 0 {vdd}
+Vddl vddl 0 {vdd}
+Vcm cm 0 0.35
+
+* drive the pad clocks through 50 ohm
+Vclkp clkp_src 0 PULSE(0 {vdd} 0.2n {tedge} {tedge} {thigh} {tper})
+Vclkn clkn_src 0 PULSE({vdd} 0 0.2n {tedge} {tedge} {thigh} {tper})
+Rclkp clkp_src clkp 50
+Rclkn clkn_src clkn 50
+
+* hold the reset through the operating point, release it at trel and assert it again 6 ns later
+Vrst rst_n 0 PWL(0 0 {trel} 0 {trel+tedge} {vdd} {trel+6n} {vdd} {trel+6n+tedge} 0)
+
+Xclk vddc 0 clkp clkn rst_n ck ckb rsts_n tafxc_clk
+
+* add the wiring to both dividers
+Cwck ck 0 30f
+Cwckb ckb 0 30f
+Cwrst rsts_n 0 20f
+
+Xlo1 vddl 0 ck ckb rsts_n a0 a90 a180 a270 tafxc_lo
+Xlo2 vddl 0 ck ckb rsts_n b0 b90 b180 b270 tafxc_lo
+
+* load each phase with two mixer switch gates and wiring
+.subckt swload g vss cm
+Xs1 cm g cm vss sg13_lv_nmos w=48u l=0.13u ng=24 as=8.93e-12 ad=9.12e-12 ps=102.1u pd=105.1u
+Xs2 cm g cm vss sg13_lv_nmos w=48u l=0.13u ng=24 as=8.93e-12 ad=9.12e-12 ps=102.1u pd=105.1u
+Cw g vss 20f
+.ends
+Xla0 a0 0 cm swload
+Xla90 a90 0 cm swload
+Xla180 a180 0 cm swload
+Xla270 a270 0 cm swload
+Xlb0 b0 0 cm swload
+Xlb90 b90 0 cm swload
+Xlb180 b180 0 cm swload
+Xlb270 b270 0 cm swload
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(ck) v(rst_n) v(rsts_n) v(a0) v(a90) v(a180) v(a270) v(b0) v(b90) v(b180) v(b270) i(vddc)
+let vh = 0.5*@vddc[dc]
+let tck = 1/(2.2e9)
+
+* check the reset state at the operating point
+op
+echo "tafxc_clk: operating point with RST_N low"
+print v(rsts_n) v(a0) v(a90) v(a180) v(a270) v(b0) v(b90) v(b180) v(b270)
+
+* release the reset at eight phases of the clock
+set margin_min = 1e3
+set skew_max = 0
+set lag_max = 0
+foreach k 0 1 2 3 4 5 6 7
+  let trelv = 3e-9 + $k*tck/8
+  alterparam trel = $&trelv
+  reset
+  tran 2p 10.5n 0 5p
+  meas tran trs when v(rsts_n)=vh rise=1
+  meas tran tnext when v(ck)=vh rise=1 td=trs
+  let margin_ps = 1e12*(tnext - trs)
+  if 1e12*(tck - (tnext - trs)) lt margin_ps
+    let margin_ps = 1e12*(tck - (tnext - trs))
+  end
+  meas tran ta when v(a0)=vh rise=3 td=trs
+  meas tran tb when v(b0)=vh rise=3 td=trs
+  meas tran tc when v(a90)=vh rise=1 td=ta
+  let skew_ps = 1e12*abs(ta - tb)
+  let q_ps = 1e12*(tc - ta)
+  meas tran tfall when v(rst_n)=vh fall=1
+  meas tran tassert when v(rsts_n)=vh fall=1 td=tfall
+  let assert_ps = 1e12*(tassert - tfall)
+  meas tran p0_end find v(a0) at=10.45n
+  meas tran p90_end find v(b90) at=10.45n
+  echo "release $k: RSTS_N rise, CK margin, LO skew, P90 lag, assert delay"
+  print trs margin_ps skew_ps q_ps assert_ps p0_end p90_end
+  if margin_ps lt $margin_min
+    set margin_min = "$&margin_ps"
+  end
+  if skew_ps gt $skew_max
+    set skew_max = "$&skew_ps"
+  end
+  if assert_ps gt $lag_max
+    set lag_max = "$&assert_ps"
+  end
+end
+meas tran iavg avg i(vddc) from=4.5n to=8.5n
+let idd_ma = -1000*iavg
+
+echo "tafxc_clk: results at a 2.2 GHz clock"
+echo "release_margin_ps = $margin_min"
+echo "lo_skew_ps = $skew_max"
+echo "assert_delay_ps = $lag_max"
+print idd_ma
+.endc
+.end

@@ -1,0 +1,734 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=pVDD lab=VDD}
+C {iopin.sym} -400 40 0 0 {name=pVSS lab=VSS}
+C {ipin.sym} -400 80 0 0 {name=pCLKP lab=CLKP}
+C {ipin.sym} -400 120 0 0 {name=pCLKN lab=CLKN}
+C {ipin.sym} -400 160 0 0 {name=pRST_N lab=RST_N}
+C {opin.sym} -400 200 0 0 {name=pCK lab=CK}
+C {opin.sym} -400 240 0 0 {name=pCKB lab=CKB}
+C {opin.sym} -400 280 0 0 {name=pRSTS_N lab=RSTS_N}
+T {Clock receiver} -60 0 0 0 0.4 0.4 {}
+T {Four stages delay CK about as much as the second stage delays RSTS_N, so RSTS_N rises near the middle of CK low.} -60 260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Nrp1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 490 0 0 {name=l12 lab=ckb_1}
+C {lab_pin.sym} 20 550 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} -20 520 0 0 {name=l14 lab=CLKP}
+C {lab_pin.sym} 20 520 0 0 {name=l15 lab=VSS}
+T {light load on 50 ohm} -60 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=Prp1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 550 0 0 {name=l18 lab=ckb_1}
+C {lab_pin.sym} 340 490 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 300 520 0 0 {name=l20 lab=CLKP}
+C {lab_pin.sym} 340 520 0 0 {name=l21 lab=VDD}
+T {light load on 50 ohm} 260 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=Nrn1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 490 0 0 {name=l24 lab=ck_1}
+C {lab_pin.sym} 660 550 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 620 520 0 0 {name=l26 lab=CLKN}
+C {lab_pin.sym} 660 520 0 0 {name=l27 lab=VSS}
+T {light load on 50 ohm} 580 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=Prn1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 550 0 0 {name=l30 lab=ck_1}
+C {lab_pin.sym} 980 490 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 940 520 0 0 {name=l32 lab=CLKN}
+C {lab_pin.sym} 980 520 0 0 {name=l33 lab=VDD}
+T {light load on 50 ohm} 900 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=Nrp2
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 490 0 0 {name=l36 lab=ck_2}
+C {lab_pin.sym} 1300 550 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 1260 520 0 0 {name=l38 lab=ckb_1}
+C {lab_pin.sym} 1300 520 0 0 {name=l39 lab=VSS}
+T {taper x1.5} 1220 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=Prp2
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 550 0 0 {name=l42 lab=ck_2}
+C {lab_pin.sym} 1620 490 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1580 520 0 0 {name=l44 lab=ckb_1}
+C {lab_pin.sym} 1620 520 0 0 {name=l45 lab=VDD}
+T {taper x1.5} 1540 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=Nrn2
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 490 0 0 {name=l48 lab=ckb_2}
+C {lab_pin.sym} 1940 550 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 1900 520 0 0 {name=l50 lab=ck_1}
+C {lab_pin.sym} 1940 520 0 0 {name=l51 lab=VSS}
+T {taper x1.5} 1860 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 520 0 0 {name=Prn2
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 550 0 0 {name=l54 lab=ckb_2}
+C {lab_pin.sym} 2260 490 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 2220 520 0 0 {name=l56 lab=ck_1}
+C {lab_pin.sym} 2260 520 0 0 {name=l57 lab=VDD}
+T {taper x1.5} 2180 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=Nxp2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 750 0 0 {name=l60 lab=ckb_2}
+C {lab_pin.sym} 20 810 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} -20 780 0 0 {name=l62 lab=ck_2}
+C {lab_pin.sym} 20 780 0 0 {name=l63 lab=VSS}
+T {weak cross pair aligns the sides} -60 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=Pxp2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 810 0 0 {name=l66 lab=ckb_2}
+C {lab_pin.sym} 340 750 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 300 780 0 0 {name=l68 lab=ck_2}
+C {lab_pin.sym} 340 780 0 0 {name=l69 lab=VDD}
+T {weak cross pair aligns the sides} 260 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=Nxn2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 750 0 0 {name=l72 lab=ck_2}
+C {lab_pin.sym} 660 810 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 620 780 0 0 {name=l74 lab=ckb_2}
+C {lab_pin.sym} 660 780 0 0 {name=l75 lab=VSS}
+T {weak cross pair aligns the sides} 580 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 780 0 0 {name=Pxn2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 810 0 0 {name=l78 lab=ck_2}
+C {lab_pin.sym} 980 750 0 0 {name=l79 lab=VDD}
+C {lab_pin.sym} 940 780 0 0 {name=l80 lab=ckb_2}
+C {lab_pin.sym} 980 780 0 0 {name=l81 lab=VDD}
+T {weak cross pair aligns the sides} 900 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=Nrp3
+l=0.13u
+w=2.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.85e-12 ad=0.85e-12 ps=5.68u pd=5.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 750 0 0 {name=l84 lab=ckb_3}
+C {lab_pin.sym} 1300 810 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 1260 780 0 0 {name=l86 lab=ck_2}
+C {lab_pin.sym} 1300 780 0 0 {name=l87 lab=VSS}
+T {taper x1.7} 1220 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=Prp3
+l=0.13u
+w=5u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.7e-12 ad=0.95e-12 ps=11.36u pd=5.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 810 0 0 {name=l90 lab=ckb_3}
+C {lab_pin.sym} 1620 750 0 0 {name=l91 lab=VDD}
+C {lab_pin.sym} 1580 780 0 0 {name=l92 lab=ck_2}
+C {lab_pin.sym} 1620 780 0 0 {name=l93 lab=VDD}
+T {taper x1.7} 1540 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 780 0 0 {name=Nrn3
+l=0.13u
+w=2.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.85e-12 ad=0.85e-12 ps=5.68u pd=5.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 750 0 0 {name=l96 lab=ck_3}
+C {lab_pin.sym} 1940 810 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 1900 780 0 0 {name=l98 lab=ckb_2}
+C {lab_pin.sym} 1940 780 0 0 {name=l99 lab=VSS}
+T {taper x1.7} 1860 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 780 0 0 {name=Prn3
+l=0.13u
+w=5u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.7e-12 ad=0.95e-12 ps=11.36u pd=5.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 810 0 0 {name=l102 lab=ck_3}
+C {lab_pin.sym} 2260 750 0 0 {name=l103 lab=VDD}
+C {lab_pin.sym} 2220 780 0 0 {name=l104 lab=ckb_2}
+C {lab_pin.sym} 2260 780 0 0 {name=l105 lab=VDD}
+T {taper x1.7} 2180 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=Nrp4
+l=0.13u
+w=6u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1010 0 0 {name=l108 lab=CK}
+C {lab_pin.sym} 20 1070 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} -20 1040 0 0 {name=l110 lab=ckb_3}
+C {lab_pin.sym} 20 1040 0 0 {name=l111 lab=VSS}
+T {drives two dividers and 30 fF} -60 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=Prp4
+l=0.13u
+w=12u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=2.88e-12 ad=2.88e-12 ps=17.44u pd=17.44u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 1070 0 0 {name=l114 lab=CK}
+C {lab_pin.sym} 340 1010 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 300 1040 0 0 {name=l116 lab=ckb_3}
+C {lab_pin.sym} 340 1040 0 0 {name=l117 lab=VDD}
+T {drives two dividers and 30 fF} 260 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1040 0 0 {name=Nrn4
+l=0.13u
+w=6u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 1010 0 0 {name=l120 lab=CKB}
+C {lab_pin.sym} 660 1070 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 620 1040 0 0 {name=l122 lab=ck_3}
+C {lab_pin.sym} 660 1040 0 0 {name=l123 lab=VSS}
+T {drives two dividers and 30 fF} 580 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1040 0 0 {name=Prn4
+l=0.13u
+w=12u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=2.88e-12 ad=2.88e-12 ps=17.44u pd=17.44u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 1070 0 0 {name=l126 lab=CKB}
+C {lab_pin.sym} 980 1010 0 0 {name=l127 lab=VDD}
+C {lab_pin.sym} 940 1040 0 0 {name=l128 lab=ck_3}
+C {lab_pin.sym} 980 1040 0 0 {name=l129 lab=VDD}
+T {drives two dividers and 30 fF} 900 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1040 0 0 {name=Nxp4
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.272e-12 ad=0.272e-12 ps=2.28u pd=2.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 1010 0 0 {name=l132 lab=CKB}
+C {lab_pin.sym} 1300 1070 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 1260 1040 0 0 {name=l134 lab=CK}
+C {lab_pin.sym} 1300 1040 0 0 {name=l135 lab=VSS}
+T {output cross pair} 1220 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1040 0 0 {name=Pxp4
+l=0.13u
+w=1.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.544e-12 ad=0.544e-12 ps=3.88u pd=3.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 1070 0 0 {name=l138 lab=CKB}
+C {lab_pin.sym} 1620 1010 0 0 {name=l139 lab=VDD}
+C {lab_pin.sym} 1580 1040 0 0 {name=l140 lab=CK}
+C {lab_pin.sym} 1620 1040 0 0 {name=l141 lab=VDD}
+T {output cross pair} 1540 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1040 0 0 {name=Nxn4
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.272e-12 ad=0.272e-12 ps=2.28u pd=2.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 1010 0 0 {name=l144 lab=CK}
+C {lab_pin.sym} 1940 1070 0 0 {name=l145 lab=VSS}
+C {lab_pin.sym} 1900 1040 0 0 {name=l146 lab=CKB}
+C {lab_pin.sym} 1940 1040 0 0 {name=l147 lab=VSS}
+T {output cross pair} 1860 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1040 0 0 {name=Pxn4
+l=0.13u
+w=1.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.544e-12 ad=0.544e-12 ps=3.88u pd=3.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 1070 0 0 {name=l150 lab=CK}
+C {lab_pin.sym} 2260 1010 0 0 {name=l151 lab=VDD}
+C {lab_pin.sym} 2220 1040 0 0 {name=l152 lab=CKB}
+C {lab_pin.sym} 2260 1040 0 0 {name=l153 lab=VDD}
+T {output cross pair} 2180 1090 0 0 0.2 0.2 {}
+T {Reset synchroniser} -60 1300 0 0 0.4 0.4 {}
+T {Q_N of the kit flip-flop falls 70 ps before CLKP falls at typical and 45 ps after it at slow_hot (2.2 GHz), so the second stage takes it on that edge or one period later, outside its window.} -60 1560 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 100 1820 0 0 {name=xsync1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 10 1800 0 0 {name=l158 lab=CLKP}
+C {lab_pin.sym} 10 1820 0 0 {name=l159 lab=VDD}
+C {lab_pin.sym} 10 1840 0 0 {name=l160 lab=RST_N}
+C {lab_pin.sym} 190 1800 0 0 {name=l161 lab=q1}
+C {lab_pin.sym} 190 1820 0 0 {name=l162 lab=q1_n}
+T {first stage, D tied high} 40 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1820 0 0 {name=Ntm
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 1790 0 0 {name=l165 lab=m}
+C {lab_pin.sym} 340 1850 0 0 {name=l166 lab=q1_n}
+C {lab_pin.sym} 300 1820 0 0 {name=l167 lab=CLKP}
+C {lab_pin.sym} 340 1820 0 0 {name=l168 lab=VSS}
+T {master open while CLKP high, minimum for a short setup} 260 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1820 0 0 {name=Ptm
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 1850 0 0 {name=l171 lab=m}
+C {lab_pin.sym} 660 1790 0 0 {name=l172 lab=q1_n}
+C {lab_pin.sym} 620 1820 0 0 {name=l173 lab=CLKN}
+C {lab_pin.sym} 660 1820 0 0 {name=l174 lab=VDD}
+T {master open while CLKP high, minimum for a short setup} 580 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1820 0 0 {name=Nrst
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 1790 0 0 {name=l177 lab=rst}
+C {lab_pin.sym} 980 1850 0 0 {name=l178 lab=VSS}
+C {lab_pin.sym} 940 1820 0 0 {name=l179 lab=RST_N}
+C {lab_pin.sym} 980 1820 0 0 {name=l180 lab=VSS}
+T {active-high clear} 900 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1820 0 0 {name=Prst
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 1850 0 0 {name=l183 lab=rst}
+C {lab_pin.sym} 1300 1790 0 0 {name=l184 lab=VDD}
+C {lab_pin.sym} 1260 1820 0 0 {name=l185 lab=RST_N}
+C {lab_pin.sym} 1300 1820 0 0 {name=l186 lab=VDD}
+T {active-high clear} 1220 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=Poma
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 1850 0 0 {name=l189 lab=mb}
+C {lab_pin.sym} 1620 1790 0 0 {name=l190 lab=p_om}
+C {lab_pin.sym} 1580 1820 0 0 {name=l191 lab=m}
+C {lab_pin.sym} 1620 1820 0 0 {name=l192 lab=VDD}
+T {rst holds mb at its reset value} 1540 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1820 0 0 {name=Pomb
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 1850 0 0 {name=l195 lab=p_om}
+C {lab_pin.sym} 1940 1790 0 0 {name=l196 lab=VDD}
+C {lab_pin.sym} 1900 1820 0 0 {name=l197 lab=rst}
+C {lab_pin.sym} 1940 1820 0 0 {name=l198 lab=VDD}
+T {rst holds mb at its reset value} 1860 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1820 0 0 {name=Noma
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 1790 0 0 {name=l201 lab=mb}
+C {lab_pin.sym} 2260 1850 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 2220 1820 0 0 {name=l203 lab=m}
+C {lab_pin.sym} 2260 1820 0 0 {name=l204 lab=VSS}
+T {rst holds mb at its reset value} 2180 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=Nomb
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2050 0 0 {name=l207 lab=mb}
+C {lab_pin.sym} 20 2110 0 0 {name=l208 lab=VSS}
+C {lab_pin.sym} -20 2080 0 0 {name=l209 lab=rst}
+C {lab_pin.sym} 20 2080 0 0 {name=l210 lab=VSS}
+T {rst holds mb at its reset value} -60 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2080 0 0 {name=Pkma
+l=0.13u
+w=0.45u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.153e-12 ad=0.153e-12 ps=1.58u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 2110 0 0 {name=l213 lab=t_kmp}
+C {lab_pin.sym} 340 2050 0 0 {name=l214 lab=VDD}
+C {lab_pin.sym} 300 2080 0 0 {name=l215 lab=mb}
+C {lab_pin.sym} 340 2080 0 0 {name=l216 lab=VDD}
+T {keeper, minimum drive} 260 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2080 0 0 {name=Pkmb
+l=0.13u
+w=0.45u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.153e-12 ad=0.153e-12 ps=1.58u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 2110 0 0 {name=l219 lab=m}
+C {lab_pin.sym} 660 2050 0 0 {name=l220 lab=t_kmp}
+C {lab_pin.sym} 620 2080 0 0 {name=l221 lab=CLKP}
+C {lab_pin.sym} 660 2080 0 0 {name=l222 lab=VDD}
+T {keeper, minimum drive} 580 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2080 0 0 {name=Nkmb
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 2050 0 0 {name=l225 lab=m}
+C {lab_pin.sym} 980 2110 0 0 {name=l226 lab=t_kmn}
+C {lab_pin.sym} 940 2080 0 0 {name=l227 lab=CLKN}
+C {lab_pin.sym} 980 2080 0 0 {name=l228 lab=VSS}
+T {keeper, minimum drive} 900 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2080 0 0 {name=Nkma
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 2050 0 0 {name=l231 lab=t_kmn}
+C {lab_pin.sym} 1300 2110 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 1260 2080 0 0 {name=l233 lab=mb}
+C {lab_pin.sym} 1300 2080 0 0 {name=l234 lab=VSS}
+T {keeper, minimum drive} 1220 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2080 0 0 {name=Nts
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 2050 0 0 {name=l237 lab=sl}
+C {lab_pin.sym} 1620 2110 0 0 {name=l238 lab=mb}
+C {lab_pin.sym} 1580 2080 0 0 {name=l239 lab=CLKN}
+C {lab_pin.sym} 1620 2080 0 0 {name=l240 lab=VSS}
+T {slave open while CLKP low} 1540 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2080 0 0 {name=Pts
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 2110 0 0 {name=l243 lab=sl}
+C {lab_pin.sym} 1940 2050 0 0 {name=l244 lab=mb}
+C {lab_pin.sym} 1900 2080 0 0 {name=l245 lab=CLKP}
+C {lab_pin.sym} 1940 2080 0 0 {name=l246 lab=VDD}
+T {slave open while CLKP low} 1860 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2080 0 0 {name=Nasa
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 2050 0 0 {name=l249 lab=so}
+C {lab_pin.sym} 2260 2110 0 0 {name=l250 lab=n_as}
+C {lab_pin.sym} 2220 2080 0 0 {name=l251 lab=sl}
+C {lab_pin.sym} 2260 2080 0 0 {name=l252 lab=VSS}
+T {RST_N low sets so at once} 2180 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=Nasb
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2310 0 0 {name=l255 lab=n_as}
+C {lab_pin.sym} 20 2370 0 0 {name=l256 lab=VSS}
+C {lab_pin.sym} -20 2340 0 0 {name=l257 lab=RST_N}
+C {lab_pin.sym} 20 2340 0 0 {name=l258 lab=VSS}
+T {RST_N low sets so at once} -60 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2340 0 0 {name=Pasa
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 2370 0 0 {name=l261 lab=so}
+C {lab_pin.sym} 340 2310 0 0 {name=l262 lab=VDD}
+C {lab_pin.sym} 300 2340 0 0 {name=l263 lab=sl}
+C {lab_pin.sym} 340 2340 0 0 {name=l264 lab=VDD}
+T {RST_N low sets so at once} 260 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2340 0 0 {name=Pasb
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 2370 0 0 {name=l267 lab=so}
+C {lab_pin.sym} 660 2310 0 0 {name=l268 lab=VDD}
+C {lab_pin.sym} 620 2340 0 0 {name=l269 lab=RST_N}
+C {lab_pin.sym} 660 2340 0 0 {name=l270 lab=VDD}
+T {RST_N low sets so at once} 580 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2340 0 0 {name=Pksa
+l=0.13u
+w=0.45u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.153e-12 ad=0.153e-12 ps=1.58u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 2370 0 0 {name=l273 lab=t_ksp}
+C {lab_pin.sym} 980 2310 0 0 {name=l274 lab=VDD}
+C {lab_pin.sym} 940 2340 0 0 {name=l275 lab=so}
+C {lab_pin.sym} 980 2340 0 0 {name=l276 lab=VDD}
+T {keeper, minimum drive} 900 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2340 0 0 {name=Pksb
+l=0.13u
+w=0.45u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.153e-12 ad=0.153e-12 ps=1.58u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 2370 0 0 {name=l279 lab=sl}
+C {lab_pin.sym} 1300 2310 0 0 {name=l280 lab=t_ksp}
+C {lab_pin.sym} 1260 2340 0 0 {name=l281 lab=CLKN}
+C {lab_pin.sym} 1300 2340 0 0 {name=l282 lab=VDD}
+T {keeper, minimum drive} 1220 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2340 0 0 {name=Nksb
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 2310 0 0 {name=l285 lab=sl}
+C {lab_pin.sym} 1620 2370 0 0 {name=l286 lab=t_ksn}
+C {lab_pin.sym} 1580 2340 0 0 {name=l287 lab=CLKP}
+C {lab_pin.sym} 1620 2340 0 0 {name=l288 lab=VSS}
+T {keeper, minimum drive} 1540 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2340 0 0 {name=Nksa
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 2310 0 0 {name=l291 lab=t_ksn}
+C {lab_pin.sym} 1940 2370 0 0 {name=l292 lab=VSS}
+C {lab_pin.sym} 1900 2340 0 0 {name=l293 lab=so}
+C {lab_pin.sym} 1940 2340 0 0 {name=l294 lab=VSS}
+T {keeper, minimum drive} 1860 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2340 0 0 {name=Nb
+l=0.13u
+w=6u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 2310 0 0 {name=l297 lab=RSTS_N}
+C {lab_pin.sym} 2260 2370 0 0 {name=l298 lab=VSS}
+C {lab_pin.sym} 2220 2340 0 0 {name=l299 lab=so}
+C {lab_pin.sym} 2260 2340 0 0 {name=l300 lab=VSS}
+T {drives both dividers and 20 fF, about 80 fF} 2180 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Pb
+l=0.13u
+w=12u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=2.88e-12 ad=2.88e-12 ps=17.44u pd=17.44u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2630 0 0 {name=l303 lab=RSTS_N}
+C {lab_pin.sym} 20 2570 0 0 {name=l304 lab=VDD}
+C {lab_pin.sym} -20 2600 0 0 {name=l305 lab=so}
+C {lab_pin.sym} 20 2600 0 0 {name=l306 lab=VDD}
+T {drives both dividers and 20 fF, about 80 fF} -60 2650 0 0 0.2 0.2 {}
+T {Estimated wiring} -60 2860 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3120 0 0 {name=Cwck_1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 3090 0 0 {name=l310 lab=ck_1}
+C {lab_pin.sym} 0 3150 0 0 {name=l311 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 3120 0 0 {name=Cwckb_1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 320 3090 0 0 {name=l313 lab=ckb_1}
+C {lab_pin.sym} 320 3150 0 0 {name=l314 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 3120 0 0 {name=Cwck_2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 640 3090 0 0 {name=l316 lab=ck_2}
+C {lab_pin.sym} 640 3150 0 0 {name=l317 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 3120 0 0 {name=Cwckb_2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 3090 0 0 {name=l319 lab=ckb_2}
+C {lab_pin.sym} 960 3150 0 0 {name=l320 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1280 3120 0 0 {name=Cwck_3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1280 3090 0 0 {name=l322 lab=ck_3}
+C {lab_pin.sym} 1280 3150 0 0 {name=l323 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 3120 0 0 {name=Cwckb_3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 3090 0 0 {name=l325 lab=ckb_3}
+C {lab_pin.sym} 1600 3150 0 0 {name=l326 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1920 3120 0 0 {name=Cwq1_n model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1920 3090 0 0 {name=l328 lab=q1_n}
+C {lab_pin.sym} 1920 3150 0 0 {name=l329 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2240 3120 0 0 {name=Cwm model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2240 3090 0 0 {name=l331 lab=m}
+C {lab_pin.sym} 2240 3150 0 0 {name=l332 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 3380 0 0 {name=Cwmb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 3350 0 0 {name=l334 lab=mb}
+C {lab_pin.sym} 0 3410 0 0 {name=l335 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 3380 0 0 {name=Cwsl model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 320 3350 0 0 {name=l337 lab=sl}
+C {lab_pin.sym} 320 3410 0 0 {name=l338 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 3380 0 0 {name=Cwso model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 640 3350 0 0 {name=l340 lab=so}
+C {lab_pin.sym} 640 3410 0 0 {name=l341 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 3380 0 0 {name=Cwrst model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 3350 0 0 {name=l343 lab=rst}
+C {lab_pin.sym} 960 3410 0 0 {name=l344 lab=VSS}
