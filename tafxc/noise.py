@@ -283,29 +283,39 @@ def sense_variant(text, cell="tafxc_top", tia="tafxc_tia", paths=("i1p", "i1n", 
 
 # deck
 
-def grid(lo_hz=LO_HZ, harmonics=HARMONICS, if_hz=IF_HZ):
-    """One linear sweep from the IF in steps of twice the IF, and the index of every frequency the estimate reads."""
-    step = 2 * if_hz
-    wanted = {(lo, n): harmonic_frequency(n, lo, if_hz) for lo in lo_hz for n in harmonics}
-    index = {}
-    for key, frequency in wanted.items():
-        place = (frequency - if_hz) / step
-        if abs(place - round(place)) > 1e-6:
-            raise EstimateError(f"{frequency:g} Hz is off the sweep's grid of {step:g} Hz")
-        index[key] = int(round(place))
-    points = max(index.values()) + 1
-    return points, if_hz, if_hz + (points - 1) * step, index
+def sweeps(lo_hz=LO_HZ, harmonics=HARMONICS, if_hz=IF_HZ):
+    """Linear sweeps that hold every folded sideband, and where each one lies.
+
+    The sidebands of the harmonics 1, 5, 9 ... sit 4 LO apart above the IF, and those of 3, 7, 11 ... 4 LO apart below it,
+    so each LO needs two short sweeps. Every sweep starts from a fresh operating point, which costs far more than a point.
+    """
+    found, place = [], {}
+    for lo in lo_hz:
+        for first in (1, 3):
+            members = [n for n in harmonics if n % 4 == first]
+            if not members:
+                continue
+            frequencies = [harmonic_frequency(n, lo, if_hz) for n in members]
+            step = 4 * lo
+            for number, frequency in enumerate(frequencies):
+                if abs(frequency - (frequencies[0] + number * step)) > 1e-3 * step:
+                    raise EstimateError(f"harmonics {members} of {lo:g} Hz are not evenly spaced")
+            for number, n in enumerate(members):
+                place[lo, n] = (len(found), number)
+            found.append((len(members), frequencies[0], frequencies[-1]))
+    return found, place
 
 
 def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), modes=(("matched", None),)):
     lines = ["* tafxc noise estimate", *[f".include {path}" for path in includes], ".control", "set num_threads=1"]
     vectors = sorted(f"onoise_{device.vector}" for device in devices.values())
-    points, start, stop, index = grid(lo_hz, harmonics)
-    rf_places = sorted(set(index.values()))
+    rf_sweeps, _ = sweeps(lo_hz, harmonics)
 
-    def dump(tag, places):
+    def dump(tag, points):
+        lines.append("setplot previous" if points > 1 else "")
         lines.append(f"echo @@ {tag}")
-        items = [f"{vector}[{place}]" for place in places for vector in vectors]
+        # a one-point sweep leaves scalars, which ngspice refuses to index
+        items = [f"{vector}[{place}]" if points > 1 else vector for place in range(points) for vector in vectors]
         for first in range(0, len(items), 16):
             lines.append("print " + " ".join(items[first:first + 16]))
         lines.append("destroy all")
@@ -333,13 +343,16 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
             lines.append("destroy all")
         lines.append("alter @vrf[acmag] = 1")
 
-        # itemise the noise over one sweep for each output
-        for output in OUTPUTS_BB + OUTPUTS_RF:
-            lines.append(f"noise v({output}) vrf lin {points} {start:.9g} {stop:.9g} 1")
-            lines.append("setplot previous")
-            dump(f"sweep {mode} {output}", [0] if output in OUTPUTS_BB else rf_places)
+        # itemise the noise at the IF and on every folded sideband
+        for output in OUTPUTS_BB:
+            lines.append(f"noise v({output}) vrf lin 1 {IF_HZ:.9g} {IF_HZ:.9g} 1")
+            dump(f"sweep {mode} {output} if", 1)
+        for output in OUTPUTS_RF:
+            for number, (points, first, last) in enumerate(rf_sweeps):
+                lines.append(f"noise v({output}) vrf lin {points} {first:.9g} {last:.9g} 1")
+                dump(f"sweep {mode} {output} {number}", points)
     lines += ["echo @@ done", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(line for line in lines if line) + "\n"
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -348,7 +361,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
     """Noise powers, transimpedances and gate voltages from ngspice's log, each checked to be there."""
     wanted = {f"onoise_{device.vector}": name for name, device in devices.items()}
-    _, _, _, index = grid(lo_hz, harmonics)
+    _, place = sweeps(lo_hz, harmonics)
     blocks, tag = {}, None
     for line in text.splitlines():
         line = line.strip()
@@ -367,13 +380,15 @@ def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
             raise EstimateError(f"the log has no section {tag!r}")
         return blocks[tag]
 
-    def powers(tag, place):
+    def powers(tag, index):
         values = block(tag)
         found = {}
         for vector, name in wanted.items():
-            key = f"{vector}[{place}]"
+            key = f"{vector}[{index}]"
+            if key not in values and index == 0:
+                key = vector
             if key not in values:
-                raise EstimateError(f"section {tag!r} lacks the noise of {name} at point {place}")
+                raise EstimateError(f"section {tag!r} lacks the noise of {name} at point {index}")
             density = values[key]
             if not math.isfinite(density) or density < 0:
                 raise EstimateError(f"section {tag!r} gives {name} a noise of {density}")
@@ -395,8 +410,9 @@ def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
             if value is None or not value > 0 or not math.isfinite(value):
                 raise EstimateError(f"no transimpedance of receiver {receiver} in mode {mode}")
             transimpedance.append(value)
-        baseband = Point({output: powers(f"sweep {mode} {output}", 0) for output in OUTPUTS_BB})
-        rf = {lo: {n: Point({output: powers(f"sweep {mode} {output}", index[lo, n]) for output in OUTPUTS_RF}) for n in harmonics}
+        baseband = Point({output: powers(f"sweep {mode} {output} if", 0) for output in OUTPUTS_BB})
+        rf = {lo: {n: Point({output: powers(f"sweep {mode} {output} {place[lo, n][0]}", place[lo, n][1]) for output in OUTPUTS_RF})
+                   for n in harmonics}
               for lo in lo_hz}
         result[mode] = (gate_values, transimpedance, baseband, rf)
     return result

@@ -216,26 +216,28 @@ def test_gate_half_on_fails():
 def test_log_without_a_noise_source_fails():
     print("a log that lacks one device")
     devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
-    _, _, _, index = noise.grid()
+    found, _ = noise.sweeps()
     lines = ["@@ gates matched", "@@ zt matched 1", "zt1 = 1", "@@ zt matched 2", "zt2 = 1"]
     for output in noise.OUTPUTS_BB:
-        lines += [f"@@ sweep matched {output}", "onoise_rsrc[0] = 1e-9", "onoise_rbb[0] = 1e-9"]
+        lines += [f"@@ sweep matched {output} if", "onoise_rsrc[0] = 1e-9", "onoise_rbb[0] = 1e-9"]
     for output in noise.OUTPUTS_RF:
-        lines.append(f"@@ sweep matched {output}")
-        lines += [f"onoise_rsrc[{place}] = 1e-9" for place in sorted(set(index.values()))]
+        for number, (points, _, _) in enumerate(found):
+            lines.append(f"@@ sweep matched {output} {number}")
+            lines += [f"onoise_rsrc[{index}] = 1e-9" for index in range(points)]
     lines.append("@@ done")
     with pytest.raises(EstimateError, match="lacks the noise of rbb"):
         noise.parse_log("\n".join(lines), devices, ["matched"])
 
 
-def test_grid_holds_every_sideband():
-    print("sweep grid")
-    points, start, stop, index = noise.grid()
-    for (lo, n), place in index.items():
-        assert start + place * 2 * noise.IF_HZ == pytest.approx(noise.harmonic_frequency(n, lo))
-    assert stop == pytest.approx(14.99e9)
-    with pytest.raises(EstimateError):
-        noise.grid(lo_hz=(505e6,))
+def test_sweeps_hold_every_sideband():
+    print("sweeps of the folded sidebands")
+    found, place = noise.sweeps()
+    assert len(place) == len(noise.LO_HZ) * len(noise.HARMONICS)
+    for (lo, n), (number, index) in place.items():
+        points, first, last = found[number]
+        step = (last - first) / (points - 1) if points > 1 else 0.0
+        assert first + index * step == pytest.approx(noise.harmonic_frequency(n, lo))
+    assert max(last for _, _, last in found) == pytest.approx(14.99e9)
 
 
 def test_log_cut_short_fails():
