@@ -26,12 +26,13 @@ build:
 	mkdir -p build
 
 # typical-corner results of every bench
-results: netlists
+results: $(BENCHES:%=build/results/%.log)
+
+build/results/%.log: $(NETLISTS)
 	@mkdir -p build/results
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at typical"; \
-	  signoff sim signoff/tafxc.toml $$bench --corner typical 2>&1 | tee build/results/$$bench.log || exit 1; \
-	done
+	@echo "== $* at typical"
+	signoff sim signoff/tafxc.toml $* --corner typical 2>&1 | tee $@.part
+	@mv $@.part $@
 
 test: pytest signoff
 

@@ -45,88 +45,88 @@ T {active-high copy} 260 310 0 0 0.2 0.2 {}
 T {I latch, open while CK is high} -60 520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=Nti
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 750 0 0 {name=l25 lab=xi}
 C {lab_pin.sym} 20 810 0 0 {name=l26 lab=Q}
 C {lab_pin.sym} -20 780 0 0 {name=l27 lab=CK}
 C {lab_pin.sym} 20 780 0 0 {name=l28 lab=VSS}
-T {input TG, passes Q in time at 2.4 GHz slow_hot} -60 830 0 0 0.2 0.2 {}
+T {input TG, scaled with the latch for 2.2 GHz slow_hot} -60 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=Pti
 l=0.13u
-w=3u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=1.53e-12 ad=0.855e-12 ps=10.36u pd=5.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 810 0 0 {name=l31 lab=xi}
 C {lab_pin.sym} 340 750 0 0 {name=l32 lab=Q}
 C {lab_pin.sym} 300 780 0 0 {name=l33 lab=CKB}
 C {lab_pin.sym} 340 780 0 0 {name=l34 lab=VDD}
-T {input TG, passes Q in time at 2.4 GHz slow_hot} 260 830 0 0 0.2 0.2 {}
+T {input TG, scaled with the latch for 2.2 GHz slow_hot} 260 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=Naia
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 750 0 0 {name=l37 lab=I}
 C {lab_pin.sym} 660 810 0 0 {name=l38 lab=n_ai}
 C {lab_pin.sym} 620 780 0 0 {name=l39 lab=xi}
 C {lab_pin.sym} 660 780 0 0 {name=l40 lab=VSS}
-T {RSTN low sets I} 580 830 0 0 0.2 0.2 {}
+T {RSTN low sets I, drives the larger buffer} 580 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=Naib
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 750 0 0 {name=l43 lab=n_ai}
 C {lab_pin.sym} 980 810 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 940 780 0 0 {name=l45 lab=RSTN}
 C {lab_pin.sym} 980 780 0 0 {name=l46 lab=VSS}
-T {RSTN low sets I} 900 830 0 0 0.2 0.2 {}
+T {RSTN low sets I, drives the larger buffer} 900 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 780 0 0 {name=Paia
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 810 0 0 {name=l49 lab=I}
 C {lab_pin.sym} 1300 750 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 1260 780 0 0 {name=l51 lab=xi}
 C {lab_pin.sym} 1300 780 0 0 {name=l52 lab=VDD}
-T {RSTN low sets I} 1220 830 0 0 0.2 0.2 {}
+T {RSTN low sets I, drives the larger buffer} 1220 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=Paib
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 810 0 0 {name=l55 lab=I}
 C {lab_pin.sym} 1620 750 0 0 {name=l56 lab=VDD}
 C {lab_pin.sym} 1580 780 0 0 {name=l57 lab=RSTN}
 C {lab_pin.sym} 1620 780 0 0 {name=l58 lab=VDD}
-T {RSTN low sets I} 1540 830 0 0 0.2 0.2 {}
+T {RSTN low sets I, drives the larger buffer} 1540 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 780 0 0 {name=Pkia
 l=0.13u
 w=0.45u
@@ -186,12 +186,12 @@ T {keeper, minimum drive} 260 1090 0 0 0.2 0.2 {}
 T {Complement rail of the I latch, outside the loop} -60 1300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=Ntj
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1530 0 0 {name=l86 lab=xj}
 C {lab_pin.sym} 20 1590 0 0 {name=l87 lab=Qb}
@@ -200,12 +200,12 @@ C {lab_pin.sym} 20 1560 0 0 {name=l89 lab=VSS}
 T {same as ti} -60 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1560 0 0 {name=Ptj
 l=0.13u
-w=3u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=1.53e-12 ad=0.855e-12 ps=10.36u pd=5.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1590 0 0 {name=l92 lab=xj}
 C {lab_pin.sym} 340 1530 0 0 {name=l93 lab=Qb}
@@ -214,40 +214,40 @@ C {lab_pin.sym} 340 1560 0 0 {name=l95 lab=VDD}
 T {same as ti} 260 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1560 0 0 {name=Poja
 l=0.13u
-w=7u
-ng=2
+w=11.5u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.38e-12 ad=1.33e-12 ps=15.36u pd=7.76u
+as=2.76e-12 ad=2.76e-12 ps=16.77u pd=16.77u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1590 0 0 {name=l98 lab=Ib}
 C {lab_pin.sym} 660 1530 0 0 {name=l99 lab=p_oj}
 C {lab_pin.sym} 620 1560 0 0 {name=l100 lab=xj}
 C {lab_pin.sym} 660 1560 0 0 {name=l101 lab=VDD}
-T {wide PMOS matches the NAND fall} 580 1610 0 0 0.2 0.2 {}
+T {stacked, wide to match the NAND rise} 580 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1560 0 0 {name=Pojb
 l=0.13u
-w=7u
-ng=2
+w=11.5u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.38e-12 ad=1.33e-12 ps=15.36u pd=7.76u
+as=2.76e-12 ad=2.76e-12 ps=16.77u pd=16.77u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 1590 0 0 {name=l104 lab=p_oj}
 C {lab_pin.sym} 980 1530 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 940 1560 0 0 {name=l106 lab=rst}
 C {lab_pin.sym} 980 1560 0 0 {name=l107 lab=VDD}
-T {wide PMOS matches the NAND fall} 900 1610 0 0 0.2 0.2 {}
+T {stacked, wide to match the NAND rise} 900 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1560 0 0 {name=Noja
 l=0.13u
-w=3u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=1.53e-12 ad=0.855e-12 ps=10.36u pd=5.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 1530 0 0 {name=l110 lab=Ib}
 C {lab_pin.sym} 1300 1590 0 0 {name=l111 lab=VSS}
@@ -256,12 +256,12 @@ C {lab_pin.sym} 1300 1560 0 0 {name=l113 lab=VSS}
 T {wide PMOS matches the NAND fall} 1220 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=Nojb
 l=0.13u
-w=3u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=1.53e-12 ad=0.855e-12 ps=10.36u pd=5.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1530 0 0 {name=l116 lab=Ib}
 C {lab_pin.sym} 1620 1590 0 0 {name=l117 lab=VSS}
@@ -327,12 +327,12 @@ T {keeper, minimum drive} 260 1870 0 0 0.2 0.2 {}
 T {Q latch, open while CKB is high} -60 2080 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=Ntq
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2310 0 0 {name=l147 lab=xq}
 C {lab_pin.sym} 20 2370 0 0 {name=l148 lab=I}
@@ -341,12 +341,12 @@ C {lab_pin.sym} 20 2340 0 0 {name=l150 lab=VSS}
 T {same as ti} -60 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 2340 0 0 {name=Ptq
 l=0.13u
-w=3u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=1.53e-12 ad=0.855e-12 ps=10.36u pd=5.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 2370 0 0 {name=l153 lab=xq}
 C {lab_pin.sym} 340 2310 0 0 {name=l154 lab=I}
@@ -355,60 +355,60 @@ C {lab_pin.sym} 340 2340 0 0 {name=l156 lab=VDD}
 T {same as ti} 260 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=Naqa
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2310 0 0 {name=l159 lab=Qb}
 C {lab_pin.sym} 660 2370 0 0 {name=l160 lab=n_aq}
 C {lab_pin.sym} 620 2340 0 0 {name=l161 lab=xq}
 C {lab_pin.sym} 660 2340 0 0 {name=l162 lab=VSS}
-T {RSTN low clears Q} 580 2390 0 0 0.2 0.2 {}
+T {RSTN low clears Q, drives the larger buffer} 580 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2340 0 0 {name=Naqb
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 2310 0 0 {name=l165 lab=n_aq}
 C {lab_pin.sym} 980 2370 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 940 2340 0 0 {name=l167 lab=RSTN}
 C {lab_pin.sym} 980 2340 0 0 {name=l168 lab=VSS}
-T {RSTN low clears Q} 900 2390 0 0 0.2 0.2 {}
+T {RSTN low clears Q, drives the larger buffer} 900 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2340 0 0 {name=Paqa
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 2370 0 0 {name=l171 lab=Qb}
 C {lab_pin.sym} 1300 2310 0 0 {name=l172 lab=VDD}
 C {lab_pin.sym} 1260 2340 0 0 {name=l173 lab=xq}
 C {lab_pin.sym} 1300 2340 0 0 {name=l174 lab=VDD}
-T {RSTN low clears Q} 1220 2390 0 0 0.2 0.2 {}
+T {RSTN low clears Q, drives the larger buffer} 1220 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2340 0 0 {name=Paqb
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 2370 0 0 {name=l177 lab=Qb}
 C {lab_pin.sym} 1620 2310 0 0 {name=l178 lab=VDD}
 C {lab_pin.sym} 1580 2340 0 0 {name=l179 lab=RSTN}
 C {lab_pin.sym} 1620 2340 0 0 {name=l180 lab=VDD}
-T {RSTN low clears Q} 1540 2390 0 0 0.2 0.2 {}
+T {RSTN low clears Q, drives the larger buffer} 1540 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2340 0 0 {name=Pkqa
 l=0.13u
 w=0.45u
@@ -467,41 +467,41 @@ C {lab_pin.sym} 340 2600 0 0 {name=l204 lab=VSS}
 T {keeper, minimum drive} 260 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=Nq
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2570 0 0 {name=l207 lab=Q}
 C {lab_pin.sym} 660 2630 0 0 {name=l208 lab=VSS}
 C {lab_pin.sym} 620 2600 0 0 {name=l209 lab=Qb}
 C {lab_pin.sym} 660 2600 0 0 {name=l210 lab=VSS}
-T {closes the loop, drives two TGs} 580 2650 0 0 0.2 0.2 {}
+T {closes the loop in time at 2.2 GHz slow_hot} 580 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2600 0 0 {name=Pq
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 2630 0 0 {name=l213 lab=Q}
 C {lab_pin.sym} 980 2570 0 0 {name=l214 lab=VDD}
 C {lab_pin.sym} 940 2600 0 0 {name=l215 lab=Qb}
 C {lab_pin.sym} 980 2600 0 0 {name=l216 lab=VDD}
-T {closes the loop, drives two TGs} 900 2650 0 0 0.2 0.2 {}
+T {closes the loop in time at 2.2 GHz slow_hot} 900 2650 0 0 0.2 0.2 {}
 T {Complement rail of the Q latch} -60 2860 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=Ntr
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 3090 0 0 {name=l220 lab=xr}
 C {lab_pin.sym} 20 3150 0 0 {name=l221 lab=Ib}
@@ -510,12 +510,12 @@ C {lab_pin.sym} 20 3120 0 0 {name=l223 lab=VSS}
 T {same as ti} -60 3170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 3120 0 0 {name=Ptr
 l=0.13u
-w=3u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=1.53e-12 ad=0.855e-12 ps=10.36u pd=5.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 3150 0 0 {name=l226 lab=xr}
 C {lab_pin.sym} 340 3090 0 0 {name=l227 lab=Ib}
@@ -524,12 +524,12 @@ C {lab_pin.sym} 340 3120 0 0 {name=l229 lab=VDD}
 T {same as ti} 260 3170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 3120 0 0 {name=Pora
 l=0.13u
-w=7u
-ng=2
+w=11.5u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.38e-12 ad=1.33e-12 ps=15.36u pd=7.76u
+as=2.76e-12 ad=2.76e-12 ps=16.77u pd=16.77u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 3150 0 0 {name=l232 lab=Qd}
 C {lab_pin.sym} 660 3090 0 0 {name=l233 lab=p_or}
@@ -538,12 +538,12 @@ C {lab_pin.sym} 660 3120 0 0 {name=l235 lab=VDD}
 T {same as oj} 580 3170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 3120 0 0 {name=Porb
 l=0.13u
-w=7u
-ng=2
+w=11.5u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.38e-12 ad=1.33e-12 ps=15.36u pd=7.76u
+as=2.76e-12 ad=2.76e-12 ps=16.77u pd=16.77u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 3150 0 0 {name=l238 lab=p_or}
 C {lab_pin.sym} 980 3090 0 0 {name=l239 lab=VDD}
@@ -552,12 +552,12 @@ C {lab_pin.sym} 980 3120 0 0 {name=l241 lab=VDD}
 T {same as oj} 900 3170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3120 0 0 {name=Nora
 l=0.13u
-w=3u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=1.53e-12 ad=0.855e-12 ps=10.36u pd=5.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 3090 0 0 {name=l244 lab=Qd}
 C {lab_pin.sym} 1300 3150 0 0 {name=l245 lab=VSS}
@@ -566,12 +566,12 @@ C {lab_pin.sym} 1300 3120 0 0 {name=l247 lab=VSS}
 T {same as oj} 1220 3170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3120 0 0 {name=Norb
 l=0.13u
-w=3u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=1.53e-12 ad=0.855e-12 ps=10.36u pd=5.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 3090 0 0 {name=l250 lab=Qd}
 C {lab_pin.sym} 1620 3150 0 0 {name=l251 lab=VSS}
@@ -636,12 +636,12 @@ C {lab_pin.sym} 340 3380 0 0 {name=l277 lab=VSS}
 T {keeper, minimum drive} 260 3430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 3380 0 0 {name=Nqr
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 3350 0 0 {name=l280 lab=qr_dummy}
 C {lab_pin.sym} 660 3410 0 0 {name=l281 lab=VSS}
@@ -650,12 +650,12 @@ C {lab_pin.sym} 660 3380 0 0 {name=l283 lab=VSS}
 T {dummy load, matches Q on Qb} 580 3430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 3380 0 0 {name=Pqr
 l=0.13u
-w=4u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 3410 0 0 {name=l286 lab=qr_dummy}
 C {lab_pin.sym} 980 3350 0 0 {name=l287 lab=VDD}
@@ -665,201 +665,201 @@ T {dummy load, matches Q on Qb} 900 3430 0 0 0.2 0.2 {}
 T {Decode buffers} -60 3640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=Nui
 l=0.13u
-w=1.4u
+w=3.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.476e-12 ad=0.476e-12 ps=3.48u pd=3.48u
+as=1.088e-12 ad=1.088e-12 ps=7.08u pd=7.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 3870 0 0 {name=l293 lab=ui}
 C {lab_pin.sym} 20 3930 0 0 {name=l294 lab=VSS}
 C {lab_pin.sym} -20 3900 0 0 {name=l295 lab=I}
 C {lab_pin.sym} 20 3900 0 0 {name=l296 lab=VSS}
-T {smaller, delays the I edges to balance the phases} -60 3950 0 0 0.2 0.2 {}
+T {I side, trimmed against Q for equal phases} -60 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 3900 0 0 {name=Pui
 l=0.13u
-w=2.8u
-ng=1
+w=6.8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.952e-12 ad=0.952e-12 ps=6.28u pd=6.28u
+as=2.312e-12 ad=1.292e-12 ps=14.96u pd=7.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 3930 0 0 {name=l299 lab=ui}
 C {lab_pin.sym} 340 3870 0 0 {name=l300 lab=VDD}
 C {lab_pin.sym} 300 3900 0 0 {name=l301 lab=I}
 C {lab_pin.sym} 340 3900 0 0 {name=l302 lab=VDD}
-T {smaller, delays the I edges to balance the phases} 260 3950 0 0 0.2 0.2 {}
+T {I side, trimmed against Q for equal phases} 260 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 3900 0 0 {name=Nuj
 l=0.13u
-w=1.4u
+w=3.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.476e-12 ad=0.476e-12 ps=3.48u pd=3.48u
+as=1.088e-12 ad=1.088e-12 ps=7.08u pd=7.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 3870 0 0 {name=l305 lab=uj}
 C {lab_pin.sym} 660 3930 0 0 {name=l306 lab=VSS}
 C {lab_pin.sym} 620 3900 0 0 {name=l307 lab=Ib}
 C {lab_pin.sym} 660 3900 0 0 {name=l308 lab=VSS}
-T {smaller, delays the I edges to balance the phases} 580 3950 0 0 0.2 0.2 {}
+T {I side, trimmed against Q for equal phases} 580 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 3900 0 0 {name=Puj
 l=0.13u
-w=2.8u
-ng=1
+w=6.8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.952e-12 ad=0.952e-12 ps=6.28u pd=6.28u
+as=2.312e-12 ad=1.292e-12 ps=14.96u pd=7.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 3930 0 0 {name=l311 lab=uj}
 C {lab_pin.sym} 980 3870 0 0 {name=l312 lab=VDD}
 C {lab_pin.sym} 940 3900 0 0 {name=l313 lab=Ib}
 C {lab_pin.sym} 980 3900 0 0 {name=l314 lab=VDD}
-T {smaller, delays the I edges to balance the phases} 900 3950 0 0 0.2 0.2 {}
+T {I side, trimmed against Q for equal phases} 900 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3900 0 0 {name=Nuq
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 3870 0 0 {name=l317 lab=uq}
 C {lab_pin.sym} 1300 3930 0 0 {name=l318 lab=VSS}
 C {lab_pin.sym} 1260 3900 0 0 {name=l319 lab=Qb}
 C {lab_pin.sym} 1300 3900 0 0 {name=l320 lab=VSS}
-T {steep edges into the decode} 1220 3950 0 0 0.2 0.2 {}
+T {two NOR inputs, fanout about 5} 1220 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3900 0 0 {name=Puq
 l=0.13u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.72e-12 ad=1.52e-12 ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 3930 0 0 {name=l323 lab=uq}
 C {lab_pin.sym} 1620 3870 0 0 {name=l324 lab=VDD}
 C {lab_pin.sym} 1580 3900 0 0 {name=l325 lab=Qb}
 C {lab_pin.sym} 1620 3900 0 0 {name=l326 lab=VDD}
-T {steep edges into the decode} 1540 3950 0 0 0.2 0.2 {}
+T {two NOR inputs, fanout about 5} 1540 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 3900 0 0 {name=Nur
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1940 3870 0 0 {name=l329 lab=ur}
 C {lab_pin.sym} 1940 3930 0 0 {name=l330 lab=VSS}
 C {lab_pin.sym} 1900 3900 0 0 {name=l331 lab=Qd}
 C {lab_pin.sym} 1940 3900 0 0 {name=l332 lab=VSS}
-T {steep edges into the decode} 1860 3950 0 0 0.2 0.2 {}
+T {two NOR inputs, fanout about 5} 1860 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 3900 0 0 {name=Pur
 l=0.13u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+as=2.72e-12 ad=1.52e-12 ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 3930 0 0 {name=l335 lab=ur}
 C {lab_pin.sym} 2260 3870 0 0 {name=l336 lab=VDD}
 C {lab_pin.sym} 2220 3900 0 0 {name=l337 lab=Qd}
 C {lab_pin.sym} 2260 3900 0 0 {name=l338 lab=VDD}
-T {steep edges into the decode} 2180 3950 0 0 0.2 0.2 {}
+T {two NOR inputs, fanout about 5} 2180 3950 0 0 0.2 0.2 {}
 T {Phase decode and switch drivers} -60 4160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=Pp0a
 l=0.13u
-w=6u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 4450 0 0 {name=l342 lab=p0_n}
 C {lab_pin.sym} 20 4390 0 0 {name=l343 lab=p_p0}
 C {lab_pin.sym} -20 4420 0 0 {name=l344 lab=uq}
 C {lab_pin.sym} 20 4420 0 0 {name=l345 lab=VDD}
-T {slow rise keeps phases apart} -60 4470 0 0 0.2 0.2 {}
+T {stacked, wide to keep the rise short at slow_hot} -60 4470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 4420 0 0 {name=Pp0b
 l=0.13u
-w=6u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 4450 0 0 {name=l348 lab=p_p0}
 C {lab_pin.sym} 340 4390 0 0 {name=l349 lab=VDD}
 C {lab_pin.sym} 300 4420 0 0 {name=l350 lab=ui}
 C {lab_pin.sym} 340 4420 0 0 {name=l351 lab=VDD}
-T {slow rise keeps phases apart} 260 4470 0 0 0.2 0.2 {}
+T {stacked, wide to keep the rise short at slow_hot} 260 4470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 4420 0 0 {name=Np0a
 l=0.13u
-w=1.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 4390 0 0 {name=l354 lab=p0_n}
 C {lab_pin.sym} 660 4450 0 0 {name=l355 lab=VSS}
 C {lab_pin.sym} 620 4420 0 0 {name=l356 lab=uq}
 C {lab_pin.sym} 660 4420 0 0 {name=l357 lab=VSS}
-T {slow rise keeps phases apart} 580 4470 0 0 0.2 0.2 {}
+T {fanout about 7 into the first inverter} 580 4470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 4420 0 0 {name=Np0b
 l=0.13u
-w=1.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 4390 0 0 {name=l360 lab=p0_n}
 C {lab_pin.sym} 980 4450 0 0 {name=l361 lab=VSS}
 C {lab_pin.sym} 940 4420 0 0 {name=l362 lab=ui}
 C {lab_pin.sym} 980 4420 0 0 {name=l363 lab=VSS}
-T {slow rise keeps phases apart} 900 4470 0 0 0.2 0.2 {}
+T {fanout about 7 into the first inverter} 900 4470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4420 0 0 {name=Np01
 l=0.13u
-w=5u
+w=5.75u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.7e-12 ad=0.95e-12 ps=11.36u pd=5.76u
+as=1.955e-12 ad=1.093e-12 ps=12.86u pd=6.51u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 4390 0 0 {name=l366 lab=p0_b}
 C {lab_pin.sym} 1300 4450 0 0 {name=l367 lab=VSS}
 C {lab_pin.sym} 1260 4420 0 0 {name=l368 lab=p0_n}
 C {lab_pin.sym} 1300 4420 0 0 {name=l369 lab=VSS}
-T {weak NMOS delays each rise, so phases never overlap} 1220 4470 0 0 0.2 0.2 {}
+T {weak NMOS delays each rise, sets the phase gap} 1220 4470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 4420 0 0 {name=Pp01
 l=0.13u
-w=16u
-ng=4
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 4450 0 0 {name=l372 lab=p0_b}
 C {lab_pin.sym} 1620 4390 0 0 {name=l373 lab=VDD}
 C {lab_pin.sym} 1580 4420 0 0 {name=l374 lab=p0_n}
 C {lab_pin.sym} 1620 4420 0 0 {name=l375 lab=VDD}
-T {weak NMOS delays each rise, so phases never overlap} 1540 4470 0 0 0.2 0.2 {}
+T {fast fall, fanout 6 into the driver} 1540 4470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 4420 0 0 {name=Np02
 l=0.13u
 w=48u
@@ -888,96 +888,96 @@ C {lab_pin.sym} 2260 4390 0 0 {name=l385 lab=VDD}
 C {lab_pin.sym} 2220 4420 0 0 {name=l386 lab=p0_b}
 C {lab_pin.sym} 2260 4420 0 0 {name=l387 lab=VDD}
 T {drives 288 um of switch gate, about 0.5 pF} 2180 4470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4680 0 0 {name=Cp0 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 4680 0 0 {name=Cp0 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 4650 0 0 {name=l390 lab=p0_b}
 C {lab_pin.sym} 0 4710 0 0 {name=l391 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 4680 0 0 {name=Cnp0 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 4680 0 0 {name=Cnp0 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 320 4650 0 0 {name=l393 lab=p0_n}
 C {lab_pin.sym} 320 4710 0 0 {name=l394 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 4680 0 0 {name=Pp90a
 l=0.13u
-w=6u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 4710 0 0 {name=l396 lab=p90_n}
 C {lab_pin.sym} 660 4650 0 0 {name=l397 lab=p_p90}
 C {lab_pin.sym} 620 4680 0 0 {name=l398 lab=ui}
 C {lab_pin.sym} 660 4680 0 0 {name=l399 lab=VDD}
-T {slow rise keeps phases apart} 580 4730 0 0 0.2 0.2 {}
+T {stacked, wide to keep the rise short at slow_hot} 580 4730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 4680 0 0 {name=Pp90b
 l=0.13u
-w=6u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 4710 0 0 {name=l402 lab=p_p90}
 C {lab_pin.sym} 980 4650 0 0 {name=l403 lab=VDD}
 C {lab_pin.sym} 940 4680 0 0 {name=l404 lab=ur}
 C {lab_pin.sym} 980 4680 0 0 {name=l405 lab=VDD}
-T {slow rise keeps phases apart} 900 4730 0 0 0.2 0.2 {}
+T {stacked, wide to keep the rise short at slow_hot} 900 4730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4680 0 0 {name=Np90a
 l=0.13u
-w=1.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 4650 0 0 {name=l408 lab=p90_n}
 C {lab_pin.sym} 1300 4710 0 0 {name=l409 lab=VSS}
 C {lab_pin.sym} 1260 4680 0 0 {name=l410 lab=ui}
 C {lab_pin.sym} 1300 4680 0 0 {name=l411 lab=VSS}
-T {slow rise keeps phases apart} 1220 4730 0 0 0.2 0.2 {}
+T {fanout about 7 into the first inverter} 1220 4730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4680 0 0 {name=Np90b
 l=0.13u
-w=1.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 4650 0 0 {name=l414 lab=p90_n}
 C {lab_pin.sym} 1620 4710 0 0 {name=l415 lab=VSS}
 C {lab_pin.sym} 1580 4680 0 0 {name=l416 lab=ur}
 C {lab_pin.sym} 1620 4680 0 0 {name=l417 lab=VSS}
-T {slow rise keeps phases apart} 1540 4730 0 0 0.2 0.2 {}
+T {fanout about 7 into the first inverter} 1540 4730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 4680 0 0 {name=Np901
 l=0.13u
-w=5u
+w=5.75u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.7e-12 ad=0.95e-12 ps=11.36u pd=5.76u
+as=1.955e-12 ad=1.093e-12 ps=12.86u pd=6.51u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1940 4650 0 0 {name=l420 lab=p90_b}
 C {lab_pin.sym} 1940 4710 0 0 {name=l421 lab=VSS}
 C {lab_pin.sym} 1900 4680 0 0 {name=l422 lab=p90_n}
 C {lab_pin.sym} 1940 4680 0 0 {name=l423 lab=VSS}
-T {weak NMOS delays each rise, so phases never overlap} 1860 4730 0 0 0.2 0.2 {}
+T {weak NMOS delays each rise, sets the phase gap} 1860 4730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 4680 0 0 {name=Pp901
 l=0.13u
-w=16u
-ng=4
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 4710 0 0 {name=l426 lab=p90_b}
 C {lab_pin.sym} 2260 4650 0 0 {name=l427 lab=VDD}
 C {lab_pin.sym} 2220 4680 0 0 {name=l428 lab=p90_n}
 C {lab_pin.sym} 2260 4680 0 0 {name=l429 lab=VDD}
-T {weak NMOS delays each rise, so phases never overlap} 2180 4730 0 0 0.2 0.2 {}
+T {fast fall, fanout 6 into the driver} 2180 4730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4940 0 0 {name=Np902
 l=0.13u
 w=48u
@@ -1006,96 +1006,96 @@ C {lab_pin.sym} 340 4910 0 0 {name=l439 lab=VDD}
 C {lab_pin.sym} 300 4940 0 0 {name=l440 lab=p90_b}
 C {lab_pin.sym} 340 4940 0 0 {name=l441 lab=VDD}
 T {drives 288 um of switch gate, about 0.5 pF} 260 4990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 4940 0 0 {name=Cp90 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 4940 0 0 {name=Cp90 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 640 4910 0 0 {name=l444 lab=p90_b}
 C {lab_pin.sym} 640 4970 0 0 {name=l445 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 4940 0 0 {name=Cnp90 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 4940 0 0 {name=Cnp90 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 4910 0 0 {name=l447 lab=p90_n}
 C {lab_pin.sym} 960 4970 0 0 {name=l448 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 4940 0 0 {name=Pp180a
 l=0.13u
-w=6u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 4970 0 0 {name=l450 lab=p180_n}
 C {lab_pin.sym} 1300 4910 0 0 {name=l451 lab=p_p180}
 C {lab_pin.sym} 1260 4940 0 0 {name=l452 lab=ur}
 C {lab_pin.sym} 1300 4940 0 0 {name=l453 lab=VDD}
-T {slow rise keeps phases apart} 1220 4990 0 0 0.2 0.2 {}
+T {stacked, wide to keep the rise short at slow_hot} 1220 4990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 4940 0 0 {name=Pp180b
 l=0.13u
-w=6u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 4970 0 0 {name=l456 lab=p_p180}
 C {lab_pin.sym} 1620 4910 0 0 {name=l457 lab=VDD}
 C {lab_pin.sym} 1580 4940 0 0 {name=l458 lab=uj}
 C {lab_pin.sym} 1620 4940 0 0 {name=l459 lab=VDD}
-T {slow rise keeps phases apart} 1540 4990 0 0 0.2 0.2 {}
+T {stacked, wide to keep the rise short at slow_hot} 1540 4990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 4940 0 0 {name=Np180a
 l=0.13u
-w=1.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1940 4910 0 0 {name=l462 lab=p180_n}
 C {lab_pin.sym} 1940 4970 0 0 {name=l463 lab=VSS}
 C {lab_pin.sym} 1900 4940 0 0 {name=l464 lab=ur}
 C {lab_pin.sym} 1940 4940 0 0 {name=l465 lab=VSS}
-T {slow rise keeps phases apart} 1860 4990 0 0 0.2 0.2 {}
+T {fanout about 7 into the first inverter} 1860 4990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 4940 0 0 {name=Np180b
 l=0.13u
-w=1.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 4910 0 0 {name=l468 lab=p180_n}
 C {lab_pin.sym} 2260 4970 0 0 {name=l469 lab=VSS}
 C {lab_pin.sym} 2220 4940 0 0 {name=l470 lab=uj}
 C {lab_pin.sym} 2260 4940 0 0 {name=l471 lab=VSS}
-T {slow rise keeps phases apart} 2180 4990 0 0 0.2 0.2 {}
+T {fanout about 7 into the first inverter} 2180 4990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5200 0 0 {name=Np1801
 l=0.13u
-w=5u
+w=5.75u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.7e-12 ad=0.95e-12 ps=11.36u pd=5.76u
+as=1.955e-12 ad=1.093e-12 ps=12.86u pd=6.51u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 5170 0 0 {name=l474 lab=p180_b}
 C {lab_pin.sym} 20 5230 0 0 {name=l475 lab=VSS}
 C {lab_pin.sym} -20 5200 0 0 {name=l476 lab=p180_n}
 C {lab_pin.sym} 20 5200 0 0 {name=l477 lab=VSS}
-T {weak NMOS delays each rise, so phases never overlap} -60 5250 0 0 0.2 0.2 {}
+T {weak NMOS delays each rise, sets the phase gap} -60 5250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 5200 0 0 {name=Pp1801
 l=0.13u
-w=16u
-ng=4
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 5230 0 0 {name=l480 lab=p180_b}
 C {lab_pin.sym} 340 5170 0 0 {name=l481 lab=VDD}
 C {lab_pin.sym} 300 5200 0 0 {name=l482 lab=p180_n}
 C {lab_pin.sym} 340 5200 0 0 {name=l483 lab=VDD}
-T {weak NMOS delays each rise, so phases never overlap} 260 5250 0 0 0.2 0.2 {}
+T {fast fall, fanout 6 into the driver} 260 5250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 5200 0 0 {name=Np1802
 l=0.13u
 w=48u
@@ -1124,96 +1124,96 @@ C {lab_pin.sym} 980 5170 0 0 {name=l493 lab=VDD}
 C {lab_pin.sym} 940 5200 0 0 {name=l494 lab=p180_b}
 C {lab_pin.sym} 980 5200 0 0 {name=l495 lab=VDD}
 T {drives 288 um of switch gate, about 0.5 pF} 900 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 5200 0 0 {name=Cp180 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1280 5200 0 0 {name=Cp180 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1280 5170 0 0 {name=l498 lab=p180_b}
 C {lab_pin.sym} 1280 5230 0 0 {name=l499 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 5200 0 0 {name=Cnp180 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 5200 0 0 {name=Cnp180 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 5170 0 0 {name=l501 lab=p180_n}
 C {lab_pin.sym} 1600 5230 0 0 {name=l502 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 5200 0 0 {name=Pp270a
 l=0.13u
-w=6u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1940 5230 0 0 {name=l504 lab=p270_n}
 C {lab_pin.sym} 1940 5170 0 0 {name=l505 lab=p_p270}
 C {lab_pin.sym} 1900 5200 0 0 {name=l506 lab=uj}
 C {lab_pin.sym} 1940 5200 0 0 {name=l507 lab=VDD}
-T {slow rise keeps phases apart} 1860 5250 0 0 0.2 0.2 {}
+T {stacked, wide to keep the rise short at slow_hot} 1860 5250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 5200 0 0 {name=Pp270b
 l=0.13u
-w=6u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 5230 0 0 {name=l510 lab=p_p270}
 C {lab_pin.sym} 2260 5170 0 0 {name=l511 lab=VDD}
 C {lab_pin.sym} 2220 5200 0 0 {name=l512 lab=uq}
 C {lab_pin.sym} 2260 5200 0 0 {name=l513 lab=VDD}
-T {slow rise keeps phases apart} 2180 5250 0 0 0.2 0.2 {}
+T {stacked, wide to keep the rise short at slow_hot} 2180 5250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5460 0 0 {name=Np270a
 l=0.13u
-w=1.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 5430 0 0 {name=l516 lab=p270_n}
 C {lab_pin.sym} 20 5490 0 0 {name=l517 lab=VSS}
 C {lab_pin.sym} -20 5460 0 0 {name=l518 lab=uj}
 C {lab_pin.sym} 20 5460 0 0 {name=l519 lab=VSS}
-T {slow rise keeps phases apart} -60 5510 0 0 0.2 0.2 {}
+T {fanout about 7 into the first inverter} -60 5510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 5460 0 0 {name=Np270b
 l=0.13u
-w=1.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 5430 0 0 {name=l522 lab=p270_n}
 C {lab_pin.sym} 340 5490 0 0 {name=l523 lab=VSS}
 C {lab_pin.sym} 300 5460 0 0 {name=l524 lab=uq}
 C {lab_pin.sym} 340 5460 0 0 {name=l525 lab=VSS}
-T {slow rise keeps phases apart} 260 5510 0 0 0.2 0.2 {}
+T {fanout about 7 into the first inverter} 260 5510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 5460 0 0 {name=Np2701
 l=0.13u
-w=5u
+w=5.75u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.7e-12 ad=0.95e-12 ps=11.36u pd=5.76u
+as=1.955e-12 ad=1.093e-12 ps=12.86u pd=6.51u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 5430 0 0 {name=l528 lab=p270_b}
 C {lab_pin.sym} 660 5490 0 0 {name=l529 lab=VSS}
 C {lab_pin.sym} 620 5460 0 0 {name=l530 lab=p270_n}
 C {lab_pin.sym} 660 5460 0 0 {name=l531 lab=VSS}
-T {weak NMOS delays each rise, so phases never overlap} 580 5510 0 0 0.2 0.2 {}
+T {weak NMOS delays each rise, sets the phase gap} 580 5510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 5460 0 0 {name=Pp2701
 l=0.13u
-w=16u
-ng=4
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+as=5.76e-12 ad=4.56e-12 ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 5490 0 0 {name=l534 lab=p270_b}
 C {lab_pin.sym} 980 5430 0 0 {name=l535 lab=VDD}
 C {lab_pin.sym} 940 5460 0 0 {name=l536 lab=p270_n}
 C {lab_pin.sym} 980 5460 0 0 {name=l537 lab=VDD}
-T {weak NMOS delays each rise, so phases never overlap} 900 5510 0 0 0.2 0.2 {}
+T {fast fall, fanout 6 into the driver} 900 5510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 5460 0 0 {name=Np2702
 l=0.13u
 w=48u
@@ -1242,10 +1242,10 @@ C {lab_pin.sym} 1620 5430 0 0 {name=l547 lab=VDD}
 C {lab_pin.sym} 1580 5460 0 0 {name=l548 lab=p270_b}
 C {lab_pin.sym} 1620 5460 0 0 {name=l549 lab=VDD}
 T {drives 288 um of switch gate, about 0.5 pF} 1540 5510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 5460 0 0 {name=Cp270 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1920 5460 0 0 {name=Cp270 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1920 5430 0 0 {name=l552 lab=p270_b}
 C {lab_pin.sym} 1920 5490 0 0 {name=l553 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2240 5460 0 0 {name=Cnp270 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2240 5460 0 0 {name=Cnp270 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2240 5430 0 0 {name=l555 lab=p270_n}
 C {lab_pin.sym} 2240 5490 0 0 {name=l556 lab=VSS}
 T {Estimated wiring} -60 5720 0 0 0.4 0.4 {}

@@ -260,7 +260,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {lab_pin.sym} 280 10 0 0 {name=l53 lab=CMC}
 C {lab_pin.sym} 280 70 0 0 {name=l54 lab=TE}
-C {lab_pin.sym} 240 40 0 0 {name=l55 lab=VREF}
+C {lab_pin.sym} 240 40 0 0 {name=l55 lab=VREFF}
 C {lab_pin.sym} 280 40 0 0 {name=l56 lab=VSS}
 T {weak inv., matches MN5} 300 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 40 0 0 {name=MPD1
@@ -625,3 +625,23 @@ spiceprefix=X
 C {lab_pin.sym} 1280 1050 0 0 {name=l129 lab=CMS}
 C {lab_pin.sym} 1280 1110 0 0 {name=l130 lab=VSS}
 T {wire loads, estimated} 0 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 680 0 0 {name=RRF
+w=0.5u
+l=386u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 650 0 0 {name=l900 lab=VREF}
+C {lab_pin.sym} 1000 710 0 0 {name=l901 lab=VREFF}
+T {200 kohm and 4 pF keep reference noise off the input common mode} 1040 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 680 0 0 {name=CRF
+model=cap_cmim
+w=51.6e-6
+l=51.6e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 650 0 0 {name=l902 lab=VREFF}
+C {lab_pin.sym} 1200 710 0 0 {name=l903 lab=VSS}

@@ -143,6 +143,40 @@ print duty_p0_pct duty_p90_pct duty_p180_pct duty_p270_pct
 print lo_periods pulses_p0 pulses_p90 pulses_p180 pulses_p270
 print overlap_mv gap_min_ps idd_ma
 
+* measure the high times at a 2.2 GHz clock, the slow_hot target
+echo "tafxc_lo: transient at a 2.2 GHz clock"
+alterparam fghz = 2.2
+reset
+tran 2p 12n 0 5p
+meas tran s0 when v(p0)=vh rise=1 td=8n
+meas tran e0 when v(p0)=vh fall=1 td=s0
+meas tran s90 when v(p90)=vh rise=1 td=8n
+meas tran e90 when v(p90)=vh fall=1 td=s90
+meas tran s180 when v(p180)=vh rise=1 td=8n
+meas tran e180 when v(p180)=vh fall=1 td=s180
+meas tran s270 when v(p270)=vh rise=1 td=8n
+meas tran e270 when v(p270)=vh fall=1 td=s270
+let high22_p0_ps = (e0 - s0)*1e12
+let high22_p90_ps = (e90 - s90)*1e12
+let high22_p180_ps = (e180 - s180)*1e12
+let high22_p270_ps = (e270 - s270)*1e12
+let win22 = time gt 8n
+let q1 = 0.5*(v(p0) + v(p90) - abs(v(p0) - v(p90)))*win22
+let q2 = 0.5*(v(p90) + v(p180) - abs(v(p90) - v(p180)))*win22
+let q3 = 0.5*(v(p180) + v(p270) - abs(v(p180) - v(p270)))*win22
+let q4 = 0.5*(v(p270) + v(p0) - abs(v(p270) - v(p0)))*win22
+let overlap22_mv = 1000*vecmax(q1)
+if 1000*vecmax(q2) gt overlap22_mv
+  let overlap22_mv = 1000*vecmax(q2)
+end
+if 1000*vecmax(q3) gt overlap22_mv
+  let overlap22_mv = 1000*vecmax(q3)
+end
+if 1000*vecmax(q4) gt overlap22_mv
+  let overlap22_mv = 1000*vecmax(q4)
+end
+print high22_p0_ps high22_p90_ps high22_p180_ps high22_p270_ps overlap22_mv
+
 * find the highest clock that still divides, with 10 ns runs
 echo "tafxc_lo: clock sweep"
 set fmax = 0
