@@ -13,7 +13,6 @@ set num_threads=1
 tran 5p 250n 0 5p
 let window = 100e-9
 let available = 6.3246e-3 / 2
-let supply = v(vdd)
 
 * demodulate the last IF period
 meas tran i1_c integ v(i1c) from=150n to=250n

@@ -22,6 +22,10 @@ meas tran im2_s integ v(i2s) from=150n to=250n
 let im3_1 = mag((2 / window) * (im1_c - j(im1_s)))
 let im3_2 = mag((2 / window) * (im2_c - j(im2_s)))
 
+* keep the IM3 amplitudes past the second run, whose plot hides these vectors
+set im3_1_value = "$&im3_1"
+set im3_2_value = "$&im3_2"
+
 * one tone at +10 MHz for the gain there
 alter @vtone1[sin] = [ 0 6.3246e-3 510e6 ]
 alter @vtone2[sin] = [ 0 0 530e6 ]
@@ -34,8 +38,8 @@ let gain1 = mag((2 / window) * (one1_c - j(one1_s))) / available
 let gain2 = mag((2 / window) * (one2_c - j(one2_s))) / available
 
 * refer IM3 to the input
-let iip3_1 = -40 + db(available * gain1 / im3_1) / 2
-let iip3_2 = -40 + db(available * gain2 / im3_2) / 2
+let iip3_1 = -40 + db(available * gain1 / $im3_1_value) / 2
+let iip3_2 = -40 + db(available * gain2 / $im3_2_value) / 2
 let gain1_db = db(gain1)
 let gain2_db = db(gain2)
 echo "gain10_db = $&gain1_db"

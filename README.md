@@ -20,7 +20,30 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, since no block is drawn yet, and from one `signoff run signoff/tafxc.toml` of
+the design at commit b58e4fc on 2026-12-21. The NF figures are estimates (see below) and give the worst of the 100 MHz,
+500 MHz and 1 GHz LO. In that run the iip3 and band decks printed their figures but also stopped on a control line that
+has been mended since, so signoff voided those runs. The values below are what those same simulations printed.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 3.26 | 2.02 | 3.06 | 2.70 | open |
+| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 9.46 | 8.97 | 11.48 | 7.27 | open |
+| S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.67 | −10.27 | −10.38 | −10.75 | met on the schematic core |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 26.0 | 24.0 | 23.4 | 28.2 | open at slow_hot |
+| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 2.09 | | | | open |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −1.7 | −3.1 | −0.8 | +0.5 | met |
+| Supply current, 1 GHz LO | ≤ 45 mA | 25.9 | | | | met |
+| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 39.3 | 37.7 | 33.2 | 40.7 | met |
+| Phase between the receivers' I outputs (own row) | ±10° | 0.0 | 0.0 | 0.0 | 0.0 | met |
+| Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.50 | 0.67 | 0.45 | 0.54 | met |
+| SFDR after 1000 averages (stretch, model) | ≥ 65 dB | | | | | no model yet |
+
+The gain and IIP3 columns give the worse receiver and path. Over the eight mismatch samples the phase between the
+receivers stays within −1.6° and +1.3°.
+
+One gain transient of 250 ns took 15.8 minutes at typical and 16.1 at fast_cold, with eight runs side by side on
+8 cores. The spec check of a whole `signoff run` took 60 minutes there, against the 30 minutes that CI aims at.
 
 ## Getting started
 
@@ -60,15 +83,27 @@ the LO generators, the clock block and the bias.
 | Cell | Per | Function |
 |---|---|---|
 | tafxc_lnta | receiver | Balun LNTA. A common-gate NMOS on RFIN drives RF+, a cascoded inverter common-source stage AC-coupled from RFIN drives RF−. Each output has a PMOS source set by its own slow error amplifier. Both outputs reach the mixer through 10 pF |
-| tafxc_mixer | receiver | Eight NMOS switches at minimum length |
-| tafxc_tia | 2 per receiver | Two-stage Miller TIA with a PMOS input pair, Rf of 1.1 kΩ with Cf for a 40 MHz pole, output common mode at 0.5 V |
+| tafxc_mixer | receiver | Eight NMOS switches of 144 µm at minimum length |
+| tafxc_tia | 2 per receiver | Two-stage Miller TIA with a PMOS input pair, Rf of 1.1 kΩ with Cf for a 40 MHz pole, output common mode at 0.5 V from a reference filtered at 200 kHz |
 | tafxc_lo | receiver | Static divide-by-2 reset to I = 1, Q = 0, NOR gating and tapered drivers |
 | tafxc_clk | shared | Clock receiver, and the reset synchroniser: the kit flip-flop `sg13g2_dfrbp_1`, then a transistor flip-flop that releases on the falling clock edge |
-| tafxc_bias | shared | Constant-gm loop against an rppd for the LNTA currents, mirrors from IBIAS for the TIAs and error amplifiers |
+| tafxc_bias | shared | Constant-gm loop against an rppd for the LNTA currents (50 µA into each LNTA), mirrors from IBIAS for the TIAs and error amplifiers |
 
 The reset release is timed against the falling edge of the divider clock because the rising edge decides the
 divider phase. A release near the falling edge gives the same divider state on either side of the edge, so both
 receivers always leave reset in the same LO phase.
+
+The noise budget rests on the excess noise factor γ and the transit frequency of the two LNTA transconductors. The
+table gives them at their bias, from `benches/blocks/tafxc_lnta_device.sp` at the typical corner (schematic devices).
+The common-source PMOS is the noisiest device of the LNTA, and the plan's γ ≤ 1.0 for the common-source stage is not
+reached.
+
+| Device | γ | fT |
+|---|---|---|
+| common-gate NMOS (100/0.13 µm, 0.56 mA) | 0.79 | 11.7 GHz |
+| common-source stage, NMOS and PMOS together | 1.24 | 17.7 GHz |
+| common-source NMOS alone | 0.84 | |
+| common-source PMOS alone | 1.71 | |
 
 ## Noise estimate
 
