@@ -312,7 +312,8 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
     rf_sweeps, _ = sweeps(lo_hz, harmonics)
 
     def dump(tag, points):
-        lines.append("setplot previous" if points > 1 else "")
+        if points > 1:
+            lines.append("setplot previous")
         lines.append(f"echo @@ {tag}")
         # a one-point sweep leaves scalars, which ngspice refuses to index
         items = [f"{vector}[{place}]" if points > 1 else vector for place in range(points) for vector in vectors]
@@ -352,7 +353,7 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
                 lines.append(f"noise v({output}) vrf lin {points} {first:.9g} {last:.9g} 1")
                 dump(f"sweep {mode} {output} {number}", points)
     lines += ["echo @@ done", ".endc", ".end", ""]
-    return "\n".join(line for line in lines if line) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
