@@ -7,9 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tafxc_lnta tafxc_mixer tafxc_tia tafxc_lo tafxc_clk tafxc_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := noise s11 gain iip3 band
+BENCHES := noise s11 gain iip3 band stability startup
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all netlists results test pytest signoff clean
+.PHONY: all netlists results blocks test pytest signoff clean
 
 all: results
 
@@ -32,6 +33,16 @@ build/results/%.log: $(NETLISTS)
 	@mkdir -p build/results
 	@echo "== $* at typical"
 	signoff sim signoff/tafxc.toml $* --corner typical 2>&1 | tee $@.part
+	@mv $@.part $@
+
+# block testbenches at the typical corner, with the kit's own start-up file
+blocks: $(BLOCK_BENCHES:benches/blocks/%.sp=build/blocks/%.log)
+
+build/blocks/%.log: benches/blocks/%.sp $(NETLISTS)
+	@mkdir -p build/blocks
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/.spiceinit
+	@echo "== $* at typical"
+	cd benches/blocks && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/blocks ngspice -b $*.sp > $(CURDIR)/$@.part 2>&1
 	@mv $@.part $@
 
 test: pytest signoff

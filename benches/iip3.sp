@@ -14,11 +14,11 @@ let window = 100e-9
 let available = 6.3246e-3 / 2
 
 * two tones at +20 and +30 MHz, IM3 at +10 MHz
-tran 5p 250n 0 5p
-meas tran im1_c integ v(i1c) from=150n to=250n
-meas tran im1_s integ v(i1s) from=150n to=250n
-meas tran im2_c integ v(i2c) from=150n to=250n
-meas tran im2_s integ v(i2s) from=150n to=250n
+tran 10p 140n 0 10p
+meas tran im1_c integ v(i1c) from=40n to=140n
+meas tran im1_s integ v(i1s) from=40n to=140n
+meas tran im2_c integ v(i2c) from=40n to=140n
+meas tran im2_s integ v(i2s) from=40n to=140n
 let im3_1 = mag((2 / window) * (im1_c - j(im1_s)))
 let im3_2 = mag((2 / window) * (im2_c - j(im2_s)))
 
@@ -29,11 +29,11 @@ set im3_2_value = "$&im3_2"
 * one tone at +10 MHz for the gain there
 alter @vtone1[sin] = [ 0 6.3246e-3 510e6 ]
 alter @vtone2[sin] = [ 0 0 530e6 ]
-tran 5p 250n 0 5p
-meas tran one1_c integ v(i1c) from=150n to=250n
-meas tran one1_s integ v(i1s) from=150n to=250n
-meas tran one2_c integ v(i2c) from=150n to=250n
-meas tran one2_s integ v(i2s) from=150n to=250n
+tran 10p 140n 0 10p
+meas tran one1_c integ v(i1c) from=40n to=140n
+meas tran one1_s integ v(i1s) from=40n to=140n
+meas tran one2_c integ v(i2c) from=40n to=140n
+meas tran one2_s integ v(i2s) from=40n to=140n
 let gain1 = mag((2 / window) * (one1_c - j(one1_s))) / available
 let gain2 = mag((2 / window) * (one2_c - j(one2_s))) / available
 

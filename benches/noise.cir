@@ -29,10 +29,10 @@ xadc2i o2ip o2in 0 tafxc_adc
 xadc2q o2qp o2qn 0 tafxc_adc
 
 * current into each P0 TIA pair
-vs1p c1p t1p 0
-vs1n c1n t1n 0
-vs2p c2p t2p 0
-vs2n c2n t2n 0
+vs1p c1p t1p dc 0 ac 0
+vs1n c1n t1n dc 0 ac 0
+vs2p c2p t2p dc 0 ac 0
+vs2n c2n t2n dc 0 ac 0
 izt1 c1n c1p dc 0 ac 0
 izt2 c2n c2p dc 0 ac 0
 
@@ -42,4 +42,7 @@ brf2 rf2 0 v = i(vs2p) - i(vs2n)
 brfsum rfsum 0 v = v(rf1) + v(rf2)
 bbb1 bb1 0 v = v(o1ip) - v(o1in)
 bbb2 bb2 0 v = v(o2ip) - v(o2in)
-bbbsum bbsum 0 v = v(bb1) + v(bb2)
+
+* differential voltage at each receiver's I mixer port
+bd1 d1 0 v = v(c1p) - v(c1n)
+bd2 d2 0 v = v(c2p) - v(c2n)

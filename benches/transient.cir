@@ -1,14 +1,14 @@
 * transient testbench around tafxc_top
 
-.include /work/main/benches/adc.cir
+.include adc.cir
 
 * supply, bias and mode
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vmode mode 0 {vdd}
 
-* reset held through the operating point, released at 20 ns
-vrst rsts 0 pwl(0 0 20n 0 20.03n {vdd})
+* reset held through the operating point, released at 10 ns
+vrst rsts 0 pwl(0 0 10n 0 10.03n {vdd})
 rrst rsts rst_n 50
 
 * clock at twice the LO through 50 ohm with 30 ps edges

@@ -16,10 +16,13 @@ HARMONICS = (1, 3, 5, 7, 9, 11, 13, 15)
 CONVERSION = math.sqrt(2) / math.pi
 FLAT_FOLDING = math.pi ** 2 / 8
 OUTPUTS_RF = ("rf1", "rf2", "rfsum")
-OUTPUTS_BB = ("bb1", "bb2", "bbsum")
-BASEBAND_CELLS = ("tafxc_tia", "tafxc_mixer")
+OUTPUTS_BB = ("bb1", "bb2", "d1", "d2", "m1r", "m1i", "m2r", "m2i")
+RF_CELLS = ("tafxc_lnta", "tafxc_bias", "tafxc_lo", "tafxc_clk")
 SOURCE = "rsrc"
 GATE_TOLERANCE = 0.05
+MIX = 10.0
+INJECT = {1: ("vs1p", "vs1n"), 2: ("vs2p", "vs2n")}
+CONTRIBUTORS = 10
 
 # noisy kit devices and the name of the element inside each
 KIT_NOISY = {
@@ -74,48 +77,96 @@ def db(factor):
     return 10 * math.log10(factor)
 
 
-def noise_factor(rf, baseband, devices, temp_c, transimpedance, receiver):
-    """Noise factor of one receiver, or of the crosscorrelated pair when receiver is None.
+def noise_factor(rf, baseband, devices, temp_c, transimpedance, receiver, coupling=(0, 0)):
+    """Noise factor of one receiver, or of the crosscorrelated pair when receiver is None."""
+    return sum(contributions(rf, baseband, devices, temp_c, transimpedance, receiver, coupling).values())
 
-    rf maps each harmonic to its Point, baseband is the Point at the IF, and transimpedance gives |Z_T| of each receiver,
-    the IF output per unit of differential current into its TIA inputs.
+
+def contributions(rf, baseband, devices, temp_c, transimpedance, receiver, coupling=(0, 0)):
+    """Each device's share of the noise factor of one receiver, or of the pair when receiver is None.
+
+    rf maps each harmonic to its Point, baseband is the Point at the IF, and transimpedance gives Z_T of each receiver,
+    the IF output per unit of differential current into its TIA inputs. coupling gives, for each receiver, the IF output
+    of the other receiver per volt of differential baseband voltage at its own mixer port (see coupling_of).
+    The unsimulated harmonics are bounded by the last one's level of all devices together, and that bound is shared
+    among the devices in proportion to their own last level.
     """
     kelvin = temp_c + 273.15
     if kelvin <= 0:
         raise EstimateError(f"temperature {temp_c} C is below absolute zero")
     if 1 not in rf:
         raise EstimateError("the fundamental was not simulated")
-
-    def term(point, device, outputs):
-        if receiver is None:
-            return point.cross(device, *outputs)
-        return point.power(device, outputs[receiver - 1])
-
-    if receiver is None:
-        gain_rf = CONVERSION ** 2 * transimpedance[0] * transimpedance[1]
-    else:
-        gain_rf = CONVERSION ** 2 * transimpedance[receiver - 1] ** 2
-
-    # sum each harmonic, then bound the ones not simulated by the last one's level
-    source_scale = T0 / kelvin
-    rf_devices = [name for name, device in devices.items() if not device.baseband]
     harmonics = sorted(rf)
-    level = {}
-    for harmonic in harmonics:
-        total = sum(term(rf[harmonic], name, OUTPUTS_RF) for name in rf_devices if name != SOURCE)
-        total += term(rf[harmonic], SOURCE, OUTPUTS_RF) * source_scale
-        level[harmonic] = total
-    folded = sum(level[n] / n ** 2 for n in harmonics)
     last = harmonics[-1]
     if harmonics != list(range(1, last + 1, 2)):
         raise EstimateError(f"harmonics {harmonics} leave odd ones out")
-    tail = max(level[last], 0.0) * folding_left(last)
 
-    quiet = sum(term(baseband, name, OUTPUTS_BB) for name, device in devices.items() if device.baseband)
-    signal = term(rf[1], SOURCE, OUTPUTS_RF) * source_scale
+    def term(point, device):
+        if receiver is None:
+            return point.cross(device, *OUTPUTS_RF)
+        return point.power(device, OUTPUTS_RF[receiver - 1])
+
+    zt = [abs(value) for value in transimpedance]
+    if receiver is None:
+        gain_rf = CONVERSION ** 2 * zt[0] * zt[1]
+    else:
+        gain_rf = CONVERSION ** 2 * zt[receiver - 1] ** 2
+
+    # fold each RF-side device over the harmonics, the source at 290 K
+    source_scale = T0 / kelvin
+    shares = {}
+    for name, device in devices.items():
+        if device.baseband:
+            continue
+        scale = source_scale if name == SOURCE else 1.0
+        shares[name] = [term(rf[n], name) * scale for n in harmonics]
+    level_last = sum(levels[-1] for levels in shares.values())
+    tail = max(level_last, 0.0) * folding_left(last)
+    signal = shares[SOURCE][0] if SOURCE in shares else 0.0
     if not signal > 0:
         raise EstimateError("the source's own noise does not reach the output")
-    return ((folded + tail) * gain_rf + quiet) / (signal * gain_rf)
+
+    found = {}
+    for name, levels in shares.items():
+        folded = sum(level / n ** 2 for level, n in zip(levels, harmonics))
+        own_tail = tail * levels[-1] / level_last if level_last else 0.0
+        found[name] = (folded + own_tail) / signal
+
+    # baseband devices at the IF, and on their way into the other receiver
+    for name, device in devices.items():
+        if not device.baseband:
+            continue
+        if receiver is None:
+            value = baseband_cross(baseband, name, coupling)
+        else:
+            value = baseband.power(name, OUTPUTS_BB[receiver - 1])
+        found[name] = value / (signal * gain_rf)
+    return found
+
+
+def baseband_cross(point, device, coupling):
+    """Correlated output power of a baseband-side device, with only its differential port voltage crossing over.
+
+    The device's own receiver is the one whose output it reaches more. At the IF it gives that output H_o and puts
+    H_d across its own mixer port. In the running mixer only that differential voltage reaches the other receiver,
+    through the RF sidebands, as coupling[own] * H_d. The cross term is Re(H_o * conj(coupling * H_d)).
+    """
+    own = 1 if point.power(device, "bb1") >= point.power(device, "bb2") else 2
+    output, port = point.power(device, f"bb{own}"), point.power(device, f"d{own}")
+    real = (point.power(device, f"m{own}r") - output - MIX ** 2 * port) / (2 * MIX)
+    imaginary = (point.power(device, f"m{own}i") - output - MIX ** 2 * port) / (2 * MIX)
+    product = complex(real, imaginary)
+    return (product * complex(coupling[own - 1]).conjugate()).real
+
+
+def coupling_of(transfer_upper, transfer_lower, transimpedance_other):
+    """IF output of the other receiver per volt of differential IF voltage at one receiver's I mixer port.
+
+    The running mixer puts sqrt(2)/pi of that voltage on each RF sideband of its LO, the other receiver's LNTA and
+    switches take it from RF to current with the held-phase transfers of both sidebands, and its mixer folds each
+    sideband back with sqrt(2)/pi. The lower sideband comes back conjugated.
+    """
+    return CONVERSION ** 2 * transimpedance_other * (complex(transfer_upper) + complex(transfer_lower).conjugate())
 
 
 def worst(figures):
@@ -217,8 +268,8 @@ def devices_of(elements, subcircuits):
 
 
 def _baseband(cells):
-    """Devices of the TIAs and switches, and the bench's own loads, act at the IF."""
-    return any(cell in BASEBAND_CELLS for cell in cells) or not any(cell.startswith("tafxc_") for cell in cells)
+    """Devices outside the LNTA, bias and LO cells act at the IF: TIAs, switches and the bench's own loads."""
+    return not any(cell in RF_CELLS for cell in cells)
 
 
 def top_elements(text):
@@ -306,10 +357,36 @@ def sweeps(lo_hz=LO_HZ, harmonics=HARMONICS, if_hz=IF_HZ):
     return found, place
 
 
+def transfer_frequencies(lo_hz=LO_HZ, if_hz=IF_HZ):
+    """One linear AC sweep, in steps of the IF, that holds both first sidebands of every LO."""
+    wanted = sorted({lo + side * if_hz for lo in lo_hz for side in (-1, 1)})
+    first, last = wanted[0], wanted[-1]
+    points = int(round((last - first) / if_hz)) + 1
+    place = {}
+    for frequency in wanted:
+        index = (frequency - first) / if_hz
+        if abs(index - round(index)) > 1e-6:
+            raise EstimateError(f"sideband {frequency:g} Hz is off the IF grid")
+        place[frequency] = int(round(index))
+    return points, first, last, place
+
+
 def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), modes=(("matched", None),)):
-    lines = ["* tafxc noise estimate", *[f".include {path}" for path in includes], ".control", "set num_threads=1"]
+    lines = ["* tafxc noise estimate", *[f".include {path}" for path in includes]]
+
+    # noiseless views of each receiver's output plus its port voltage, and plus its port voltage turned by 90 degrees
+    for receiver in (1, 2):
+        lines += [
+            f"eturn{receiver} turn{receiver}a 0 d{receiver} 0 1",
+            f"vturn{receiver} turn{receiver}a turn{receiver}b 0",
+            f"cturn{receiver} turn{receiver}b 0 {1 / (2 * math.pi * IF_HZ):.12g}",
+            f"bmix{receiver}r m{receiver}r 0 v = v(bb{receiver}) + {MIX:g} * v(d{receiver})",
+            f"bmix{receiver}i m{receiver}i 0 v = v(bb{receiver}) + {MIX:g} * i(vturn{receiver})",
+        ]
+    lines += [".control", "set num_threads=1", "set numdgt=12"]
     vectors = sorted(f"onoise_{device.vector}" for device in devices.values())
     rf_sweeps, _ = sweeps(lo_hz, harmonics)
+    points, first, last, place = transfer_frequencies(lo_hz)
 
     def dump(tag, points):
         if points > 1:
@@ -319,6 +396,16 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
         items = [f"{vector}[{place}]" if points > 1 else vector for place in range(points) for vector in vectors]
         for first in range(0, len(items), 16):
             lines.append("print " + " ".join(items[first:first + 16]))
+        lines.append("destroy all")
+
+    def transfers(tag, outputs):
+        lines.append(f"ac lin {points} {first:.9g} {last:.9g}")
+        lines.append(f"echo @@ {tag}")
+        for output in outputs:
+            for frequency, index in sorted(place.items()):
+                lines.append(f"let {output}_re_{index} = real(v({output})[{index}])")
+                lines.append(f"let {output}_im_{index} = imag(v({output})[{index}])")
+                lines.append(f"print {output}_re_{index} {output}_im_{index}")
         lines.append("destroy all")
 
     for mode, alter in modes:
@@ -337,21 +424,36 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
         for receiver in (1, 2):
             lines.append(f"alter @izt{receiver}[acmag] = 1")
             lines.append(f"ac lin 1 {IF_HZ:g} {IF_HZ:g}")
-            lines.append(f"let zt{receiver} = mag(v(bb{receiver}) / v(rf{receiver}))")
+            lines.append(f"let zt{receiver} = v(bb{receiver}) / v(rf{receiver})")
+            lines.append(f"let zt{receiver}_re = real(zt{receiver})")
+            lines.append(f"let zt{receiver}_im = imag(zt{receiver})")
             lines.append(f"echo @@ zt {mode} {receiver}")
-            lines.append(f"print zt{receiver}")
+            lines.append(f"print zt{receiver}_re zt{receiver}_im")
             lines.append(f"alter @izt{receiver}[acmag] = 0")
             lines.append("destroy all")
+
+        # a differential volt at one receiver's I port, on both sidebands, into the other receiver
+        for receiver in (1, 2):
+            positive, negative = INJECT[receiver]
+            lines.append(f"alter @{positive}[acmag] = 0.5")
+            lines.append(f"alter @{negative}[acmag] = 0.5")
+            lines.append(f"alter @{negative}[acphase] = 180")
+            transfers(f"port {mode} {receiver}", [f"rf{3 - receiver}", f"d{receiver}"])
+            lines.append(f"alter @{positive}[acmag] = 0")
+            lines.append(f"alter @{negative}[acmag] = 0")
         lines.append("alter @vrf[acmag] = 1")
+
+        # source to each receiver's TIA current, for the gain the estimate implies
+        transfers(f"gain {mode}", ["rf1", "rf2"])
 
         # itemise the noise at the IF and on every folded sideband
         for output in OUTPUTS_BB:
             lines.append(f"noise v({output}) vrf lin 1 {IF_HZ:.9g} {IF_HZ:.9g} 1")
             dump(f"sweep {mode} {output} if", 1)
         for output in OUTPUTS_RF:
-            for number, (points, first, last) in enumerate(rf_sweeps):
-                lines.append(f"noise v({output}) vrf lin {points} {first:.9g} {last:.9g} 1")
-                dump(f"sweep {mode} {output} {number}", points)
+            for number, (count, low, high) in enumerate(rf_sweeps):
+                lines.append(f"noise v({output}) vrf lin {count} {low:.9g} {high:.9g} 1")
+                dump(f"sweep {mode} {output} {number}", count)
     lines += ["echo @@ done", ".endc", ".end", ""]
     return "\n".join(lines) + "\n"
 
@@ -359,10 +461,22 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+@dataclass
+class Mode:
+    """What one mode of the estimate's session gave."""
+    gates: dict
+    transimpedance: list
+    baseband: Point
+    rf: dict
+    ports: dict = field(default_factory=dict)
+    gains: dict = field(default_factory=dict)
+
+
 def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
-    """Noise powers, transimpedances and gate voltages from ngspice's log, each checked to be there."""
+    """Noise powers, transfers and gate voltages from ngspice's log, each checked to be there."""
     wanted = {f"onoise_{device.vector}": name for name, device in devices.items()}
     _, place = sweeps(lo_hz, harmonics)
+    _, _, _, grid = transfer_frequencies(lo_hz)
     blocks, tag = {}, None
     for line in text.splitlines():
         line = line.strip()
@@ -380,6 +494,16 @@ def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
         if tag not in blocks:
             raise EstimateError(f"the log has no section {tag!r}")
         return blocks[tag]
+
+    def number(tag, key):
+        value = block(tag).get(key)
+        if value is None or not math.isfinite(value):
+            raise EstimateError(f"section {tag!r} lacks a value of {key}")
+        return value
+
+    def phasor(tag, output, frequency):
+        index = grid[frequency]
+        return complex(number(tag, f"{output}_re_{index}"), number(tag, f"{output}_im_{index}"))
 
     def powers(tag, index):
         values = block(tag)
@@ -407,15 +531,29 @@ def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
             gate_values[gate] = voltages[key]
         transimpedance = []
         for receiver in (1, 2):
-            value = block(f"zt {mode} {receiver}").get(f"zt{receiver}")
-            if value is None or not value > 0 or not math.isfinite(value):
+            tag = f"zt {mode} {receiver}"
+            value = complex(number(tag, f"zt{receiver}_re"), number(tag, f"zt{receiver}_im"))
+            if not abs(value) > 0:
                 raise EstimateError(f"no transimpedance of receiver {receiver} in mode {mode}")
             transimpedance.append(value)
+        ports = {}
+        for receiver in (1, 2):
+            tag = f"port {mode} {receiver}"
+            for lo in lo_hz:
+                sides = []
+                for side in (1, -1):
+                    frequency = lo + side * IF_HZ
+                    voltage = phasor(tag, f"d{receiver}", frequency)
+                    if not abs(voltage) > 0:
+                        raise EstimateError(f"no port voltage of receiver {receiver} at {frequency:g} Hz in mode {mode}")
+                    sides.append(phasor(tag, f"rf{3 - receiver}", frequency) / voltage)
+                ports[receiver, lo] = tuple(sides)
+        gains = {lo: tuple(phasor(f"gain {mode}", f"rf{receiver}", lo + IF_HZ) for receiver in (1, 2)) for lo in lo_hz}
         baseband = Point({output: powers(f"sweep {mode} {output} if", 0) for output in OUTPUTS_BB})
         rf = {lo: {n: Point({output: powers(f"sweep {mode} {output} {place[lo, n][0]}", place[lo, n][1]) for output in OUTPUTS_RF})
                    for n in harmonics}
               for lo in lo_hz}
-        result[mode] = (gate_values, transimpedance, baseband, rf)
+        result[mode] = Mode(gate_values, transimpedance, baseband, rf, ports, gains)
     return result
 
 
@@ -472,20 +610,29 @@ def run(arguments):
     modes = (("matched", None), ("highz", "alter vmode dc = 0"))
     includes = [paths["header"], paths["netlist"], paths["core"], sense, paths["bench"]]
     results = simulate(folder, includes, devices, gates=gates, modes=modes)
-    for mode, (gate_values, transimpedance, _, _) in results.items():
-        for gate, volts in gate_values.items():
-            print(f"gate_{gate.split('.')[-1]}_{mode}_v = {volts:.4f}")
-        check_gates(gate_values, options.vdd)
-        for value in transimpedance:
-            print(f"zt_{mode}_ohm = {value:.1f}")
+    for mode_name, mode in results.items():
+        for gate, volts in mode.gates.items():
+            print(f"gate_{gate.split('.')[-1]}_{mode_name}_v = {volts:.4f}")
+        check_gates(mode.gates, options.vdd)
+        for value in mode.transimpedance:
+            print(f"zt_{mode_name}_ohm = {abs(value):.1f}")
 
-    # report each LO, then the worst
-    figures = figures_of(results, devices, options.temp)
-    for name, values in figures.items():
-        for lo, value in zip(LO_HZ, values):
-            print(f"{name.replace('_db', '')}_{lo / 1e6:.0f}mhz_db = {value:.3f}")
-    for name, values in figures.items():
-        print(f"{name} = {worst(values):.3f}")
+    # gain that the transfers imply, each receiver
+    for lo, values in gains_of(results["matched"]).items():
+        for value in values:
+            print(f"gain_estimate_{lo / 1e6:.0f}mhz_db = {value:.3f}")
+
+    # report each LO, its largest contributors, then the worst
+    shares = breakdowns(results, devices, options.temp)
+    for name, each in shares.items():
+        for lo, found in zip(LO_HZ, each):
+            total = sum(found.values())
+            print(f"{name.replace('_db', '')}_{lo / 1e6:.0f}mhz_db = {db(total):.3f}")
+            print(f"noise: largest shares of {name.replace('_db', '')} at a {lo / 1e6:.0f} MHz LO, of a noise factor of {total:.3f}:")
+            for device, value in largest(found):
+                print(f"noise:   {value:+.4f}  {device}")
+    for name, each in shares.items():
+        print(f"{name} = {worst(db(sum(found.values())) for found in each):.3f}")
 
 
 def simulate(folder, includes, devices, gates=(), modes=(("matched", None),)):
@@ -506,20 +653,43 @@ def simulate(folder, includes, devices, gates=(), modes=(("matched", None),)):
     return parse_log(text, devices, [mode for mode, _ in modes], gates=gates)
 
 
+def couplings(mode, lo):
+    """coupling_of for each receiver at one LO."""
+    return tuple(coupling_of(*mode.ports[receiver, lo], mode.transimpedance[2 - receiver]) for receiver in (1, 2))
+
+
+def breakdowns(results, devices, temp_c):
+    """Each figure's device shares at each LO: {figure: [shares at each LO]}."""
+    found = {"nf_single_db": [], "nf_corr_db": [], "nf_corr_highz_db": []}
+    for lo in LO_HZ:
+        mode = results["matched"]
+        singles = [contributions(mode.rf[lo], mode.baseband, devices, temp_c, mode.transimpedance, receiver) for receiver in (1, 2)]
+        found["nf_single_db"].append(max(singles, key=lambda shares: sum(shares.values())))
+        found["nf_corr_db"].append(contributions(mode.rf[lo], mode.baseband, devices, temp_c, mode.transimpedance, None,
+                                                 couplings(mode, lo)))
+        if "highz" in results:
+            mode = results["highz"]
+            found["nf_corr_highz_db"].append(contributions(mode.rf[lo], mode.baseband, devices, temp_c, mode.transimpedance,
+                                                           None, couplings(mode, lo)))
+    if not found["nf_corr_highz_db"]:
+        del found["nf_corr_highz_db"]
+    return found
+
+
 def figures_of(results, devices, temp_c):
     """Single-receiver, correlated and high-impedance figures in dB, one for each LO."""
-    figures = {"nf_single_db": [], "nf_corr_db": [], "nf_corr_highz_db": []}
-    for lo in LO_HZ:
-        _, zt, baseband, rf = results["matched"]
-        singles = [db(noise_factor(rf[lo], baseband, devices, temp_c, zt, receiver)) for receiver in (1, 2)]
-        figures["nf_single_db"].append(worst(singles))
-        figures["nf_corr_db"].append(db(noise_factor(rf[lo], baseband, devices, temp_c, zt, None)))
-        if "highz" in results:
-            _, zt, baseband, rf = results["highz"]
-            figures["nf_corr_highz_db"].append(db(noise_factor(rf[lo], baseband, devices, temp_c, zt, None)))
-    if not figures["nf_corr_highz_db"]:
-        del figures["nf_corr_highz_db"]
-    return figures
+    return {name: [db(sum(shares.values())) for shares in each] for name, each in breakdowns(results, devices, temp_c).items()}
+
+
+def gains_of(mode):
+    """Conversion gain in dB from the available input voltage of each receiver at each LO, from the held-phase transfers."""
+    return {lo: [20 * math.log10(CONVERSION * abs(current) * 2 * abs(zt)) for current, zt in zip(mode.gains[lo], mode.transimpedance)]
+            for lo in LO_HZ}
+
+
+def largest(shares, count=CONTRIBUTORS):
+    """The devices with the largest shares, by size whatever their sign."""
+    return sorted(shares.items(), key=lambda item: abs(item[1]), reverse=True)[:count]
 
 
 def _number(text):

@@ -33,6 +33,19 @@ def quiet_baseband(devices):
     return Point({output: {name: 0.0 for name in devices} for output in noise.OUTPUTS_BB})
 
 
+def baseband_of(name, own, other, port, devices):
+    """IF powers of one baseband device from its complex transfers to its own output, the other output and its port."""
+    point = quiet_baseband(devices)
+    first, second = (own, other) if name.endswith("1") else (other, own)
+    receiver = 1 if name.endswith("1") else 2
+    point.powers["bb1"][name] = abs(first) ** 2
+    point.powers["bb2"][name] = abs(second) ** 2
+    point.powers[f"d{receiver}"][name] = abs(port) ** 2
+    point.powers[f"m{receiver}r"][name] = abs((first if receiver == 1 else second) + noise.MIX * port) ** 2
+    point.powers[f"m{receiver}i"][name] = abs((first if receiver == 1 else second) + noise.MIX * 1j * port) ** 2
+    return point
+
+
 def matched(temp_c):
     """A 50 ohm source into a 50 ohm load at temp_c, both seen alike by both receivers."""
     kelvin = temp_c + 273.15
@@ -135,6 +148,58 @@ def test_single_receiver_ignores_the_other():
     assert factor == pytest.approx(1.5, rel=1e-9)
 
 
+# baseband devices on their way into the other receiver
+
+@pytest.mark.parametrize("name", ["r1", "r2"])
+def test_baseband_cross_term_takes_the_port_voltage_only(name):
+    print(f"baseband device {name}: own output, port voltage and a complex coupling")
+    own, port, coupling = 2.0 + 1.0j, 0.5 - 0.3j, 0.1 + 0.2j
+    devices = {name: Device(name, True)}
+    point = baseband_of(name, own, 1.5, port, devices)
+    receiver = 1 if name.endswith("1") else 2
+    couple = (coupling, 0j) if receiver == 1 else (0j, coupling)
+    expected = (own * (coupling * port).conjugate()).real
+    assert noise.baseband_cross(point, name, couple) == pytest.approx(expected, rel=1e-9)
+    # the direct held-phase path to the other output (1.5) must not count
+    assert abs(expected) < 1.0
+
+
+def test_baseband_cross_term_keeps_the_quadrature_part():
+    print("a coupling at 90 degrees")
+    devices = {"r1": Device("r1", True)}
+    point = baseband_of("r1", 1.0, 0.0, 1.0j, devices)
+    # a port voltage at +90 degrees, turned by another +90, lands in antiphase with the own output
+    assert noise.baseband_cross(point, "r1", (1.0j, 0j)) == pytest.approx(-1.0, rel=1e-9)
+    assert noise.baseband_cross(point, "r1", (-1.0j, 0j)) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_coupling_folds_both_sidebands():
+    print("coupling of an upper and a lower sideband")
+    upper, lower, zt = 0.02 + 0.01j, 0.03 - 0.02j, 1000 + 200j
+    expected = 2 / math.pi ** 2 * zt * (upper + lower.conjugate())
+    assert noise.coupling_of(upper, lower, zt) == pytest.approx(expected, rel=1e-12)
+    assert noise.coupling_of(upper, 0, zt) != pytest.approx(noise.coupling_of(0, upper, zt))
+
+
+def test_transfer_sweep_holds_both_sidebands():
+    print("the AC sweep of the sidebands")
+    points, first, last, place = noise.transfer_frequencies()
+    assert first == pytest.approx(90e6) and last == pytest.approx(1010e6)
+    for lo in noise.LO_HZ:
+        for side in (-1, 1):
+            assert first + place[lo + side * noise.IF_HZ] * noise.IF_HZ == pytest.approx(lo + side * noise.IF_HZ)
+
+
+def test_adc_load_is_taken_at_the_if():
+    print("the bench's ADC model resistors are baseband sources")
+    text = (ROOT / "benches/adc.cir").read_text() + "\nrsrc a 0 50\nxadc1i o1 o2 0 tafxc_adc\nxdut a 0 tafxc_lnta\n"
+    lnta = ".subckt tafxc_lnta a b\nr1 a b 1k\n.ends\n"
+    devices = noise.devices_of(noise.top_elements(text), noise.read_subcircuits([text, lnta]))
+    assert devices["r.xadc1i.rp"].baseband and devices["r.xadc1i.rd"].baseband
+    assert not devices["r.xdut.r1"].baseband
+    assert not devices["rsrc"].baseband
+
+
 def test_baseband_terms_are_referred_through_the_transimpedance():
     print("baseband noise against the RF gain")
     devices = correlated_case(1)
@@ -180,7 +245,8 @@ def test_worse_receiver_is_reported(first, second):
     SIGNS.update({"rsrc": 1, "n.xdut.xm1.nsg13_lv_nmos": 1})
     devices = {"rsrc": Device("rsrc", False), "n.xdut.xm1.nsg13_lv_nmos": Device("x", False), "rbb": Device("rbb", True)}
     rf = chain(narrow)
-    results = {"matched": ({}, (1.0, 1.0), quiet_baseband(devices), {lo: rf for lo in noise.LO_HZ})}
+    ports = {(receiver, lo): (0j, 0j) for receiver in (1, 2) for lo in noise.LO_HZ}
+    results = {"matched": noise.Mode({}, [1.0, 1.0], quiet_baseband(devices), {lo: rf for lo in noise.LO_HZ}, ports)}
     figures = noise.figures_of(results, devices, noise.T0 - 273.15)
     assert figures["nf_single_db"] == pytest.approx([10 * math.log10(2.0)] * 3, abs=1e-9)
 
@@ -217,7 +283,15 @@ def test_log_without_a_noise_source_fails():
     print("a log that lacks one device")
     devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
     found, _ = noise.sweeps()
-    lines = ["@@ gates matched", "@@ zt matched 1", "zt1 = 1", "@@ zt matched 2", "zt2 = 1"]
+    lines = ["@@ gates matched", "@@ zt matched 1", "zt1_re = 1", "zt1_im = 0", "@@ zt matched 2", "zt2_re = 1", "zt2_im = 0"]
+    _, _, _, grid = noise.transfer_frequencies()
+    for receiver in (1, 2):
+        lines.append(f"@@ port matched {receiver}")
+        for index in grid.values():
+            lines += [f"rf{3 - receiver}_re_{index} = 0", f"rf{3 - receiver}_im_{index} = 0", f"d{receiver}_re_{index} = 1", f"d{receiver}_im_{index} = 0"]
+    lines.append("@@ gain matched")
+    for index in grid.values():
+        lines += [f"rf{receiver}_{part}_{index} = 0.01" for receiver in (1, 2) for part in ("re", "im")]
     for output in noise.OUTPUTS_BB:
         lines += [f"@@ sweep matched {output} if", "onoise_rsrc[0] = 1e-9", "onoise_rbb[0] = 1e-9"]
     for output in noise.OUTPUTS_RF:
@@ -310,8 +384,12 @@ def test_matched_load_through_ngspice(tmp_path, temp_c, header):
     devices = noise.devices_of(noise.top_elements(text), noise.read_subcircuits([text]))
     assert set(devices) == {"rsrc", "r.xstage.rload", "rbb"}
     results = noise.simulate(tmp_path, [CASES / header, case], devices)
-    zt = results["matched"][1]
-    assert zt == pytest.approx([1000.0, 1000.0], rel=1e-6)
+    zt = results["matched"].transimpedance
+    assert [abs(value) for value in zt] == pytest.approx([1000.0, 1000.0], rel=1e-6)
+    gains = noise.gains_of(results["matched"])
+    expected_gain = 20 * math.log10(noise.CONVERSION * (1 / 100) * 2 * 1000)
+    for values in gains.values():
+        assert values == pytest.approx([expected_gain, expected_gain], abs=1e-6)
     figures = noise.figures_of(results, devices, temp_c)
     expected = 10 * math.log10((1 + (temp_c + 273.15) / noise.T0) * math.pi ** 2 / 8)
     for value in figures["nf_single_db"] + figures["nf_corr_db"]:

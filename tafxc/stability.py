@@ -1,0 +1,341 @@
+# Loop stability
+
+import argparse
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from tafxc.noise import EstimateError, _joined, check_gates, model_of, with_includes
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SWEEP = "ac dec 20 10 20e9"
+
+
+@dataclass
+class Loop:
+    """A loop opened at the gates on one net of a cell, or on two nets driven in antiphase."""
+    name: str
+    cell: str
+    nets: tuple
+
+
+# every loop of each cell, opened where only MOS gates hang on the gate side
+LOOPS = {
+    "tafxc_tia": (Loop("differential", "tafxc_tia", ("x1", "x2")), Loop("common_mode", "tafxc_tia", ("cms",))),
+    "tafxc_lnta": (Loop("rfp_load", "tafxc_lnta", ("eap_g",)), Loop("rfn_load", "tafxc_lnta", ("csp_g",))),
+    "tafxc_bias": (Loop("constant_gm", "tafxc_bias", ("vn",)),),
+}
+
+
+class StabilityError(EstimateError):
+    pass
+
+
+# netlist variant with every loop opened
+
+def subcircuits(texts):
+    """Each subcircuit's header words and element lines, from joined netlist text."""
+    found = {}
+    for text in texts:
+        inside = None
+        for line in _joined(text):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                inside = words[1].lower()
+                found[inside] = (words, [])
+            elif head.startswith(".ends"):
+                inside = None
+            elif inside is not None:
+                found[inside][1].append(words)
+    return found
+
+
+def open_cell(header, elements, nets):
+    """Move the MOS gates on each inner net to NET_brk, and bring both sides of each out as ports.
+
+    A diode-connected device stays on the driver side, as part of the load that the driver sees.
+    """
+    ports = [word.lower() for word in header[2:] if "=" not in word]
+    out, moved = [], {net: 0 for net in nets}
+    for words in elements:
+        mos = words[0].lower().startswith("x") and model_of(words) in MOS
+        if mos and words[2].lower() in moved and words[1].lower() != words[2].lower():
+            moved[words[2].lower()] += 1
+            words = [words[0], words[1], f"{words[2]}_brk", *words[3:]]
+        out.append(words)
+    for net, count in moved.items():
+        if net in ports:
+            raise StabilityError(f"net {net} of {header[1]} is a port, so the loop cannot be opened inside the cell")
+        if not count:
+            raise StabilityError(f"cell {header[1]} has no MOS gate on net {net}")
+    return out, [(side, net) for net in nets for side in (net, f"{net}_brk")]
+
+
+def open_hierarchy(cells, top, loops):
+    """Every subcircuit, with each loop's cell opened and its break nets carried up to the ports of top.
+
+    Returns the netlist text and the new ports of top, each as (port, instance path, cell, net side).
+    """
+    cells = {name: (list(header), [list(words) for words in body]) for name, (header, body) in cells.items()}
+    if top not in cells:
+        raise StabilityError(f"no subcircuit {top}")
+    opened = {}
+    for cell, cell_loops in loops.items():
+        if cell not in cells:
+            raise StabilityError(f"no subcircuit {cell} to open")
+        body, sides = open_cell(*cells[cell], [net for loop in cell_loops for net in loop.nets])
+        cells[cell] = (cells[cell][0], body)
+        opened[cell] = [(side, "", cell, side) for side, _ in sides]
+
+    done = {}
+
+    def carry(name):
+        if name in done:
+            return done[name]
+        header, body = cells[name]
+        extra = list(opened.get(name, []))
+        for index, words in enumerate(body):
+            child = model_of(words) if words[0].lower().startswith("x") else ""
+            if child not in cells or child == name:
+                continue
+            child_extra = carry(child)
+            if not child_extra:
+                continue
+            instance = words[0].lower()
+            nodes = [(f"{instance}__{port}", f"{instance}.{path}".rstrip("."), cell, side) for port, path, cell, side in child_extra]
+            positional = [word for word in words[1:] if "=" not in word][:-1]
+            params = [word for word in words[1:] if "=" in word]
+            body[index] = [words[0], *positional, *[node for node, *_ in nodes], child, *params]
+            extra += nodes
+        new = [port for port, *_ in extra[len(opened.get(name, [])):]]
+        ports = [word for word in header[2:] if "=" not in word]
+        params = [word for word in header[2:] if "=" in word]
+        own = [port for port, *_ in opened.get(name, [])]
+        cells[name] = ([header[0], header[1], *ports, *own, *new, *params], body)
+        done[name] = extra
+        return extra
+
+    extra = carry(top)
+    text = []
+    for name, (header, body) in cells.items():
+        text.append(" ".join(header))
+        text += [" ".join(words) for words in body]
+        text.append(f".ends {name}")
+    return "\n".join(text) + "\n", extra
+
+
+def break_points(extra, loops, prefix="brk_"):
+    """Each opened loop at the top: its name and, for each net, the top-level nodes of the driver and gate sides."""
+    nodes = {(path, cell, side): f"{prefix}{port}" for port, path, cell, side in extra}
+    found = []
+    for path, cell in sorted({(path, cell) for _, path, cell, _ in extra}):
+        for loop in loops[cell]:
+            sides = [(nodes[path, cell, net], nodes[path, cell, f"{net}_brk"]) for net in loop.nets]
+            found.append((f"{path}.{loop.name}", sides))
+    if not found:
+        raise StabilityError("no loop reached the top level")
+    return found
+
+
+# return ratio from the two injections
+
+def return_ratio(voltage_run, current_run):
+    """Loop gain T, with 1 + T = 0 on the edge of oscillation, from a voltage and a current injection at one break.
+
+    Each run gives the driver-side voltage and the probe current from the driver side to the gate side: first with
+    one volt in series and no current, then with one ampere into the gate side and no series voltage. The network
+    seen from the break is taken as i_driver = Ya*v_driver + Gm*v_gate and i_gate = Gr*v_driver + Yb*v_gate, and
+    T = (Gm + Gr) / (Ya + Yb), which holds whatever the loading and reverse transfer at the break.
+    """
+    v_x1, i_1 = voltage_run
+    v_2, i_2 = current_run
+    v_y1 = v_x1 - 1
+    if v_2 == 0:
+        raise StabilityError("the current injection left the break at zero volts")
+    forward_sum = -i_2 / v_2
+    reverse_sum = (i_2 + 1) / v_2
+    own_driver = -i_1 - forward_sum * v_y1
+    transfer = forward_sum - own_driver
+    reverse = i_1 - reverse_sum * v_y1
+    own_gate = reverse_sum - reverse
+    denominator = own_driver + own_gate
+    if denominator == 0:
+        raise StabilityError("the break has no admittance")
+    return (transfer + reverse) / denominator
+
+
+def margin(frequencies, ratios):
+    """Phase margin in degrees at the last unity crossing of |T|, or None where |T| stays below one."""
+    if len(frequencies) != len(ratios) or len(frequencies) < 2:
+        raise StabilityError("too few points for a margin")
+    for value in ratios:
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise StabilityError(f"loop gain {value} is not a number")
+    magnitudes = [abs(value) for value in ratios]
+    phases, last = [], None
+    for value in ratios:
+        phase = math.degrees(cmath.phase(value))
+        if last is not None:
+            phase += 360 * round((last - phase) / 360)
+        phases.append(phase)
+        last = phase
+    crossing = None
+    for index in range(len(ratios) - 1):
+        if magnitudes[index] >= 1 > magnitudes[index + 1]:
+            crossing = index
+    if crossing is None:
+        if max(magnitudes) >= 1:
+            raise StabilityError("the loop gain never falls below one in the sweep")
+        return None
+    first, second = magnitudes[crossing], magnitudes[crossing + 1]
+    share = math.log(first) / (math.log(first) - math.log(second))
+    phase = phases[crossing] + share * (phases[crossing + 1] - phases[crossing])
+    return 180 + (phase + 180) % 360 - 180
+
+
+# deck
+
+def deck_text(includes, points, gates):
+    lines = ["* tafxc loop stability", *[f".include {path}" for path in includes]]
+    for number, (_, sides) in enumerate(points):
+        for side, (driver, gate) in enumerate(sides):
+            lines.append(f"vbrk{number}_{side} {driver} {gate} dc 0 ac 0")
+            lines.append(f"ibrk{number}_{side} 0 {gate} dc 0 ac 0")
+    lines += [".control", "set num_threads=1", "set numdgt=12", "op", "echo @@ gates"]
+    lines += [f"print v({gate})" for gate in gates]
+    lines.append("destroy all")
+    for number, (name, sides) in enumerate(points):
+        signs = (1, -1) if len(sides) == 2 else (1,)
+        for kind in ("v", "i"):
+            for side, sign in enumerate(signs):
+                lines.append(f"alter @{kind}brk{number}_{side}[acmag] = {1 / len(sides):g}")
+                if sign < 0:
+                    lines.append(f"alter @{kind}brk{number}_{side}[acphase] = 180")
+            lines.append(SWEEP)
+            if len(sides) == 2:
+                lines.append(f"let vx = v({sides[0][0]}) - v({sides[1][0]})")
+                lines.append(f"let ix = i(vbrk{number}_0) - i(vbrk{number}_1)")
+            else:
+                lines.append(f"let vx = v({sides[0][0]})")
+                lines.append(f"let ix = i(vbrk{number}_0)")
+            lines.append(f"wrdata loop{number}_{kind}.txt vx ix")
+            lines.append("destroy all")
+            for side in range(len(signs)):
+                lines.append(f"alter @{kind}brk{number}_{side}[acmag] = 0")
+    lines += ["echo @@ done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_wrdata(path):
+    """Frequency and two complex vectors from an ngspice wrdata file of an AC sweep."""
+    if not path.is_file():
+        raise StabilityError(f"{path.name} was not written")
+    frequencies, first, second = [], [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise StabilityError(f"{path.name}: garbled line {line!r}") from None
+        if len(values) != 6:
+            raise StabilityError(f"{path.name}: {len(values)} columns, not 6")
+        frequencies.append(values[0])
+        first.append(complex(values[1], values[2]))
+        second.append(complex(values[4], values[5]))
+    if not frequencies:
+        raise StabilityError(f"{path.name} is empty")
+    return frequencies, first, second
+
+
+# command
+
+def run(arguments):
+    parser = argparse.ArgumentParser(description="loop stability of tafxc")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None)
+    parser.add_argument("--root", default=str(Path(__file__).resolve().parent.parent))
+    options = parser.parse_args(arguments)
+    for what in ("header", "netlist", "vdd"):
+        if getattr(options, what) is None:
+            raise StabilityError(f"no {what}: set SIGNOFF_{what.upper()} or --{what}")
+    root, folder = Path(options.root), Path(options.folder).resolve()
+    paths = {"header": Path(options.header).resolve(), "netlist": Path(options.netlist).resolve(), "core": root / "spice/tafxc_core.spice",
+             "top": root / "spice/tafxc_top.spice", "bench": root / "benches/stability.cir"}
+    for what, path in paths.items():
+        if not path.is_file() or path.stat().st_size == 0:
+            raise StabilityError(f"the {what} file {path} is missing or empty")
+
+    # open every loop and probe it at the top
+    texts = [paths[what].read_text() for what in ("netlist", "core", "top")]
+    opened, extra = open_hierarchy(subcircuits(texts), "tafxc_top", LOOPS)
+    points = break_points(extra, LOOPS)
+    variant = folder / "tafxc_opened.spice"
+    variant.write_text(opened)
+    bench = folder / "stability_bench.cir"
+    text = with_includes(paths["bench"])
+    if "{OPENED}" not in text:
+        raise StabilityError("the stability bench has no {OPENED} place for the break nodes")
+    bench.write_text(text.replace("{OPENED}", " ".join(f"brk_{port}" for port, *_ in extra)))
+    print(f"stability: {len(points)} loops opened", flush=True)
+
+    gates = [f"xdut.p{phase}_{receiver}" for receiver in (1, 2) for phase in (0, 90, 180, 270)]
+    deck = folder / "stability.sp"
+    deck.write_text(deck_text([paths["header"], variant, bench], points, gates))
+    with open(folder / "stability.log", "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    log = (folder / "stability.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*Error\b|simulation interrupted|no such vector", log, re.I) or "@@ done" not in log:
+        raise StabilityError(f"ngspice failed; see {folder / 'stability.log'}")
+
+    # check the held phase
+    voltages = {}
+    for line in log.split("@@ gates", 1)[1].splitlines():
+        match = re.fullmatch(r"\s*v\((\S+)\)\s*=\s*(\S+)\s*", line)
+        if match:
+            voltages[match[1]] = float(match[2])
+    for gate in gates:
+        if gate not in voltages:
+            raise StabilityError(f"no voltage of {gate}")
+        print(f"gate_{gate.split('.')[-1]}_v = {voltages[gate]:.4f}")
+    check_gates({gate: voltages[gate] for gate in gates}, options.vdd)
+
+    # margin of each loop
+    margins = []
+    for number, (name, _) in enumerate(points):
+        frequencies, v_x1, i_1 = read_wrdata(folder / f"loop{number}_v.txt")
+        other, v_2, i_2 = read_wrdata(folder / f"loop{number}_i.txt")
+        if other != frequencies:
+            raise StabilityError(f"loop {name}: the two sweeps differ")
+        ratios = [return_ratio((a, b), (c, d)) for a, b, c, d in zip(v_x1, i_1, v_2, i_2)]
+        found = margin(frequencies, ratios)
+        low = 20 * math.log10(abs(ratios[0]))
+        if found is None:
+            print(f"stability: {name}: |T| stays below one (peak {20 * math.log10(max(abs(r) for r in ratios)):.1f} dB)")
+            continue
+        print(f"stability: {name}: loop gain {low:.1f} dB at {frequencies[0]:g} Hz, phase margin {found:.1f} degrees")
+        margins.append(found)
+    if not margins:
+        raise StabilityError("no loop reached a unity crossing")
+    print(f"pm_min_deg = {min(margins):.2f}")
+
+
+def main():
+    try:
+        run(sys.argv[1:])
+    except EstimateError as error:
+        print(f"stability: error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
