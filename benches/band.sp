@@ -10,26 +10,26 @@
 
 .control
 set num_threads=1
-tran 10p 140n 0 10p
+tran 5p 190n 0 5p
 let window = 100e-9
 let available = 6.3246e-3 / 2
 
 * demodulate the last IF period
-meas tran i1_c integ v(i1c) from=40n to=140n
-meas tran i1_s integ v(i1s) from=40n to=140n
-meas tran q1_c integ v(q1c) from=40n to=140n
-meas tran q1_s integ v(q1s) from=40n to=140n
-meas tran i2_c integ v(i2c) from=40n to=140n
-meas tran i2_s integ v(i2s) from=40n to=140n
-meas tran q2_c integ v(q2c) from=40n to=140n
-meas tran q2_s integ v(q2s) from=40n to=140n
+meas tran i1_c integ v(i1c) from=90n to=190n
+meas tran i1_s integ v(i1s) from=90n to=190n
+meas tran q1_c integ v(q1c) from=90n to=190n
+meas tran q1_s integ v(q1s) from=90n to=190n
+meas tran i2_c integ v(i2c) from=90n to=190n
+meas tran i2_s integ v(i2s) from=90n to=190n
+meas tran q2_c integ v(q2c) from=90n to=190n
+meas tran q2_s integ v(q2s) from=90n to=190n
 let i1 = (2 / window) * (i1_c - j(i1_s))
 let q1 = (2 / window) * (q1_c - j(q1_s))
 let i2 = (2 / window) * (i2_c - j(i2_s))
 let q2 = (2 / window) * (q2_c - j(q2_s))
 
 * supply current over the same period
-meas tran supply_avg avg i(vdd) from=40n to=140n
+meas tran supply_avg avg i(vdd) from=90n to=190n
 let idd = -1000 * supply_avg
 echo "idd_ma = $&idd"
 
@@ -38,10 +38,10 @@ let p0_first_1 = -1
 let p0_last_1 = -1
 let p0_first_2 = -1
 let p0_last_2 = -1
-meas tran p0_first_1 when v(xdut.p0_1)=0.6 rise=1 td=40n
-meas tran p0_last_1 when v(xdut.p0_1)=0.6 rise=90 td=40n
-meas tran p0_first_2 when v(xdut.p0_2)=0.6 rise=1 td=40n
-meas tran p0_last_2 when v(xdut.p0_2)=0.6 rise=90 td=40n
+meas tran p0_first_1 when v(xdut.p0_1)=0.6 rise=1 td=90n
+meas tran p0_last_1 when v(xdut.p0_1)=0.6 rise=90 td=90n
+meas tran p0_first_2 when v(xdut.p0_2)=0.6 rise=1 td=90n
+meas tran p0_last_2 when v(xdut.p0_2)=0.6 rise=90 td=90n
 let period_1 = (p0_last_1 - p0_first_1) / 89
 let period_2 = (p0_last_2 - p0_first_2) / 89
 let lo_period = 1e-9

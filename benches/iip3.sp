@@ -14,11 +14,11 @@ let window = 100e-9
 let available = 6.3246e-3 / 2
 
 * two tones at +20 and +30 MHz, IM3 at +10 MHz
-tran 10p 140n 0 10p
-meas tran im1_c integ v(i1c) from=40n to=140n
-meas tran im1_s integ v(i1s) from=40n to=140n
-meas tran im2_c integ v(i2c) from=40n to=140n
-meas tran im2_s integ v(i2s) from=40n to=140n
+tran 5p 250n 0 5p
+meas tran im1_c integ v(i1c) from=150n to=250n
+meas tran im1_s integ v(i1s) from=150n to=250n
+meas tran im2_c integ v(i2c) from=150n to=250n
+meas tran im2_s integ v(i2s) from=150n to=250n
 let im3_1 = mag((2 / window) * (im1_c - j(im1_s)))
 let im3_2 = mag((2 / window) * (im2_c - j(im2_s)))
 

@@ -56,68 +56,68 @@ set op_8 = "$&op_8"
 destroy all
 
 * ramp from 0 V, every node starting at 0 V, and wait for the slowest loop
-tran 20n 60u 0 50n uic
+tran 50n 300u 0 100n uic
 
 * each quantity at the end against its operating point
 let worst = 0
 let level_0 = v(xdut.xbias.vr)
-meas tran end_0 avg level_0 from=58u to=60u
+meas tran end_0 avg level_0 from=290u to=300u
 let error_0 = 100 * abs(end_0 - $op_0) / abs($op_0)
 echo "constant-gm resistor: $op_0 V at the operating point, $&end_0 V after the ramp"
 if error_0 gt worst
   let worst = error_0
 end
 let level_1 = v(xdut.xcore.xlnta1.rfp)
-meas tran end_1 avg level_1 from=58u to=60u
+meas tran end_1 avg level_1 from=290u to=300u
 let error_1 = 100 * abs(end_1 - $op_1) / abs($op_1)
 echo "receiver 1 RF+: $op_1 V at the operating point, $&end_1 V after the ramp"
 if error_1 gt worst
   let worst = error_1
 end
 let level_2 = v(xdut.xcore.xlnta1.rfn)
-meas tran end_2 avg level_2 from=58u to=60u
+meas tran end_2 avg level_2 from=290u to=300u
 let error_2 = 100 * abs(end_2 - $op_2) / abs($op_2)
 echo "receiver 1 RF-: $op_2 V at the operating point, $&end_2 V after the ramp"
 if error_2 gt worst
   let worst = error_2
 end
 let level_3 = v(xdut.xcore.xlnta2.rfp)
-meas tran end_3 avg level_3 from=58u to=60u
+meas tran end_3 avg level_3 from=290u to=300u
 let error_3 = 100 * abs(end_3 - $op_3) / abs($op_3)
 echo "receiver 2 RF+: $op_3 V at the operating point, $&end_3 V after the ramp"
 if error_3 gt worst
   let worst = error_3
 end
 let level_4 = v(xdut.xcore.xlnta2.rfn)
-meas tran end_4 avg level_4 from=58u to=60u
+meas tran end_4 avg level_4 from=290u to=300u
 let error_4 = 100 * abs(end_4 - $op_4) / abs($op_4)
 echo "receiver 2 RF-: $op_4 V at the operating point, $&end_4 V after the ramp"
 if error_4 gt worst
   let worst = error_4
 end
 let level_5 = (v(o1ip) + v(o1in)) / 2
-meas tran end_5 avg level_5 from=58u to=60u
+meas tran end_5 avg level_5 from=290u to=300u
 let error_5 = 100 * abs(end_5 - $op_5) / abs($op_5)
 echo "receiver 1 I output common mode: $op_5 V at the operating point, $&end_5 V after the ramp"
 if error_5 gt worst
   let worst = error_5
 end
 let level_6 = (v(o1qp) + v(o1qn)) / 2
-meas tran end_6 avg level_6 from=58u to=60u
+meas tran end_6 avg level_6 from=290u to=300u
 let error_6 = 100 * abs(end_6 - $op_6) / abs($op_6)
 echo "receiver 1 Q output common mode: $op_6 V at the operating point, $&end_6 V after the ramp"
 if error_6 gt worst
   let worst = error_6
 end
 let level_7 = (v(o2ip) + v(o2in)) / 2
-meas tran end_7 avg level_7 from=58u to=60u
+meas tran end_7 avg level_7 from=290u to=300u
 let error_7 = 100 * abs(end_7 - $op_7) / abs($op_7)
 echo "receiver 2 I output common mode: $op_7 V at the operating point, $&end_7 V after the ramp"
 if error_7 gt worst
   let worst = error_7
 end
 let level_8 = (v(o2qp) + v(o2qn)) / 2
-meas tran end_8 avg level_8 from=58u to=60u
+meas tran end_8 avg level_8 from=290u to=300u
 let error_8 = 100 * abs(end_8 - $op_8) / abs($op_8)
 echo "receiver 2 Q output common mode: $op_8 V at the operating point, $&end_8 V after the ramp"
 if error_8 gt worst

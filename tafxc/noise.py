@@ -1,6 +1,7 @@
 # Noise figure estimate
 
 import argparse
+import cmath
 import math
 import os
 import re
@@ -617,10 +618,15 @@ def run(arguments):
         for value in mode.transimpedance:
             print(f"zt_{mode_name}_ohm = {abs(value):.1f}")
 
-    # gain that the transfers imply, each receiver
+    # gain that the transfers imply, each receiver, and the path of baseband noise into the other receiver
     for lo, values in gains_of(results["matched"]).items():
         for value in values:
             print(f"gain_estimate_{lo / 1e6:.0f}mhz_db = {value:.3f}")
+    for mode_name, mode in results.items():
+        for lo in LO_HZ:
+            for receiver, value in zip((1, 2), couplings(mode, lo)):
+                print(f"noise: {mode_name}, {lo / 1e6:.0f} MHz LO, receiver {3 - receiver} output per volt across receiver "
+                      f"{receiver}'s I port: {abs(value):.4g} V/V at {math.degrees(cmath.phase(value)):.1f} degrees")
 
     # report each LO, its largest contributors, then the worst
     shares = breakdowns(results, devices, options.temp)
