@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of tafxc was reviewed before any circuit existed, by hand calculation against the specification and the
-kit's process data, and a second time later from the plan alone. Each finding below gives the case that failed,
+kit's process data, a second time later from the plan alone, then once the first cut had run, and once more on the
+plan as revised after it. Each finding below gives the case that failed,
 its severity, what the design now does about it and the test or run that covers it. A finding that is not covered
 yet is also listed in ``signoff/pending``.
 
@@ -130,3 +131,128 @@ Second review
      - The core, when drawn, gets a configuration of kind analog with DRC and LVS, and the s11 deck loads its
        extracted netlist.
      - Not built yet. Listed in ``signoff/pending`` under ``s11-extracted``.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - blocker
+     - The CG current of the two receivers differed up to 2.5 times in one of eight mismatch samples, because
+       each LNTA set its currents from minimum-size replicas. The gain difference reached 2.09 dB.
+     - Every device that sets a receiver's CG or CS current is sized for σ(ΔI/I) ≤ 1.2% between the receivers,
+       over the whole chain from IBIAS.
+     - gain_match row over 8 samples; ``benches/blocks/tafxc_match_tb.sp`` prints
+       each receiver's currents per sample.
+   * - C2
+     - blocker
+     - The single-receiver NF was 7.9 dB at typical (500 MHz LO) and 11.5 dB at slow_hot. The TIAs gave 2.3
+       of the noise factor and the CS stage 1.64.
+     - Noise budget per contributor at slow_hot, a quieter CS stage and TIA, and more of the LNTA current
+       into the TIA (C3).
+     - noise bench at every corner, with the ten largest contributors of each figure
+       in its log.
+   * - C3
+     - major
+     - Without a baseband capacitor the TIA input is no virtual ground at RF, so the held-phase estimate saw
+       much of the LNTA current lost.
+     - A cap_cmim baseband capacitor across and from each TIA input.
+     - The noise bench prints gain_estimate_100mhz_db,
+       _500mhz_db and _1000mhz_db. The README lists them beside the gain bench.
+   * - C4
+     - major
+     - The correlated NF was 3.26 dB at typical with a 1 GHz LO, most of it TIA common-mode noise carried
+       through the held switch to RFIN.
+     - The estimate is mended (D3). The CG tails are made quieter.
+     - noise bench at every corner;
+       ``benches/blocks/tafxc_crossing_tb.sp``.
+   * - C5
+     - major
+     - One ``.ci/run`` took 66 minutes, and a 250 ns transient took 16 minutes with eight side by side.
+     - The transients release reset at 10 ns and use the shortest run and largest step that move no figure
+       by more than 0.05 dB against the 250 ns, 5 ps runs (``doc/attempts/transient-length.md``).
+     - The README keeps the minutes of
+       every bench from the last whole run.
+   * - C6
+     - major
+     - The conversion gain was 23.4 dB at slow_hot, under the 24 dB limit.
+     - Gain centred near 28 dB with a constant-gm bias and Rf that track each other.
+     - gain row at every corner.
+   * - C7
+     - minor
+     - The noise code took the bench's ADC model resistors as RF-side sources, because their cell's name
+       starts with the project prefix.
+     - Only the LNTA, bias, LO and clock cells are RF-side. Everything else, the ADC model included, is taken
+       at the IF.
+     - ``tests/test_noise.py``, test_adc_load_is_taken_at_the_if.
+   * - C8
+     - minor
+     - The transient include file reached the ADC model by the absolute path of one checkout, and block
+       benches named the kit by its absolute path.
+     - Includes are relative to the deck. Block benches find the kit through its own start-up file
+       (``make blocks``).
+     - CI in a clean clone in another folder.
+   * - C9
+     - minor
+     - Every schematic connected its devices by net labels only.
+     - Each reworked cell is redrawn with wires, signal from left to right, by a committed script.
+     - reading the sheets.
+   * - C10
+     - minor
+     - The TIA and LNTA loops cannot be opened at the cells' pins.
+     - ``tafxc/stability.py`` opens every loop at the gates on one inner net of a netlist copy and takes
+       the loop gain from a voltage and a current injection.
+     - stability row at every corner;
+       ``tests/test_stability.py``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - blocker
+     - With the baseband capacitor the CG noise cancels at gm,CS ≈ 30 mS, and above it the CG cross terms
+       grow, so both NF rows hold only for gm,CS between about 55 and 70 mS.
+     - gm,CS near 60 mS at typical.
+     - noise bench, CG cross terms among the printed contributors.
+   * - D2
+     - blocker
+     - A CS target of 105 mS puts about 3.1 pF on RFIN, and S11 fails above 2.4 pF.
+     - gm,CS is capped by RFIN. ``doc/attempts/noise-operating-point.md`` gives one consistent operating
+       point before the CS stage is resized.
+     - s11 row.
+   * - D3
+     - major
+     - With P0 held, a TIA input's common-mode noise reaches the other receiver at the IF, which the running
+       mixer never does.
+     - A baseband-side device reaches the other receiver only through the differential voltage that it puts
+       across its own mixer port, taken at both RF sidebands of each LO.
+     - ``tests/test_noise.py`` (cross term and coupling
+       cases); ``benches/blocks/tafxc_crossing_tb.sp``.
+   * - D4
+     - minor
+     - The revised targets did not add up at a 100 MHz LO.
+     - Budget redone with a folded source of 0.20.
+     - noise bench.
+   * - D5
+     - minor
+     - σ 1.5% on each gain term gives 0.18 dB of gain difference, so eight samples miss 0.5 dB with
+       about 7% chance.
+     - σ ≤ 1.0% for Rf and the LO high time, ≤ 1.2% for each current.
+     - gain_match row, 8 samples.

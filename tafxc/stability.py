@@ -26,7 +26,7 @@ class Loop:
 
 # every loop of each cell, opened where only MOS gates hang on the gate side
 LOOPS = {
-    "tafxc_tia": (Loop("differential", "tafxc_tia", ("x1", "x2")), Loop("common_mode", "tafxc_tia", ("cms",))),
+    "tafxc_tia": (Loop("differential", "tafxc_tia", ("inp", "inn")), Loop("common_mode", "tafxc_tia", ("cms",))),
     "tafxc_lnta": (Loop("rfp_load", "tafxc_lnta", ("eap_g",)), Loop("rfn_load", "tafxc_lnta", ("csp_g",))),
     "tafxc_bias": (Loop("constant_gm", "tafxc_bias", ("vn",)),),
 }
@@ -57,11 +57,13 @@ def subcircuits(texts):
 
 
 def open_cell(header, elements, nets):
-    """Move the MOS gates on each inner net to NET_brk, and bring both sides of each out as ports.
+    """Move the MOS gates on each net to NET_brk, and list what the level above must reach of both sides.
 
-    A diode-connected device stays on the driver side, as part of the load that the driver sees.
+    A diode-connected device stays on the driver side, as part of the load that the driver sees. Each side is
+    (new port, net side, existing port): an inner net becomes a new port, and a net that is already a port is reached
+    through that port.
     """
-    ports = [word.lower() for word in header[2:] if "=" not in word]
+    ports = {word.lower(): word for word in header[2:] if "=" not in word}
     out, moved = [], {net: 0 for net in nets}
     for words in elements:
         mos = words[0].lower().startswith("x") and model_of(words) in MOS
@@ -69,12 +71,13 @@ def open_cell(header, elements, nets):
             moved[words[2].lower()] += 1
             words = [words[0], words[1], f"{words[2]}_brk", *words[3:]]
         out.append(words)
+    sides = []
     for net, count in moved.items():
-        if net in ports:
-            raise StabilityError(f"net {net} of {header[1]} is a port, so the loop cannot be opened inside the cell")
         if not count:
             raise StabilityError(f"cell {header[1]} has no MOS gate on net {net}")
-    return out, [(side, net) for net in nets for side in (net, f"{net}_brk")]
+        sides.append((None, net, ports[net]) if net in ports else (net, net, None))
+        sides.append((f"{net}_brk", f"{net}_brk", None))
+    return out, sides
 
 
 def open_hierarchy(cells, top, loops):
@@ -91,14 +94,17 @@ def open_hierarchy(cells, top, loops):
             raise StabilityError(f"no subcircuit {cell} to open")
         body, sides = open_cell(*cells[cell], [net for loop in cell_loops for net in loop.nets])
         cells[cell] = (cells[cell][0], body)
-        opened[cell] = [(side, "", cell, side) for side, _ in sides]
+        opened[cell] = [(port, "", cell, side, through) for port, side, through in sides]
 
     done = {}
 
     def carry(name):
+        """The sides that cell name brings to its ports: (new port or None, path, cell, side, existing port or None)."""
         if name in done:
             return done[name]
         header, body = cells[name]
+        ports = [word for word in header[2:] if "=" not in word]
+        lower = {port.lower() for port in ports}
         extra = list(opened.get(name, []))
         for index, words in enumerate(body):
             child = model_of(words) if words[0].lower().startswith("x") else ""
@@ -108,26 +114,46 @@ def open_hierarchy(cells, top, loops):
             if not child_extra:
                 continue
             instance = words[0].lower()
-            nodes = [(f"{instance}__{port}", f"{instance}.{path}".rstrip("."), cell, side) for port, path, cell, side in child_extra]
+            child_ports = [word.lower() for word in cells[child][0][2:] if "=" not in word]
             positional = [word for word in words[1:] if "=" not in word][:-1]
             params = [word for word in words[1:] if "=" in word]
-            body[index] = [words[0], *positional, *[node for node, *_ in nodes], child, *params]
-            extra += nodes
-        new = [port for port, *_ in extra[len(opened.get(name, [])):]]
-        ports = [word for word in header[2:] if "=" not in word]
+            appended = []
+            for port, path, cell, side, through in child_extra:
+                where = f"{instance}.{path}".rstrip(".")
+                if through is None:
+                    node = f"{instance}__{port}"
+                    appended.append(node)
+                    extra.append((node, where, cell, side, None))
+                else:
+                    node = positional[child_ports.index(through.lower())]
+                    if node.lower() in lower:
+                        extra.append((None, where, cell, side, node))
+                    else:
+                        extra.append((node, where, cell, side, None))
+            body[index] = [words[0], *positional[:len(child_ports)], *appended, child, *params]
+        new = []
+        for port, *_ in extra:
+            if port is not None and port.lower() not in lower and port not in new:
+                new.append(port)
         params = [word for word in header[2:] if "=" in word]
-        own = [port for port, *_ in opened.get(name, [])]
-        cells[name] = ([header[0], header[1], *ports, *own, *new, *params], body)
+        cells[name] = ([header[0], header[1], *ports, *new, *params], body)
         done[name] = extra
         return extra
 
     extra = carry(top)
+    for port, path, cell, side, through in extra:
+        if through is not None:
+            raise StabilityError(f"the {side} side of {path} is a port of {top}, which this bench cannot probe")
     text = []
     for name, (header, body) in cells.items():
         text.append(" ".join(header))
         text += [" ".join(words) for words in body]
         text.append(f".ends {name}")
-    return "\n".join(text) + "\n", extra
+    top_ports = []
+    for port, *_ in extra:
+        if port not in top_ports:
+            top_ports.append(port)
+    return "\n".join(text) + "\n", [(port, path, cell, side) for port, path, cell, side, _ in extra], top_ports
 
 
 def break_points(extra, loops, prefix="brk_"):
@@ -277,7 +303,7 @@ def run(arguments):
 
     # open every loop and probe it at the top
     texts = [paths[what].read_text() for what in ("netlist", "core", "top")]
-    opened, extra = open_hierarchy(subcircuits(texts), "tafxc_top", LOOPS)
+    opened, extra, top_ports = open_hierarchy(subcircuits(texts), "tafxc_top", LOOPS)
     points = break_points(extra, LOOPS)
     variant = folder / "tafxc_opened.spice"
     variant.write_text(opened)
@@ -285,7 +311,7 @@ def run(arguments):
     text = with_includes(paths["bench"])
     if "{OPENED}" not in text:
         raise StabilityError("the stability bench has no {OPENED} place for the break nodes")
-    bench.write_text(text.replace("{OPENED}", " ".join(f"brk_{port}" for port, *_ in extra)))
+    bench.write_text(text.replace("{OPENED}", " ".join(f"brk_{port}" for port in top_ports)))
     print(f"stability: {len(points)} loops opened", flush=True)
 
     gates = [f"xdut.p{phase}_{receiver}" for receiver in (1, 2) for phase in (0, 90, 180, 270)]

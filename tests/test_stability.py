@@ -123,13 +123,13 @@ def test_opening_moves_gates_and_keeps_diodes():
     assert opened[0][2] == "n_brk"
     assert opened[1][2] == "n"
     assert opened[2] == ["r1", "n", "a", "1k"]
-    assert sides == [("n", "n"), ("n_brk", "n")]
+    assert sides == [("n", "n", None), ("n_brk", "n_brk", None)]
 
 
-def test_opening_a_port_fails():
+def test_opening_a_port_reaches_the_driver_through_it():
     print("a loop opened on a port")
-    with pytest.raises(StabilityError, match="port"):
-        stability.open_cell([".subckt", "tafxc_cell", "n"], [["xm1", "x", "n", "a", "a", "sg13_lv_nmos"]], ["n"])
+    _, sides = stability.open_cell([".subckt", "tafxc_cell", "N"], [["xm1", "x", "n", "a", "a", "sg13_lv_nmos"]], ["n"])
+    assert sides == [(None, "n", "N"), ("n_brk", "n_brk", None)]
 
 
 def test_opening_a_net_without_gates_fails():
@@ -140,14 +140,15 @@ def test_opening_a_net_without_gates_fails():
 
 # whole loop through ngspice
 
-def test_two_pole_loop_through_ngspice(tmp_path):
-    print("two-pole loop through ngspice")
-    text = (CASES / "two_pole_loop.cir").read_text()
-    loops = {"tafxc_loop": (Loop("main", "tafxc_loop", ("sense",)),)}
-    opened, extra = stability.open_hierarchy(stability.subcircuits([text]), "tafxc_top", loops)
+@pytest.mark.parametrize("case, cell, net", [("two_pole_loop.cir", "tafxc_loop", "sense"), ("two_pole_port.cir", "tafxc_amp", "in")])
+def test_two_pole_loop_through_ngspice(tmp_path, case, cell, net):
+    print(f"two-pole loop through ngspice, opened at {net} of {cell}")
+    text = (CASES / case).read_text()
+    loops = {cell: (Loop("main", cell, (net,)),)}
+    opened, extra, ports = stability.open_hierarchy(stability.subcircuits([text]), "tafxc_top", loops)
     points = stability.break_points(extra, loops)
     (tmp_path / "opened.spice").write_text(opened)
-    nodes = " ".join(f"brk_{port}" for port, *_ in extra)
+    nodes = " ".join(f"brk_{port}" for port in ports)
     (tmp_path / "bench.cir").write_text(f"vdd vdd 0 1\nxdut vdd 0 {nodes} tafxc_top\n")
     deck = tmp_path / "loop.sp"
     deck.write_text(stability.deck_text([tmp_path / "opened.spice", tmp_path / "bench.cir"], points, []))

@@ -32,30 +32,47 @@ iinjn 0 xdut.i1n dc 0 ac {inn} sin(0 {inn} {fif})
 
 .control
 set num_threads=1
-foreach kind common differential
-  if $kind eq differential
-    alterparam inn=-10u
-    reset
-  end
 
-  * held phase, from the reset operating point
-  ac lin 1 10e6 10e6
-  let port = mag(v(xdut.i1p) - v(xdut.i1n))
-  let held_own = mag(v(o1ip) - v(o1in))
-  let held_other = mag(v(o2ip) - v(o2in))
-  echo "$kind: held phase, port $&port V, own output $&held_own V, other output $&held_other V"
-  destroy all
+* common injection, held phase from the reset operating point
+ac lin 1 10e6 10e6
+let port = mag(v(xdut.i1p) - v(xdut.i1n))
+let held_own = mag(v(o1ip) - v(o1in))
+let held_other = mag(v(o2ip) - v(o2in))
+echo "common: held phase, port $&port V, own output $&held_own V, other output $&held_other V"
+destroy all
 
-  * running mixer after the release
-  tran 10p 140n 0 10p
-  meas tran c1 integ v(i1c) from=40n to=140n
-  meas tran s1 integ v(i1s) from=40n to=140n
-  meas tran c2 integ v(i2c) from=40n to=140n
-  meas tran s2 integ v(i2s) from=40n to=140n
-  let own = mag((2 / 100e-9) * (c1 - j(s1)))
-  let other = mag((2 / 100e-9) * (c2 - j(s2)))
-  echo "$kind: running mixer, own output $&own V, other output $&other V"
-  destroy all
-end
+* common injection, running mixer after the release
+tran 10p 140n 0 10p
+meas tran c1 integ v(i1c) from=40n to=140n
+meas tran s1 integ v(i1s) from=40n to=140n
+meas tran c2 integ v(i2c) from=40n to=140n
+meas tran s2 integ v(i2s) from=40n to=140n
+let own = mag((2 / 100e-9) * (c1 - j(s1)))
+let other = mag((2 / 100e-9) * (c2 - j(s2)))
+echo "common: running mixer, own output $&own V, other output $&other V"
+destroy all
+
+alterparam inn=-10u
+reset
+
+* differential injection, held phase from the reset operating point
+ac lin 1 10e6 10e6
+let port = mag(v(xdut.i1p) - v(xdut.i1n))
+let held_own = mag(v(o1ip) - v(o1in))
+let held_other = mag(v(o2ip) - v(o2in))
+echo "differential: held phase, port $&port V, own output $&held_own V, other output $&held_other V"
+destroy all
+
+* differential injection, running mixer after the release
+tran 10p 140n 0 10p
+meas tran c1 integ v(i1c) from=40n to=140n
+meas tran s1 integ v(i1s) from=40n to=140n
+meas tran c2 integ v(i2c) from=40n to=140n
+meas tran s2 integ v(i2s) from=40n to=140n
+let own = mag((2 / 100e-9) * (c1 - j(s1)))
+let other = mag((2 / 100e-9) * (c2 - j(s2)))
+echo "differential: running mixer, own output $&own V, other output $&other V"
+destroy all
+
 .endc
 .end
