@@ -1,0 +1,107 @@
+# Finger merge of an extracted netlist
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
+SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class MergeError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise MergeError(f"{text!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def merge(text):
+    """The netlist with the MOS fingers that share all four nets and their length merged into one device each.
+
+    A finger whose drain and source are swapped against the first one brings its source areas to the drain and its
+    drain areas to the source. Widths, finger counts and junction areas and perimeters add up.
+    """
+    out, merged, order = [], {}, []
+    lines = text.splitlines()
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    inside = False
+    for line in joined:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = True
+        elif head.startswith(".ends"):
+            for key in order:
+                out.append(_line(merged[key]))
+            merged, order, inside = {}, [], False
+        if not inside or not head.startswith("x") or len(words) < 6 or words[5].lower() not in MOS:
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model = words[:6]
+        params = {}
+        for word in words[6:]:
+            if "=" not in word:
+                raise MergeError(f"{name}: {word!r} is no parameter")
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        for key in ("w", "l"):
+            if key not in params:
+                raise MergeError(f"{name} has no {key}")
+        length = round(number(params["l"]), 12)
+        key = (model.lower(), gate.lower(), bulk.lower(), length, *sorted((drain.lower(), source.lower())))
+        values = {item: number(params.get(item, "1" if item == "ng" else "0")) for item in SUMMED}
+        if key not in merged:
+            merged[key] = {"name": name, "nodes": [drain, gate, source, bulk], "model": model, "values": values,
+                           "other": {k: v for k, v in params.items() if k not in SUMMED}}
+            order.append(key)
+            continue
+        first = merged[key]
+        flipped = drain.lower() != first["nodes"][0].lower()
+        for item in SUMMED:
+            first["values"][item] += values[SWAPPED.get(item, item) if flipped else item]
+    if inside:
+        raise MergeError("a .subckt has no .ends")
+    return "\n".join(out) + "\n"
+
+
+def _line(device):
+    values = device["values"]
+    sizes = " ".join(f"{item}={values[item]:.6g}" if item != "ng" else f"ng={int(round(values[item]))}" for item in SUMMED)
+    other = " ".join(f"{key}={value}" for key, value in device["other"].items())
+    return " ".join(part for part in [device["name"], *device["nodes"], device["model"], sizes, other] if part)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="merge the MOS fingers of an extracted netlist")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    options = parser.parse_args()
+    try:
+        source = Path(options.source)
+        if not source.is_file():
+            raise MergeError(f"{source} is missing")
+        text = source.read_text()
+        result = merge(text)
+    except MergeError as error:
+        print(f"fingers: error: {error}", file=sys.stderr)
+        sys.exit(1)
+    before = sum(1 for line in text.splitlines() if line.split()[5:6] and line.split()[5].lower() in MOS)
+    after = sum(1 for line in result.splitlines() if line.split()[5:6] and line.split()[5].lower() in MOS)
+    Path(options.target).write_text(f"* merged from {source.name} by tafxc.fingers\n{result}")
+    print(f"fingers: {before} MOS fingers into {after} devices")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,87 @@
+# Finger merge tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tafxc import fingers
+from tafxc.fingers import MergeError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CELL = """* two receivers' worth of fingers
+.subckt tafxc_cell a b g h VSS
+X0 a g b VSS sg13_lv_nmos w=2u l=0.13u as=1p ad=3p ps=4u pd=8u pre_layout=0
+X1 b g a VSS sg13_lv_nmos w=2u l=0.13u as=5p ad=7p ps=10u pd=12u pre_layout=0
+X2 a h b VSS sg13_lv_nmos w=2u l=0.13u as=1p ad=1p ps=4u pd=4u pre_layout=0
+X3 a g b VSS sg13_lv_nmos w=2u l=0.5u as=1p ad=1p ps=4u pd=4u pre_layout=0
+X4 a b VSS rppd w=0.5u l=10u
+Cw0 a b 1.5e-15
+.ends tafxc_cell
+"""
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[5:6] and words[5] in fingers.MOS:
+            found[words[0]] = (words[1:6], dict(word.split("=") for word in words[6:]))
+    return found
+
+
+def test_parallel_fingers_merge_with_their_areas():
+    print("two fingers of one device, the second flipped")
+    merged = devices(fingers.merge(CELL))
+    nodes, params = merged["X0"]
+    assert nodes == ["a", "g", "b", "VSS", "sg13_lv_nmos"]
+    assert fingers.number(params["w"]) == pytest.approx(4e-6)
+    assert params["ng"] == "2"
+    # the flipped finger's drain areas belong to the first one's source
+    assert fingers.number(params["as"]) == pytest.approx(1e-12 + 7e-12)
+    assert fingers.number(params["ad"]) == pytest.approx(3e-12 + 5e-12)
+    assert fingers.number(params["ps"]) == pytest.approx(4e-6 + 12e-6)
+    assert fingers.number(params["pd"]) == pytest.approx(8e-6 + 10e-6)
+    assert params["pre_layout"] == "0"
+    assert "X1" not in merged
+
+
+def test_other_gate_or_length_stays_apart():
+    print("fingers on another gate or of another length")
+    merged = devices(fingers.merge(CELL))
+    assert set(merged) == {"X0", "X2", "X3"}
+    assert fingers.number(merged["X2"][1]["w"]) == pytest.approx(2e-6)
+    assert fingers.number(merged["X3"][1]["l"]) == pytest.approx(0.5e-6)
+
+
+def test_other_elements_pass_unchanged():
+    print("resistors and wiring capacitors")
+    text = fingers.merge(CELL)
+    assert "X4 a b VSS rppd w=0.5u l=10u" in text
+    assert "Cw0 a b 1.5e-15" in text
+    assert text.index("X0 ") < text.index(".ends")
+
+
+@pytest.mark.parametrize("line, problem", [("X9 a g b VSS sg13_lv_nmos l=0.13u", "no w"),
+                                           ("X9 a g b VSS sg13_lv_nmos w=2u l=0.13u stray", "no parameter"),
+                                           ("X9 a g b VSS sg13_lv_nmos w=2x l=0.13u", "not a number")])
+def test_garbled_device_fails(line, problem):
+    print(f"a garbled finger: {line}")
+    with pytest.raises(MergeError, match=problem):
+        fingers.merge(f".subckt c a b g VSS\n{line}\n.ends c\n")
+
+
+def test_unended_subcircuit_fails():
+    print("a subcircuit with no .ends")
+    with pytest.raises(MergeError):
+        fingers.merge(".subckt c a b g VSS\nX0 a g b VSS sg13_lv_nmos w=2u l=0.13u\n")
+
+
+def test_command_with_a_missing_netlist_fails(tmp_path):
+    print("the command with no netlist")
+    done = subprocess.run([sys.executable, "-m", "tafxc.fingers", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not (tmp_path / "out.spice").exists()
