@@ -19,6 +19,8 @@ FLAT_FOLDING = math.pi ** 2 / 8
 OUTPUTS_RF = ("rf1", "rf2", "rfsum")
 OUTPUTS_BB = ("bb1", "bb2", "d1", "d2", "m1r", "m1i", "m2r", "m2i")
 RF_CELLS = ("tafxc_lnta", "tafxc_bias", "tafxc_lo", "tafxc_clk")
+CORE = "tafxc_core"
+PHASES = {f"p{phase}_{receiver}" for phase in (0, 90, 180, 270) for receiver in (1, 2)}
 SOURCE = "rsrc"
 GATE_TOLERANCE = 0.05
 MIX = 10.0
@@ -241,7 +243,7 @@ def devices_of(elements, subcircuits):
             if letter == "x":
                 model = model_of(words)
                 if model in KIT_NOISY:
-                    found[KIT_NOISY[model].format(path=where)] = Device("", _baseband(cells))
+                    found[KIT_NOISY[model].format(path=where)] = Device("", _baseband(cells, words))
                 elif model in KIT_QUIET:
                     continue
                 elif model in subcircuits:
@@ -252,7 +254,7 @@ def devices_of(elements, subcircuits):
                 if re.search(r"\bnoisy\s*=\s*0\b", " ".join(words), re.I):
                     continue
                 vector = f"r.{where}" if path else name
-                found[vector] = Device(vector, name != SOURCE and _baseband(cells))
+                found[vector] = Device(vector, name != SOURCE and _baseband(cells, words))
             elif letter in "mnqdj":
                 raise EstimateError(f"{where} is a bare device that this estimate cannot itemise")
 
@@ -268,8 +270,13 @@ def devices_of(elements, subcircuits):
     return found
 
 
-def _baseband(cells):
-    """Devices outside the LNTA, bias and LO cells act at the IF: TIAs, switches and the bench's own loads."""
+def _baseband(cells, words=()):
+    """Devices outside the LNTA, bias and LO cells act at the IF: TIAs, switches and the bench's own loads.
+
+    In a flat extracted core the switches are the MOS whose gate is a phase, and every other device is the LNTA's.
+    """
+    if cells and cells[-1] == CORE:
+        return len(words) > 2 and words[2].lower() in PHASES
     return not any(cell in RF_CELLS for cell in cells)
 
 
@@ -603,13 +610,16 @@ def run(arguments):
     sense = folder / "tafxc_top_sense.spice"
     sense.write_text(sense_variant(paths["top"].read_text()))
     bench = with_includes(paths["bench"])
-    texts = [paths[what].read_text() for what in ("netlist", "core")] + [sense.read_text(), bench]
+    # a drawn core comes in the netlist, extracted, in the place of the schematic one
+    drawn = CORE in read_subcircuits([paths["netlist"].read_text()])
+    cores = [] if drawn else [paths["core"]]
+    texts = [path.read_text() for path in (*cores, paths["netlist"])] + [sense.read_text(), bench]
     devices = devices_of(top_elements(bench), read_subcircuits(texts))
     print(f"noise: {len(devices)} noise sources, {sum(d.baseband for d in devices.values())} on the baseband side", flush=True)
 
     gates = [f"xdut.p{phase}_{receiver}" for receiver in (1, 2) for phase in (0, 90, 180, 270)]
     modes = (("matched", None), ("highz", "alter vmode dc = 0"))
-    includes = [paths["header"], paths["netlist"], paths["core"], sense, paths["bench"]]
+    includes = [paths["header"], paths["netlist"], *cores, sense, paths["bench"]]
     results = simulate(folder, includes, devices, gates=gates, modes=modes)
     for mode_name, mode in results.items():
         for gate, volts in mode.gates.items():

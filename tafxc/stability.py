@@ -36,6 +36,16 @@ class StabilityError(EstimateError):
     pass
 
 
+def loops_of(cells):
+    """LOOPS, with the LNTA's loops taken in a flat extracted core by their nets' hierarchical names."""
+    if "tafxc_lnta" in cells or "tafxc_core" not in cells:
+        return LOOPS
+    loops = {cell: found for cell, found in LOOPS.items() if cell != "tafxc_lnta"}
+    loops["tafxc_core"] = tuple(Loop(f"{instance}.{loop.name}", "tafxc_core", tuple(f"{instance}_{net}" for net in loop.nets))
+                                for instance in ("xlnta1", "xlnta2") for loop in LOOPS["tafxc_lnta"])
+    return loops
+
+
 # netlist variant with every loop opened
 
 def subcircuits(texts):
@@ -302,9 +312,11 @@ def run(arguments):
             raise StabilityError(f"the {what} file {path} is missing or empty")
 
     # open every loop and probe it at the top
-    texts = [paths[what].read_text() for what in ("netlist", "core", "top")]
-    opened, extra, top_ports = open_hierarchy(subcircuits(texts), "tafxc_top", LOOPS)
-    points = break_points(extra, LOOPS)
+    # a drawn core in the netlist stands in the place of the schematic one
+    found = subcircuits([paths[what].read_text() for what in ("core", "netlist", "top")])
+    loops = loops_of(found)
+    opened, extra, top_ports = open_hierarchy(found, "tafxc_top", loops)
+    points = break_points(extra, loops)
     variant = folder / "tafxc_opened.spice"
     variant.write_text(opened)
     bench = folder / "stability_bench.cir"

@@ -394,3 +394,14 @@ def test_matched_load_through_ngspice(tmp_path, temp_c, header):
     expected = 10 * math.log10((1 + (temp_c + 273.15) / noise.T0) * math.pi ** 2 / 8)
     for value in figures["nf_single_db"] + figures["nf_corr_db"]:
         assert value == pytest.approx(expected, abs=0.01)
+
+
+def test_flat_extracted_core_is_split_by_gate():
+    print("a drawn core, flat: switches by their gate, the rest as the LNTA")
+    core = (".subckt tafxc_core RFIN P0_1 I1P rf1p VSS\nX0 I1P P0_1 rf1p VSS sg13_lv_nmos w=144u l=0.13u\n"
+            "X1 rf1p xlnta1_gcg RFIN VSS sg13_lv_nmos w=100u l=0.13u\nX2 RFIN xlnta1_vhold VSS rppd w=0.5u l=50u\n.ends tafxc_core\n")
+    bench = "rsrc a 0 50\nrbb b 0 1k\nxcore a p i r 0 tafxc_core\n"
+    devices = noise.devices_of(noise.top_elements(bench), noise.read_subcircuits([core, bench]))
+    assert devices["n.xcore.x0.nsg13_lv_nmos"].baseband
+    assert not devices["n.xcore.x1.nsg13_lv_nmos"].baseband
+    assert not devices["n.xcore.x2.nr1"].baseband

@@ -174,3 +174,14 @@ def test_garbled_wrdata_fails(tmp_path):
         stability.read_wrdata(path)
     with pytest.raises(StabilityError):
         stability.read_wrdata(tmp_path / "missing.txt")
+
+
+def test_loops_of_a_flat_core_take_the_lnta_nets_by_name():
+    print("LNTA loops in a drawn core")
+    cells = {"tafxc_core": ([".subckt", "tafxc_core"], []), "tafxc_tia": ([".subckt", "tafxc_tia"], [])}
+    loops = stability.loops_of(cells)
+    assert "tafxc_lnta" not in loops
+    nets = [loop.nets for loop in loops["tafxc_core"]]
+    assert ("xlnta1_eap_g",) in nets and ("xlnta2_eap_g",) in nets
+    assert len(nets) == 2 * len(stability.LOOPS["tafxc_lnta"])
+    assert stability.loops_of({"tafxc_lnta": None, "tafxc_core": None}) is stability.LOOPS
