@@ -272,9 +272,20 @@ proc mos_item {type w l nf nets side} {
     set toward [expr {$side eq "below" ? 1 : -1}]
     set topc [expr {$toward < 0}]
     set device [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    lassign [generate $device w [on_grid [expr {double($w) / $nf}]] l $l nf $nf guard 1 \
-        topc $topc botc [expr {1 - $topc}] conn_gates 1 viasrc 100 viadrn 100 \
-        viagate 100 full_metal 1 doports 0] def shapes
+
+    # Keep the guard ring 0.45 um from the core, because the maximal deck
+    # wants 0.3 um from pSD to the gate end that has no contact (pSD.i, pSD.j).
+    # Shorten the vias on drain and source, so that their metal2 ends stay
+    # 0.21 um from the gate bar (M2.b).
+    # Fingers under 1 um get their drain and source vias here, with the
+    # metal2 ends across the strip, because the generator's ends reach
+    # for the bulges of the gate vias.
+    set finger [on_grid [expr {double($w) / $nf}]]
+    set small [expr {$finger < 1.0}]
+    set cover [expr {$small ? 0 : 70}]
+    lassign [generate $device w $finger l $l nf $nf guard 1 \
+        topc $topc botc [expr {1 - $topc}] conn_gates 1 viasrc $cover viadrn $cover \
+        viagate 100 full_metal 1 doports 0 set_y_to_guard 0.45] def shapes
     set contacts [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
     set ties [expr {$type eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
     set strips {}
@@ -284,15 +295,27 @@ proc mos_item {type w l nf nets side} {
     }
     set strips [lsort -real -index 0 $strips]
     lassign [bounds [dict get $shapes $contacts]] - sy0 - sy1
-    set bar {}
+    # Take the gate bar from its widest piece and stretch only its ends,
+    # because its vias bulge towards the drain and source vias.
+    set pieces {}
+    set spans [dict create]
     foreach r [dict get $shapes metal2] {
-        if {[lindex $r 3] <= $sy0 || [lindex $r 1] >= $sy1} {lappend bar $r}
+        lassign $r a b c d
+        if {$d > $sy0 && $b < $sy1} continue
+        lappend pieces $r
+        if {$d - $b >= 0.15} {dict incr spans [list $b $d] [expr {round(($c - $a) * 1000)}]}
     }
+    set most 0
+    dict for {span total} $spans {
+        if {$total > $most} {set most $total; lassign $span by0 by1}
+    }
+    lassign [bounds $pieces] bx0 - bx1 -
+    set bar [list $bx0 $by0 $bx1 $by1]
     set ring [bounds [dict get $shapes $ties]]
     set box [bounds [all_rects $shapes]]
-    set width [expr {max([lindex $ring 2] - [lindex $ring 0] + 4.0, 5.0)}]
+    set width [expr {max([lindex $ring 2] - [lindex $ring 0] + 6.0, 7.0)}]
     return [dict create kind mos def $def type $type nets $nets toward $toward \
-        strips $strips bar [bounds $bar] ring $ring box $box width $width]
+        strips $strips bar $bar small $small ring $ring box $box width $width]
 }
 
 proc res_item {w l nets side} {
@@ -398,6 +421,10 @@ proc draw_mos {item x y flip} {
         set ymid [expr {$y + ($sy0 + $sy1) / 2.0}]
         set yto [expr {$index % 2 ? $ys : $yd}]
         rect metal2 [expr {$cx - 0.1}] $ymid [expr {$cx + 0.1}] [expr {$yto + $toward * 0.2}]
+        if {$small} {
+            rect metal2 [expr {$cx - 0.145}] [expr {$ymid - 0.1}] [expr {$cx + 0.145}] [expr {$ymid + 0.1}]
+            square via1 $cx $ymid 0.2
+        }
         rect via2 [expr {$cx - 0.1}] [expr {$yto - 0.15}] [expr {$cx + 0.1}] [expr {$yto + 0.15}]
         incr index
     }
@@ -408,22 +435,29 @@ proc draw_mos {item x y flip} {
 
     # stretch the gate bar across the slot
     lassign $bar bx0 by0 bx1 by1
-    rect metal2 $x0 [expr {$y + $by0}] $x1 [expr {$y + $by1}]
-    pin $g metal2 [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y + ($by0 + $by1) / 2.0}] $toward
+    rect metal2 $x0 [expr {$y + $by0}] [expr {$x + $bx0}] [expr {$y + $by1}]
+    rect metal2 [expr {$x + $bx1}] [expr {$y + $by0}] $x1 [expr {$y + $by1}]
+    # take the gate from the stretched end, away from the vias on the bar
+    set yg [expr {$y + ($by0 + $by1) / 2.0}]
+    if {$flip} {
+        pin $g metal2 [expr {$x0 + 0.3}] [expr {$x + $bx0 - 0.45}] $yg $toward
+    } else {
+        pin $g metal2 [expr {$x + $bx1 + 0.45}] [expr {$x1 - 0.3}] $yg $toward
+    }
 
     # tie the guard ring from a pad beside its near corner
     lassign $ring rx0 ry0 rx1 ry1
     set yb [expr {$edge - $toward * 0.2}]
     if {$flip} {
         set corner [expr {$x + $rx1}]
-        set far [column_near [expr {$corner + 1.3}]]
+        set far [column_near [expr {$corner + 2.7}]]
         rect metal1 [expr {$corner - 0.16}] [expr {$yb - 0.2}] [expr {$far + 0.2}] [expr {$yb + 0.2}]
-        pin $b metal1 [expr {$far - 0.7}] $far $yb $toward
+        pin $b metal1 [expr {$far - 2.1}] $far $yb $toward
     } else {
         set corner [expr {$x + $rx0}]
-        set far [column_near [expr {$corner - 1.3}]]
+        set far [column_near [expr {$corner - 2.7}]]
         rect metal1 [expr {$far - 0.2}] [expr {$yb - 0.2}] [expr {$corner + 0.16}] [expr {$yb + 0.2}]
-        pin $b metal1 $far [expr {$far + 0.7}] $yb $toward
+        pin $b metal1 $far [expr {$far + 2.1}] $yb $toward
     }
 }
 
@@ -451,6 +485,7 @@ proc draw_res {item x y flip} {
         }
     }
     lassign $nets a b
+    foreach c [list [lindex $columns 0] [lindex $columns end]] {square metal2 $c $near 0.4}
     pin $a metal2 [lindex $columns 0] [lindex $columns 0] $near $toward
     pin $b metal2 [lindex $columns end] [lindex $columns end] $near $toward
 }
@@ -514,6 +549,7 @@ proc column_near {x} {
 
 file mkdir build/layout
 cd build/layout
+file delete {*}[glob -nocomplain *.mag]
 cellname rename (UNNAMED) tafxc_core
 units microns
 snap internal
