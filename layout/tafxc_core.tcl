@@ -589,7 +589,16 @@ foreach p $placed {
 set tracks [dict create]
 set order {}
 foreach group {below both above} {
-    foreach net [lsort [dict keys $halves]] {
+    set nets [lsort [dict keys $halves]]
+    if {$group eq "both"} {
+        # Shield RFIN between the supply tracks, one empty track away, to
+        # keep its capacitance and its coupling to the CG drains low
+        foreach net {VSS - RFIN - VDD} {
+            if {$net ne "-"} {dict set tracks $net [llength $order]}
+            lappend order $net
+        }
+    }
+    foreach net $nets {
         set s [dict keys [dict get $sides $net]]
         set g [expr {[llength $s] == 2 ? "both" : [lindex $s 0]}]
         if {$g ne $group || [dict exists $tracks $net]} continue
@@ -810,5 +819,18 @@ for cell in layout.each_cell():
 layout.write(sys.argv[1])
 }
 exec $env(PYTHON_EXE) -c $fix tafxc_core.gds
+
+# Write the schematic for LVS without the estimated wire loads, which the
+# drawn core replaces with its own extracted capacitance
+set out [open tafxc_core.lvs.spice w]
+foreach path {../../spice/tafxc_core.spice ../tafxc_lnta.spice ../tafxc_mixer.spice} {
+    set file [open $path]
+    foreach line [split [read $file] \n] {
+        if {![regexp -nocase {cparasitic} $line]} {puts $out $line}
+    }
+    close $file
+}
+close $out
+puts "tafxc_core: wrote tafxc_core.lvs.spice"
 puts "tafxc_core: wrote tafxc_core.mag and tafxc_core.gds"
 quit -noprompt
