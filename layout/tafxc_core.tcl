@@ -107,13 +107,15 @@ set mixer_mos {
 }
 
 # Rows of the left half, listed from the centre line outwards. The right
-# half is its mirror image. An entry "DEV 1" or "DEV 2" is one half of a
-# matched device for that receiver and keeps its receiver in the mirror,
-# so each matched device is a common centroid about the centre line.
-# "DEV own" is a whole device of receiver 1, mirrored as receiver 2.
+# half is its mirror image with the receivers swapped. "DEV own" is a whole
+# device of receiver 1 on the left. "DEV 1" and "DEV 2" are quarters of a
+# matched device for receiver 1 or 2 on the left, so that each matched
+# device is a common centroid about the centre line (1 2 2 1 | 2 1 1 2) and
+# every net of receiver 2 is the mirror image of the same net of receiver 1.
 # Rows above the channel run upwards, rows below it downwards.
 set rows_above {
-    {mos {L.M16 1} {L.M16 2} {L.M17 2} {L.M17 1} {dummy p 5 0.13 4}
+    {mos {L.M16 1} {L.M16 2} {L.M16 2} {L.M16 1} {L.M17 2} {L.M17 1} {L.M17 1} {L.M17 2}
+         {dummy p 5 0.13 4}
          {L.M25 own} {L.M5 own} {L.M6 own} {L.M8 own} {L.M18 own}
          {L.M23 own} {L.M24 own} {L.M40 own} {L.M36 own} {L.M37 own}
          {L.M38 own} {L.M29 own} {L.M30 own} {L.M34 own} {L.M35 own}
@@ -127,16 +129,19 @@ set rows_above {
     {cap {L.C11 own} {L.C13 own} {L.C15 own} {L.C8 own}}
 }
 set rows_below {
-    {mos {L.M1 1} {L.M1 2} {L.M14 2} {L.M14 1} {L.M15 1} {L.M15 2}
+    {mos {L.M1 1} {L.M1 2} {L.M1 2} {L.M1 1} {L.M14 2} {L.M14 1} {L.M14 1} {L.M14 2}
+         {L.M15 1} {L.M15 2} {L.M15 2} {L.M15 1}
          {dummy n 5 0.13 4}
          {L.M2 own} {L.M3 own} {L.M4 own} {L.M7 own} {L.M9 own}
          {L.M11 own} {L.M12 own} {L.M13 own} {L.M19 own} {L.M20 own}
          {L.M21 own} {L.M22 own} {L.M39 own} {L.M26 own} {L.M27 own}
          {L.M28 own} {L.M31 own} {L.M32 own} {L.M33 own}
          {dummy n 1 0.13 2}}
-    {mos {X.M1 1} {X.M1 2} {X.M2 2} {X.M2 1} {X.M5 1} {X.M5 2}
-         {X.M6 2} {X.M6 1} {X.M3 1} {X.M3 2} {X.M4 2} {X.M4 1}
-         {X.M7 1} {X.M7 2} {X.M8 2} {X.M8 1} {dummy n 2 0.13 2}}
+    {mos {X.M1 1} {X.M1 2} {X.M1 2} {X.M1 1} {X.M2 2} {X.M2 1} {X.M2 1} {X.M2 2}
+         {X.M5 1} {X.M5 2} {X.M5 2} {X.M5 1} {X.M6 2} {X.M6 1} {X.M6 1} {X.M6 2}
+         {X.M3 1} {X.M3 2} {X.M3 2} {X.M3 1} {X.M4 2} {X.M4 1} {X.M4 1} {X.M4 2}
+         {X.M7 1} {X.M7 2} {X.M7 2} {X.M7 1} {X.M8 2} {X.M8 1} {X.M8 1} {X.M8 2}
+         {dummy n 2 0.13 2}}
     {cap {L.C4 own} {L.C12 own} {L.C1 own} {L.C3 own}}
     {cap {L.C2 own} {L.C6 own}}
 }
@@ -146,7 +151,7 @@ set column 0.7
 set track 0.7
 set row_gap 3.0
 set segment_max 40.0
-set cap_unit_max 28.0
+set cap_unit_max 30.0
 set centre_gap 2.1
 
 # Cells of the subcircuits, as the core netlist connects them
@@ -313,7 +318,7 @@ proc mos_item {type w l nf nets side} {
     set bar [list $bx0 $by0 $bx1 $by1]
     set ring [bounds [dict get $shapes $ties]]
     set box [bounds [all_rects $shapes]]
-    set width [expr {max([lindex $ring 2] - [lindex $ring 0] + 6.0, 7.0)}]
+    set width [expr {max([lindex $ring 2] - [lindex $ring 0] + 4.0, 6.0)}]
     return [dict create kind mos def $def type $type nets $nets toward $toward \
         strips $strips bar $bar small $small ring $ring box $box width $width]
 }
@@ -359,11 +364,7 @@ proc entry_items {entry side} {
     }
     lassign [split $what .] cell name
     set row [table_row $cell $name]
-    if {$role eq "own"} {
-        set rxs {1 2}
-    } else {
-        set rxs [list $role $role]
-    }
+    set rxs [expr {$role eq "2" ? {2 1} : {1 2}}]
     set items {}
     foreach rx $rxs {
         set nets {}
@@ -374,8 +375,8 @@ proc entry_items {entry side} {
                 foreach net [list $d $g $s] {lappend nets [core_net $cell $rx $net]}
                 lappend nets $bulk
                 if {$role ne "own"} {
-                    set w [expr {$w / 2.0}]
-                    set nf [expr {$nf / 2}]
+                    set w [expr {$w / 4.0}]
+                    set nf [expr {$nf / 4}]
                 }
                 lappend items [mos_item $type $w $l $nf $nets $side]
             }
@@ -524,11 +525,9 @@ proc draw_cap {item x y flip} {
     pin $top metal5 [expr {$ox + [lindex $unit 0] + 1.0}] [expr {$ox + [lindex $unit 2] - 1.0}] \
         [expr {$pe + $toward * 1.4}] $toward [list cap_tab [expr {$ox + $ucx}] $inner [expr {$pe + $toward * 2.3}]]
 
-    # bottom plate: via in the plate margin
-    set yb [expr {$pe - $toward * 0.6}]
-    set lo [expr {$ox + $px0 + 0.5}]
-    set hi [expr {$ox + $px1 - 0.5}]
-    pin $bottom metal5 $lo $hi $yb $toward
+    # bottom plate: via in the same unit's plate margin, outside the MIM
+    set yb [expr {$oy + $uedge + $toward * 0.5}]
+    pin $bottom metal5 [expr {$ox + [lindex $unit 0] + 0.5}] [expr {$ox + [lindex $unit 2] - 0.5}] $yb $toward
 }
 
 # Top plate tab on TopMetal1 from the unit centre to an island at column c
@@ -549,7 +548,7 @@ proc column_near {x} {
 
 file mkdir build/layout
 cd build/layout
-file delete {*}[glob -nocomplain *.mag]
+file delete {*}[glob -nocomplain *.mag *.gds]
 cellname rename (UNNAMED) tafxc_core
 units microns
 snap internal
@@ -594,7 +593,7 @@ foreach group {below both above} {
         # Shield RFIN between the supply tracks, one empty track away, to
         # keep its capacitance and its coupling to the CG drains low
         foreach net {VSS - RFIN - VDD} {
-            if {$net ne "-"} {dict set tracks $net [llength $order]}
+            if {$net ne "-"} {dict set tracks $net [list [llength $order] [llength $order]]}
             lappend order $net
         }
     }
@@ -604,15 +603,22 @@ foreach group {below both above} {
         if {$g ne $group || [dict exists $tracks $net]} continue
         set other [mirror_net $net]
         set n [llength $order]
-        dict set tracks $net $n
+        set m [expr {$n + 1}]
+        dict set tracks $net [list $n $n]
         lappend order $net
         if {$other ne $net && ![dict exists $tracks $other]} {
             set one [dict keys [dict get $halves $net]]
             set two [expr {[dict exists $halves $other] ? [dict keys [dict get $halves $other]] : {}}]
             if {[llength $one] == 1 && [llength $two] == 1 && $one ne $two} {
-                dict set tracks $other $n
+                dict set tracks $other [list $n $n]
+            } elseif {[llength $one] == 2 && [llength $two] == 2} {
+                # Swap the two tracks at the centre line, so that both
+                # receivers' nets see the same wiring
+                dict set tracks $net [list $n $m]
+                dict set tracks $other [list $m $n]
+                lappend order $other
             } else {
-                dict set tracks $other [expr {$n + 1}]
+                dict set tracks $other [list $m $m]
                 lappend order $other
             }
         }
@@ -709,16 +715,16 @@ proc free {c lo hi} {
     return 1
 }
 
-proc track_y {net} {
+proc track_y {net side} {
     global tracks track
-    return [expr {([dict get $tracks $net] + 1) * $track}]
+    return [expr {([lindex [dict get $tracks $net] [expr {$side eq "right"}]] + 1) * $track}]
 }
 
 set reach [dict create]
 set ordered {}
 foreach pair $pairs {
     lassign [lindex $pair 0] net layer xlo xhi y
-    set span [expr {abs($y - [track_y $net])}]
+    set span [expr {abs($y - [track_y $net left])}]
     set choices [expr {int(floor($xhi / $column - 0.5)) - int(ceil($xlo / $column - 0.5))}]
     lappend ordered [list [expr {min($choices, 8)}] $span $pair]
 }
@@ -733,8 +739,8 @@ foreach entry $ordered {
     if {abs([lindex $two 2] + $xhi) > 0.001 || abs([lindex $two 4] - $y) > 0.001} {
         error "pin $net at [format %.2f $xlo] has no mirror image"
     }
-    set yt [track_y $net]
-    set ym [track_y $mnet]
+    set yt [track_y $net left]
+    set ym [track_y $mnet right]
     set lo [expr {min($y, $yt)}]; set hi [expr {max($y, $yt)}]
     set mlo [expr {min($y, $ym)}]; set mhi [expr {max($y, $ym)}]
     set first [expr {int(ceil($xlo / $column - 0.5))}]
@@ -745,7 +751,9 @@ foreach entry $ordered {
     }
     set centre [expr {($first + $last) / 2.0}]
     set candidates {}
-    for {set i $first} {$i <= $last} {incr i} {lappend candidates [list [expr {abs($i - $centre)}] $i]}
+    for {set i $first} {$i <= $last} {incr i} {
+        if {$i < -2} {lappend candidates [list [expr {abs($i - $centre)}] $i]}
+    }
     set done 0
     foreach candidate [lsort -real -index 0 $candidates] {
         set c [format %.3f [expr {([lindex $candidate 1] + 0.5) * $column}]]
@@ -770,9 +778,32 @@ puts "tafxc_core: [expr {2 * [llength $pairs]}] pins wired"
 
 # Draw each track between its outermost stubs
 dict for {net xs} $reach {
-    set yt [track_y $net]
+    set yl [track_y $net left]
+    set yr [track_y $net right]
+    # run a swapped pair over the same length, so that neither receiver's
+    # net is shorter
+    if {$yl != $yr} {set xs [concat $xs [dict get $reach [mirror_net $net]]]}
     set xs [lsort -real $xs]
-    rect metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$yt + 0.15}]
+    set x0 [expr {[lindex $xs 0] - 0.25}]
+    set x1 [expr {[lindex $xs end] + 0.25}]
+    if {$yl == $yr} {
+        rect metal3 $x0 [expr {$yl - 0.15}] $x1 [expr {$yl + 0.15}]
+    } elseif {$yl < $yr} {
+        # cross upwards on metal2 just left of the centre line
+        rect metal3 $x0 [expr {$yl - 0.15}] -0.2 [expr {$yl + 0.15}]
+        rect metal2 -0.5 [expr {$yl - 0.15}] -0.2 [expr {$yr + 0.15}]
+        square via2 -0.35 $yl 0.3
+        square via2 -0.35 $yr 0.3
+        rect metal3 -0.5 [expr {$yr - 0.15}] $x1 [expr {$yr + 0.15}]
+    } else {
+        # cross downwards on metal4 over the partner's jog
+        rect metal3 $x0 [expr {$yl - 0.15}] -0.85 [expr {$yl + 0.15}]
+        rect metal4 -1.2 [expr {$yl - 0.15}] 1.2 [expr {$yl + 0.15}]
+        rect metal4 0.9 [expr {$yr - 0.15}] 1.2 [expr {$yl + 0.15}]
+        square via3 -1.05 $yl 0.3
+        square via3 1.05 $yr 0.3
+        rect metal3 0.85 [expr {$yr - 0.15}] $x1 [expr {$yr + 0.15}]
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -780,9 +811,9 @@ dict for {net xs} $reach {
 
 proc label_track {net index} {
     global reach
-    set yt [track_y $net]
     set xs [lsort -real [dict get $reach $net]]
     set x [lindex $xs [expr {[llength $xs] / 2}]]
+    set yt [track_y $net [expr {$x < 0 ? "left" : "right"}]]
     box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$yt - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$yt + 0.1}]]um
     label $net c metal3
     if {$index > 0} {port make $index}
