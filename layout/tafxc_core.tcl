@@ -1,9 +1,5 @@
 # tafxc_core layout
 
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tafxc_core.tcl
-# It writes build/layout/tafxc_core.mag and build/layout/tafxc_core.gds.
-
 # LNTA transistors: name, type, W, L (um), fingers, drain, gate, source
 set lnta_mos {
     {M1   n    100  0.13  20  RFP      gcg      RFIN    }
@@ -120,8 +116,8 @@ set rows_above {
          {L.M23 own} {L.M24 own} {L.M40 own} {L.M36 own} {L.M37 own}
          {L.M38 own} {L.M29 own} {L.M30 own} {L.M34 own} {L.M35 own}
          {L.M10 own} {dummy p 1 0.13 2}}
-    {res {L.R8 own} {L.R17 own} {L.R7 own} {L.R4 own} {L.R6 own} {L.R9 own}
-         {L.R2 own} {L.R5 own} {L.R10 own} {L.R11 own} {L.R12 own}
+    {res {L.R2 own} {L.R8 own} {L.R17 own} {L.R7 own} {L.R4 own} {L.R6 own} {L.R9 own}
+         {L.R5 own} {L.R10 own} {L.R11 own} {L.R12 own}
          {L.R22 own} {L.R21 own} {L.R23 own} {L.R14 own} {L.R15 own}
          {L.R16 own} {L.R18 own} {L.R19 own} {L.R20 own} {L.R3 own}
          {L.R1 own} {L.R13 own}}
@@ -154,7 +150,7 @@ set segment_max 40.0
 set cap_unit_max 30.0
 set centre_gap 2.1
 
-# Cells of the subcircuits, as the core netlist connects them
+# subcircuit pins as the core connects them
 set lnta_pins {VDD VDD VSS VSS RFIN RFIN OUTP rf@p OUTN rf@n MODE MODE IGM IGM@ IEA IEA@}
 set mixer_pins {RFP rf@p RFN rf@n P0 P0_@ P90 P90_@ P180 P180_@ P270 P270_@
     IP I@P IN I@N QP Q@P QN Q@N VSS VSS}
@@ -273,18 +269,16 @@ proc generate {device args} {
 # Items: each entry of a row becomes one item with its nets, size and pins
 
 proc mos_item {type w l nf nets side} {
-    # Put the gate bar on the far side from the channel, the straps on the near side
+    # gate bar away from the channel, straps towards it
     set toward [expr {$side eq "below" ? 1 : -1}]
     set topc [expr {$toward < 0}]
     set device [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
 
-    # Keep the guard ring 0.45 um from the core, because the maximal deck
-    # wants 0.3 um from pSD to the gate end that has no contact (pSD.i, pSD.j).
-    # Shorten the vias on drain and source, so that their metal2 ends stay
-    # 0.21 um from the gate bar (M2.b).
-    # Fingers under 1 um get their drain and source vias here, with the
-    # metal2 ends across the strip, because the generator's ends reach
-    # for the bulges of the gate vias.
+    # The guard ring sits 0.45 um out, because the maximal deck wants 0.3 um
+    # from pSD to a gate end without contact (pSD.i, pSD.j). Drain and source
+    # vias cover 70% of the strip to stay 0.21 um from the gate bar (M2.b).
+    # On fingers under 1 um they are drawn below with their metal2 ends
+    # across the strip, because the generator's ends reach the gate vias.
     set finger [on_grid [expr {double($w) / $nf}]]
     set small [expr {$finger < 1.0}]
     set cover [expr {$small ? 0 : 70}]
@@ -300,8 +294,7 @@ proc mos_item {type w l nf nets side} {
     }
     set strips [lsort -real -index 0 $strips]
     lassign [bounds [dict get $shapes $contacts]] - sy0 - sy1
-    # Take the gate bar from its widest piece and stretch only its ends,
-    # because its vias bulge towards the drain and source vias.
+    # gate bar from its full-height pieces, without the bulges at its vias
     set pieces {}
     set spans [dict create]
     foreach r [dict get $shapes metal2] {
@@ -811,9 +804,20 @@ dict for {net xs} $reach {
 
 proc label_track {net index} {
     global reach
+    # put the label between two stubs of one half, off their vias
     set xs [lsort -real [dict get $reach $net]]
-    set x [lindex $xs [expr {[llength $xs] / 2}]]
-    set yt [track_y $net [expr {$x < 0 ? "left" : "right"}]]
+    set side [expr {[lindex $xs [expr {[llength $xs] / 2}]] < 0 ? "left" : "right"}]
+    set half {}
+    foreach x $xs {
+        if {($x < 0) == ($side eq "left")} {lappend half $x}
+    }
+    set k [expr {[llength $half] / 2}]
+    if {[llength $half] > 1} {
+        set x [expr {([lindex $half [expr {$k - 1}]] + [lindex $half $k]) / 2.0}]
+    } else {
+        set x [expr {$half + ($half < 0 ? 0.35 : -0.35)}]
+    }
+    set yt [track_y $net $side]
     box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$yt - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$yt + 0.1}]]um
     label $net c metal3
     if {$index > 0} {port make $index}
