@@ -485,7 +485,6 @@ proc draw_res {item x y flip} {
 }
 
 proc draw_cap {item x y flip} {
-    global column
     dict with item {}
     lassign $plate px0 py0 px1 py1
     # align the unit nearest the centre and the channel with a column
@@ -523,7 +522,7 @@ proc draw_cap {item x y flip} {
     pin $bottom metal5 [expr {$ox + [lindex $unit 0] + 0.5}] [expr {$ox + [lindex $unit 2] - 0.5}] $yb $toward
 }
 
-# Top plate tab on TopMetal1 from the unit centre to an island at column c
+# top plate tab from the unit centre to an island at column c
 proc cap_tab {centre inner outer c} {
     set island [expr {$inner < $outer ? $outer - 0.9 : $outer + 0.9}]
     rect metal6 [expr {min($c, $centre) - 0.9}] $inner [expr {max($c, $centre) + 0.9}] $outer
@@ -545,7 +544,6 @@ file delete {*}[glob -nocomplain *.mag *.gds]
 cellname rename (UNNAMED) tafxc_core
 units microns
 snap internal
-tech unlock *
 
 puts "tafxc_core: generating devices"
 set placed {}
