@@ -368,6 +368,7 @@ proc entry_items {entry side} {
                 foreach net [list $d $g $s] {lappend nets [core_net $cell $rx $net]}
                 lappend nets $bulk
                 if {$role ne "own"} {
+                    if {$nf % 4} {error "$cell.$name has $nf fingers, which do not split into quarters"}
                     set w [expr {$w / 4.0}]
                     set nf [expr {$nf / 4}]
                 }
