@@ -10,7 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := noise s11 gain iip3 band stability startup
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all netlists results blocks test pytest signoff clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlists layout results blocks test pytest signoff clean
 
 all: results
 
@@ -26,10 +28,21 @@ build/%.spice: xschem/%.sch | build
 build:
 	mkdir -p build
 
+# draw the core, then its picture
+layout: build/layout/tafxc_core.gds
+
+build/layout/tafxc_core.gds: layout/tafxc_core.tcl spice/tafxc_core.spice build/tafxc_lnta.spice build/tafxc_mixer.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tafxc_core.tcl < /dev/null > build/tafxc_core.magic.log 2>&1 \
+	  || { tail -20 build/tafxc_core.magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/tafxc_core.magic.log; echo "magic wrote no GDS"; exit 1; }
+
+doc/tafxc_core.png: build/layout/tafxc_core.gds layout/tafxc_core_png.py
+	klayout -zz -r layout/tafxc_core_png.py
+
 # typical-corner results of every bench
 results: $(BENCHES:%=build/results/%.log)
 
-build/results/%.log: $(NETLISTS)
+build/results/%.log: $(NETLISTS) build/layout/tafxc_core.gds
 	@mkdir -p build/results
 	@echo "== $* at typical"
 	signoff sim signoff/tafxc.toml $* --corner typical 2>&1 | tee $@.part
@@ -51,7 +64,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # the sign-off of every configuration, whole
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -1,4 +1,4 @@
-# Finger merge tests
+# Extracted netlist reduction tests
 
 import subprocess
 import sys
@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from tafxc import fingers
-from tafxc.fingers import MergeError
+from tafxc import extraction
+from tafxc.extraction import MergeError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,38 +27,38 @@ def devices(text):
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].startswith("X") and words[5:6] and words[5] in fingers.MOS:
+        if words and words[0].startswith("X") and words[5:6] and words[5] in extraction.MOS:
             found[words[0]] = (words[1:6], dict(word.split("=") for word in words[6:]))
     return found
 
 
 def test_parallel_fingers_merge_with_their_areas():
     print("two fingers of one device, the second flipped")
-    merged = devices(fingers.merge(CELL))
+    merged = devices(extraction.merge(CELL))
     nodes, params = merged["X0"]
     assert nodes == ["a", "g", "b", "VSS", "sg13_lv_nmos"]
-    assert fingers.number(params["w"]) == pytest.approx(4e-6)
+    assert extraction.number(params["w"]) == pytest.approx(4e-6)
     assert params["ng"] == "2"
     # the flipped finger's drain areas belong to the first one's source
-    assert fingers.number(params["as"]) == pytest.approx(1e-12 + 7e-12)
-    assert fingers.number(params["ad"]) == pytest.approx(3e-12 + 5e-12)
-    assert fingers.number(params["ps"]) == pytest.approx(4e-6 + 12e-6)
-    assert fingers.number(params["pd"]) == pytest.approx(8e-6 + 10e-6)
+    assert extraction.number(params["as"]) == pytest.approx(1e-12 + 7e-12)
+    assert extraction.number(params["ad"]) == pytest.approx(3e-12 + 5e-12)
+    assert extraction.number(params["ps"]) == pytest.approx(4e-6 + 12e-6)
+    assert extraction.number(params["pd"]) == pytest.approx(8e-6 + 10e-6)
     assert params["pre_layout"] == "0"
     assert "X1" not in merged
 
 
 def test_other_gate_or_length_stays_apart():
     print("fingers on another gate or of another length")
-    merged = devices(fingers.merge(CELL))
+    merged = devices(extraction.merge(CELL))
     assert set(merged) == {"X0", "X2", "X3"}
-    assert fingers.number(merged["X2"][1]["w"]) == pytest.approx(2e-6)
-    assert fingers.number(merged["X3"][1]["l"]) == pytest.approx(0.5e-6)
+    assert extraction.number(merged["X2"][1]["w"]) == pytest.approx(2e-6)
+    assert extraction.number(merged["X3"][1]["l"]) == pytest.approx(0.5e-6)
 
 
 def test_other_elements_pass_unchanged():
     print("resistors and wiring capacitors")
-    text = fingers.merge(CELL)
+    text = extraction.merge(CELL)
     assert "X4 a b VSS rppd w=0.5u l=10u" in text
     assert "Cw0 a b 1.5e-15" in text
     assert text.index("X0 ") < text.index(".ends")
@@ -70,18 +70,37 @@ def test_other_elements_pass_unchanged():
 def test_garbled_device_fails(line, problem):
     print(f"a garbled finger: {line}")
     with pytest.raises(MergeError, match=problem):
-        fingers.merge(f".subckt c a b g VSS\n{line}\n.ends c\n")
+        extraction.merge(f".subckt c a b g VSS\n{line}\n.ends c\n")
 
 
 def test_unended_subcircuit_fails():
     print("a subcircuit with no .ends")
     with pytest.raises(MergeError):
-        fingers.merge(".subckt c a b g VSS\nX0 a g b VSS sg13_lv_nmos w=2u l=0.13u\n")
+        extraction.merge(".subckt c a b g VSS\nX0 a g b VSS sg13_lv_nmos w=2u l=0.13u\n")
 
 
 def test_command_with_a_missing_netlist_fails(tmp_path):
     print("the command with no netlist")
-    done = subprocess.run([sys.executable, "-m", "tafxc.fingers", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
+    done = subprocess.run([sys.executable, "-m", "tafxc.extraction", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_small_couplings_go_to_ground_at_both_ends():
+    print("couplings under 0.1 fF")
+    text = ".subckt c a b d VSS\nCw0 a b 0.05f\nCw1 a d 2e-17\nCw2 a b 5e-15\nCw3 b VSS 1e-17\n.ends c\n"
+    lines = extraction.lump(text).splitlines()
+    assert "Cw2 a b 5e-15" in lines and "Cw3 b VSS 1e-17" in lines
+    assert not any(line.startswith(("Cw0", "Cw1")) for line in lines)
+    grounded = {line.split()[1]: extraction.number(line.split()[3]) for line in lines if line.startswith("Cl")}
+    assert grounded["a"] == pytest.approx(0.05e-15 + 2e-17)
+    assert grounded["b"] == pytest.approx(0.05e-15)
+    assert grounded["d"] == pytest.approx(2e-17)
+    assert all(line.split()[2] == "VSS" for line in lines if line.startswith("Cl"))
+
+
+def test_lumping_without_a_ground_port_fails():
+    print("a subcircuit without VSS")
+    with pytest.raises(MergeError, match="VSS"):
+        extraction.lump(".subckt c a b\nCw0 a b 1e-17\n.ends c\n")

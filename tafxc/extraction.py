@@ -1,4 +1,4 @@
-# Finger merge of an extracted netlist
+# Reduction of an extracted netlist
 
 import argparse
 import re
@@ -9,6 +9,8 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
 SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+LUMP_FARADS = 0.1e-15
+GROUND = "VSS"
 
 
 class MergeError(Exception):
@@ -76,6 +78,33 @@ def merge(text):
     return "\n".join(out) + "\n"
 
 
+def lump(text, threshold=LUMP_FARADS, ground=GROUND):
+    """The netlist with each wiring capacitor under threshold between two signal nets moved to ground at both ends.
+
+    Thousands of sub-femtofarad couplings hold about 1% of a drawn core's wiring capacitance but fill the sparse
+    matrix, which slowed an AC sweep twentyfold. Each end keeps the whole capacitance, so no net is loaded less.
+    """
+    out, inside, grounded = [], False, {}
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside, grounded = True, {}
+            if ground.lower() not in (word.lower() for word in words[2:]):
+                raise MergeError(f"subcircuit {words[1]} has no port {ground}")
+        elif head.startswith(".ends"):
+            out += [f"Cl{index} {net} {ground} {farads:.6g}" for index, (net, farads) in enumerate(grounded.items())]
+            inside = False
+        elif inside and head.startswith("c") and len(words) == 4:
+            first, second, farads = words[1], words[2], number(words[3])
+            if farads < threshold and ground.lower() not in (first.lower(), second.lower()):
+                for net in (first, second):
+                    grounded[net] = grounded.get(net, 0.0) + farads
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def _line(device):
     values = device["values"]
     sizes = " ".join(f"{item}={values[item]:.6g}" if item != "ng" else f"ng={int(round(values[item]))}" for item in SUMMED)
@@ -84,7 +113,7 @@ def _line(device):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="merge the MOS fingers of an extracted netlist")
+    parser = argparse.ArgumentParser(description="merge the MOS fingers of an extracted netlist and ground its smallest couplings")
     parser.add_argument("source")
     parser.add_argument("target")
     options = parser.parse_args()
@@ -93,14 +122,15 @@ def main():
         if not source.is_file():
             raise MergeError(f"{source} is missing")
         text = source.read_text()
-        result = merge(text)
+        result = lump(merge(text))
     except MergeError as error:
-        print(f"fingers: error: {error}", file=sys.stderr)
+        print(f"extraction: error: {error}", file=sys.stderr)
         sys.exit(1)
     before = sum(1 for line in text.splitlines() if line.split()[5:6] and line.split()[5].lower() in MOS)
     after = sum(1 for line in result.splitlines() if line.split()[5:6] and line.split()[5].lower() in MOS)
-    Path(options.target).write_text(f"* merged from {source.name} by tafxc.fingers\n{result}")
-    print(f"fingers: {before} MOS fingers into {after} devices")
+    couplings = sum(1 for line in result.splitlines() if line.startswith("Cl"))
+    Path(options.target).write_text(f"* reduced from {source.name} by tafxc.extraction\n{result}")
+    print(f"extraction: {before} MOS fingers into {after} devices, {couplings} nets with small couplings grounded")
 
 
 if __name__ == "__main__":
