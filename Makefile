@@ -12,7 +12,7 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout results blocks test pytest signoff clean
+.PHONY: all netlists layout extracted results blocks test pytest signoff clean
 
 all: results
 
@@ -36,13 +36,20 @@ build/layout/tafxc_core.gds: layout/tafxc_core.tcl spice/tafxc_core.spice build/
 	  || { tail -20 build/tafxc_core.magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/tafxc_core.magic.log; echo "magic wrote no GDS"; exit 1; }
 
+# extract the drawn core, then merge its fingers and ground its smallest couplings for simulation
+extracted: build/extracted/tafxc_core.reduced.spice
+
+build/extracted/tafxc_core.reduced.spice: build/layout/tafxc_core.gds tafxc/extraction.py
+	signoff extract signoff/core.toml tafxc_core
+	$(PYTHON) -m tafxc.extraction build/extracted/tafxc_core.spice $@
+
 doc/tafxc_core.png: build/layout/tafxc_core.gds layout/tafxc_core_png.py
 	klayout -zz -r layout/tafxc_core_png.py
 
 # typical-corner results of every bench
 results: $(BENCHES:%=build/results/%.log)
 
-build/results/%.log: $(NETLISTS) build/layout/tafxc_core.gds
+build/results/%.log: $(NETLISTS) build/extracted/tafxc_core.reduced.spice
 	@mkdir -p build/results
 	@echo "== $* at typical"
 	signoff sim signoff/tafxc.toml $* --corner typical 2>&1 | tee $@.part
@@ -64,7 +71,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # the sign-off of every configuration, whole
-signoff: netlists layout
+signoff: netlists layout extracted
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -27,7 +27,7 @@ xadc2i o2ip o2in 0 tafxc_adc
 xadc2q o2qp o2qn 0 tafxc_adc
 
 .options method=gear reltol=1e-4
-.save v(xdut.xbias.vr) v(xdut.xcore.xlnta1.rfp) v(xdut.xcore.xlnta1.rfn) v(xdut.xcore.xlnta2.rfp) v(xdut.xcore.xlnta2.rfn)
+.save v(xdut.xbias.vr) v(xdut.xcore.xlnta1_rfp) v(xdut.xcore.xlnta1_rfn) v(xdut.xcore.xlnta2_rfp) v(xdut.xcore.xlnta2_rfn)
 + v(o1ip) v(o1in) v(o1qp) v(o1qn) v(o2ip) v(o2in) v(o2qp) v(o2qn)
 
 .control
@@ -37,13 +37,13 @@ set num_threads=1
 op
 let op_0 = v(xdut.xbias.vr)
 set op_0 = "$&op_0"
-let op_1 = v(xdut.xcore.xlnta1.rfp)
+let op_1 = v(xdut.xcore.xlnta1_rfp)
 set op_1 = "$&op_1"
-let op_2 = v(xdut.xcore.xlnta1.rfn)
+let op_2 = v(xdut.xcore.xlnta1_rfn)
 set op_2 = "$&op_2"
-let op_3 = v(xdut.xcore.xlnta2.rfp)
+let op_3 = v(xdut.xcore.xlnta2_rfp)
 set op_3 = "$&op_3"
-let op_4 = v(xdut.xcore.xlnta2.rfn)
+let op_4 = v(xdut.xcore.xlnta2_rfn)
 set op_4 = "$&op_4"
 let op_5 = (v(o1ip) + v(o1in)) / 2
 set op_5 = "$&op_5"
@@ -67,28 +67,28 @@ echo "constant-gm resistor: $op_0 V at the operating point, $&end_0 V after the 
 if error_0 gt worst
   let worst = error_0
 end
-let level_1 = v(xdut.xcore.xlnta1.rfp)
+let level_1 = v(xdut.xcore.xlnta1_rfp)
 meas tran end_1 avg level_1 from=290u to=300u
 let error_1 = 100 * abs(end_1 - $op_1) / abs($op_1)
 echo "receiver 1 RF+: $op_1 V at the operating point, $&end_1 V after the ramp"
 if error_1 gt worst
   let worst = error_1
 end
-let level_2 = v(xdut.xcore.xlnta1.rfn)
+let level_2 = v(xdut.xcore.xlnta1_rfn)
 meas tran end_2 avg level_2 from=290u to=300u
 let error_2 = 100 * abs(end_2 - $op_2) / abs($op_2)
 echo "receiver 1 RF-: $op_2 V at the operating point, $&end_2 V after the ramp"
 if error_2 gt worst
   let worst = error_2
 end
-let level_3 = v(xdut.xcore.xlnta2.rfp)
+let level_3 = v(xdut.xcore.xlnta2_rfp)
 meas tran end_3 avg level_3 from=290u to=300u
 let error_3 = 100 * abs(end_3 - $op_3) / abs($op_3)
 echo "receiver 2 RF+: $op_3 V at the operating point, $&end_3 V after the ramp"
 if error_3 gt worst
   let worst = error_3
 end
-let level_4 = v(xdut.xcore.xlnta2.rfn)
+let level_4 = v(xdut.xcore.xlnta2_rfn)
 meas tran end_4 avg level_4 from=290u to=300u
 let error_4 = 100 * abs(end_4 - $op_4) / abs($op_4)
 echo "receiver 2 RF-: $op_4 V at the operating point, $&end_4 V after the ramp"

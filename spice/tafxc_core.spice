@@ -11,11 +11,4 @@ xmix1 rf1p rf1n P0_1 P90_1 P180_1 P270_1 I1P I1N Q1P Q1N VSS tafxc_mixer
 xlnta2 VDD VSS RFIN rf2p rf2n MODE IGM2 IEA2 tafxc_lnta
 xmix2 rf2p rf2n P0_2 P90_2 P180_2 P270_2 I2P I2N Q2P Q2N VSS tafxc_mixer
 
-* shared pad route and LNTA-to-mixer wiring
-xw0 RFIN VSS cparasitic c=40f
-xw1 rf1p VSS cparasitic c=15f
-xw2 rf1n VSS cparasitic c=15f
-xw3 rf2p VSS cparasitic c=15f
-xw4 rf2n VSS cparasitic c=15f
-
 .ends tafxc_core
