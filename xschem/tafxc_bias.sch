@@ -1,363 +1,255 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=pVDD lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=pVSS lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=pIBIAS lab=IBIAS}
-C {opin.sym} -400 120 0 0 {name=pIGM1 lab=IGM1}
-C {opin.sym} -400 160 0 0 {name=pIGM2 lab=IGM2}
-C {opin.sym} -400 200 0 0 {name=pIEA1 lab=IEA1}
-C {opin.sym} -400 240 0 0 {name=pIEA2 lab=IEA2}
-C {opin.sym} -400 280 0 0 {name=pITIA1I lab=ITIA1I}
-C {opin.sym} -400 320 0 0 {name=pITIA1Q lab=ITIA1Q}
-C {opin.sym} -400 360 0 0 {name=pITIA2I lab=ITIA2I}
-C {opin.sym} -400 400 0 0 {name=pITIA2Q lab=ITIA2Q}
-T {IBIAS mirrors} -60 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Nref
-l=4u
-w=16u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+C {iopin.sym} -660 0 0 0 {name=p0 lab=VDD}
+C {iopin.sym} -660 -40 0 0 {name=p1 lab=VSS}
+C {ipin.sym} -200 -40 0 0 {name=p2 lab=IBIAS}
+C {opin.sym} -260 -160 0 0 {name=p3 lab=IGM1}
+C {opin.sym} -280 -200 0 0 {name=p4 lab=IGM2}
+C {opin.sym} -220 -80 0 0 {name=p5 lab=IEA1}
+C {opin.sym} -240 -120 0 0 {name=p6 lab=IEA2}
+C {opin.sym} -300 -240 0 0 {name=p7 lab=ITIA1I}
+C {opin.sym} -320 -280 0 0 {name=p8 lab=ITIA1Q}
+C {opin.sym} -340 -320 0 0 {name=p9 lab=ITIA2I}
+C {opin.sym} -360 -360 0 0 {name=p10 lab=ITIA2Q}
+C {lab_wire.sym} 0 40 0 0 {name=l1 lab=IBIAS}
+C {lab_wire.sym} 420 60 0 0 {name=l2 lab=ITIA1I}
+C {lab_wire.sym} 620 80 0 0 {name=l3 lab=ITIA1Q}
+C {lab_wire.sym} 820 100 0 0 {name=l4 lab=ITIA2I}
+C {lab_wire.sym} 1020 120 0 0 {name=l5 lab=ITIA2Q}
+C {lab_wire.sym} 1220 140 0 0 {name=l6 lab=pea}
+C {lab_wire.sym} 2000 160 0 0 {name=l7 lab=pea_f}
+C {lab_wire.sym} 1620 300 0 0 {name=l8 lab=pea}
+C {lab_wire.sym} 1800 280 0 0 {name=l9 lab=pea_f}
+C {lab_wire.sym} 2220 340 0 0 {name=l10 lab=IEA1}
+C {lab_wire.sym} 2420 320 0 0 {name=l11 lab=IEA2}
+C {lab_pin.sym} 0 250 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 220 250 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 220 220 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 420 250 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 420 220 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 620 250 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 620 220 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 820 250 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 820 220 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 1020 250 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 1020 220 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 1220 250 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1220 220 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 1400 250 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 1620 190 0 1 {name=l26 lab=VDD}
+C {lab_pin.sym} 1620 220 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 2000 250 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 2220 190 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 2220 220 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} 2420 190 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 2420 220 0 1 {name=l32 lab=VDD}
+T {IBIAS mirrors} -40 -20 0 0 0.4 0.4 {}
+C {lab_wire.sym} 20 720 0 0 {name=l33 lab=vn}
+C {lab_wire.sym} 420 740 0 0 {name=l34 lab=vpg}
+C {lab_wire.sym} 600 760 0 0 {name=l35 lab=vr}
+C {lab_wire.sym} 1820 700 0 0 {name=l36 lab=su}
+C {lab_wire.sym} 2760 660 0 0 {name=l37 lab=pg1}
+C {lab_wire.sym} 3360 680 0 0 {name=l38 lab=pg2}
+C {lab_wire.sym} 420 880 0 0 {name=l39 lab=vr}
+C {lab_wire.sym} 1020 920 0 0 {name=l40 lab=vn}
+C {lab_wire.sym} 1220 900 0 0 {name=l41 lab=vpg}
+C {lab_wire.sym} 1620 940 0 0 {name=l42 lab=su}
+C {lab_wire.sym} 2560 980 0 0 {name=l43 lab=pg1}
+C {lab_wire.sym} 2980 1020 0 0 {name=l44 lab=IGM1}
+C {lab_wire.sym} 3160 960 0 0 {name=l45 lab=pg2}
+C {lab_wire.sym} 3580 1000 0 0 {name=l46 lab=IGM2}
+C {lab_pin.sym} 20 850 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 20 820 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 200 850 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 420 820 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 600 850 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 800 850 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 1020 790 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1020 820 0 1 {name=l54 lab=VDD}
+C {lab_pin.sym} 1220 790 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1220 820 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} 1400 850 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 1620 790 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 1580 820 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1620 820 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 1820 850 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 1820 820 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 2020 850 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 2020 820 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 2200 850 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 2760 850 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 2980 790 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 2980 820 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 3360 850 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 3580 790 0 1 {name=l70 lab=VDD}
+C {lab_pin.sym} 3580 820 0 1 {name=l71 lab=VDD}
+T {Constant-gm loop} -40 600 0 0 0.4 0.4 {}
+T {Filtered IGM sources} 2520 600 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 220 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 220 0 0 {name=Nref l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 230 0 0 {name=l14 lab=IBIAS}
-C {lab_pin.sym} 20 290 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} -20 260 0 0 {name=l16 lab=IBIAS}
-C {lab_pin.sym} 20 260 0 0 {name=l17 lab=VSS}
-T {50 uA reference, long for matching} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=Nt0
-l=4u
-w=16u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+T {50 uA reference, long for matching} 230 256 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=Nt0 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 230 0 0 {name=l20 lab=ITIA1I}
-C {lab_pin.sym} 340 290 0 0 {name=l21 lab=VSS}
-C {lab_pin.sym} 300 260 0 0 {name=l22 lab=IBIAS}
-C {lab_pin.sym} 340 260 0 0 {name=l23 lab=VSS}
-T {TIA sink, long for low output conductance} 260 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=Nt1
-l=4u
-w=16u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+T {TIA sinks, long for low output conductance} 430 256 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=Nt1 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 230 0 0 {name=l26 lab=ITIA1Q}
-C {lab_pin.sym} 660 290 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 620 260 0 0 {name=l28 lab=IBIAS}
-C {lab_pin.sym} 660 260 0 0 {name=l29 lab=VSS}
-T {TIA sink, long for low output conductance} 580 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=Nt2
-l=4u
-w=16u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 0 0 {name=Nt2 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 230 0 0 {name=l32 lab=ITIA2I}
-C {lab_pin.sym} 980 290 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 940 260 0 0 {name=l34 lab=IBIAS}
-C {lab_pin.sym} 980 260 0 0 {name=l35 lab=VSS}
-T {TIA sink, long for low output conductance} 900 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=Nt3
-l=4u
-w=16u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=Nt3 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1300 230 0 0 {name=l38 lab=ITIA2Q}
-C {lab_pin.sym} 1300 290 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1260 260 0 0 {name=l40 lab=IBIAS}
-C {lab_pin.sym} 1300 260 0 0 {name=l41 lab=VSS}
-T {TIA sink, long for low output conductance} 1220 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=Nea
-l=4u
-w=16u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=4.24e-12 ad=3.04e-12 ps=26.12u pd=17.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 220 0 0 {name=Nea l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 230 0 0 {name=l44 lab=pea}
-C {lab_pin.sym} 1620 290 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=IBIAS}
-C {lab_pin.sym} 1620 260 0 0 {name=l47 lab=VSS}
-T {feeds the PMOS diode} 1540 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 260 0 0 {name=Pea
-l=2u
-w=32u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=7.28e-12 ad=6.08e-12 ps=43.64u pd=35.04u
+C {sg13g2_pr/cap_cpara.sym} 1400 220 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 220 0 0 {name=Pea l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-12 ad=5.44e-12 ps=4.34e-05 pd=3.472e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1940 290 0 0 {name=l50 lab=pea}
-C {lab_pin.sym} 1940 230 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 1900 260 0 0 {name=l52 lab=pea}
-C {lab_pin.sym} 1940 260 0 0 {name=l53 lab=VDD}
-T {PMOS diode} 1860 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 260 0 0 {name=Rfea
-w=0.5u
-l=96u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 2240 230 0 0 {name=l56 lab=pea}
-C {lab_pin.sym} 2240 290 0 0 {name=l57 lab=pea_f}
-T {50 kohm gate filter} 2180 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=Cfea
-model=cap_cmim
-w=30u
-l=30u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 490 0 0 {name=l60 lab=pea_f}
-C {lab_pin.sym} 0 550 0 0 {name=l61 lab=VDD}
-T {1.4 pF gate filter} -60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=Pe1
-l=2u
-w=32u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=7.28e-12 ad=6.08e-12 ps=43.64u pd=35.04u
+T {PMOS diode} 1630 256 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1800 220 0 0 {name=Rfea w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {50 kohm gate filter} 1830 256 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 220 0 0 {name=Cfea model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {1.4 pF} 2030 256 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 220 0 0 {name=Pe1 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-12 ad=5.44e-12 ps=4.34e-05 pd=3.472e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 550 0 0 {name=l64 lab=IEA1}
-C {lab_pin.sym} 340 490 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 300 520 0 0 {name=l66 lab=pea_f}
-C {lab_pin.sym} 340 520 0 0 {name=l67 lab=VDD}
-T {IEA1 source} 260 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=Pe2
-l=2u
-w=32u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=7.28e-12 ad=6.08e-12 ps=43.64u pd=35.04u
+T {IEA1 source} 2230 256 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 220 0 0 {name=Pe2 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-12 ad=5.44e-12 ps=4.34e-05 pd=3.472e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 550 0 0 {name=l70 lab=IEA2}
-C {lab_pin.sym} 660 490 0 0 {name=l71 lab=VDD}
-C {lab_pin.sym} 620 520 0 0 {name=l72 lab=pea_f}
-C {lab_pin.sym} 660 520 0 0 {name=l73 lab=VDD}
-T {IEA2 source} 580 570 0 0 0.2 0.2 {}
-T {Constant-gm loop} -60 780 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=Ng1
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u
+T {IEA2 source} 2430 256 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=Ng1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1010 0 0 {name=l77 lab=vn}
-C {lab_pin.sym} 20 1070 0 0 {name=l78 lab=VSS}
-C {lab_pin.sym} -20 1040 0 0 {name=l79 lab=vn}
-C {lab_pin.sym} 20 1040 0 0 {name=l80 lab=VSS}
-T {same as the LNTA unit, 5/0.13} -60 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1040 0 0 {name=Ng2
-l=0.13u
-w=80u
-ng=16
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=16.7e-12 ad=15.2e-12 ps=96.68u pd=86.08u
+T {unit, same as the LNTA CG finger} 30 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 200 820 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 820 0 0 {name=Ng2 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X as=1.53e-11 ad=1.36e-11 ps=9.612e-05 pd=8.544e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 1010 0 0 {name=l83 lab=vpg}
-C {lab_pin.sym} 340 1070 0 0 {name=l84 lab=vr}
-C {lab_pin.sym} 300 1040 0 0 {name=l85 lab=vn}
-C {lab_pin.sym} 340 1040 0 0 {name=l86 lab=VSS}
-T {16 units, the large IR drop keeps its DIBL error small} 260 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=Rgm
-w=2u
-l=20.3u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 640 1010 0 0 {name=l89 lab=vr}
-C {lab_pin.sym} 640 1070 0 0 {name=l90 lab=VSS}
-T {2.6 kohm sets 50 uA, unit gm near 0.65 mS} 580 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1040 0 0 {name=Pg1
-l=2u
-w=32u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=7.28e-12 ad=6.08e-12 ps=43.64u pd=35.04u
+T {16 units, the large IR drop keeps its DIBL error small} 430 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 600 820 0 0 {name=Rgm w=2u l=20.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2.6 kohm sets 50 uA} 630 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 800 820 0 0 {name=Cw4 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 820 0 0 {name=Pg1 l=4u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=1.224e-11 ad=1.088e-11 ps=7.812e-05 pd=6.944e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 1070 0 0 {name=l93 lab=vn}
-C {lab_pin.sym} 980 1010 0 0 {name=l94 lab=VDD}
-C {lab_pin.sym} 940 1040 0 0 {name=l95 lab=vpg}
-C {lab_pin.sym} 980 1040 0 0 {name=l96 lab=VDD}
-T {long PMOS mirror, low VSG for headroom at 1.08 V} 900 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1040 0 0 {name=Pg2
-l=2u
-w=32u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=7.28e-12 ad=6.08e-12 ps=43.64u pd=35.04u
+T {long PMOS mirror, large for matching} 1030 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 820 0 0 {name=Pg2 l=4u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=1.224e-11 ad=1.088e-11 ps=7.812e-05 pd=6.944e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1300 1070 0 0 {name=l99 lab=vpg}
-C {lab_pin.sym} 1300 1010 0 0 {name=l100 lab=VDD}
-C {lab_pin.sym} 1260 1040 0 0 {name=l101 lab=vpg}
-C {lab_pin.sym} 1300 1040 0 0 {name=l102 lab=VDD}
-T {long PMOS mirror, low VSG for headroom at 1.08 V} 1220 1090 0 0 0.2 0.2 {}
-T {Start-up} -60 1300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=Ps1
-l=10u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+T {PMOS diode} 1230 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 820 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 820 0 0 {name=Ps1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1590 0 0 {name=l106 lab=su}
-C {lab_pin.sym} 20 1530 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} -20 1560 0 0 {name=l108 lab=VSS}
-C {lab_pin.sym} 20 1560 0 0 {name=l109 lab=VDD}
-T {weak pull-up, about 2 uA} -60 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=Ns2
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+T {weak pull-up} 1630 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 820 0 0 {name=Ns2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 1530 0 0 {name=l112 lab=su}
-C {lab_pin.sym} 340 1590 0 0 {name=l113 lab=VSS}
-C {lab_pin.sym} 300 1560 0 0 {name=l114 lab=vn}
-C {lab_pin.sym} 340 1560 0 0 {name=l115 lab=VSS}
-T {senses a running loop} 260 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1560 0 0 {name=Ns3
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+T {senses a running loop} 1830 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 820 0 0 {name=Ns3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 1530 0 0 {name=l118 lab=vpg}
-C {lab_pin.sym} 660 1590 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 620 1560 0 0 {name=l120 lab=su}
-C {lab_pin.sym} 660 1560 0 0 {name=l121 lab=VSS}
-T {kick, off once running} 580 1610 0 0 0.2 0.2 {}
-T {Filtered IGM sources} -60 1820 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=Rfg1
-w=0.5u
-l=96u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 0 2050 0 0 {name=l125 lab=vpg}
-C {lab_pin.sym} 0 2110 0 0 {name=l126 lab=pg1}
-T {50 kohm, pole near 2 MHz} -60 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 2080 0 0 {name=Cfg1
-model=cap_cmim
-w=30u
-l=30u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 320 2050 0 0 {name=l129 lab=pg1}
-C {lab_pin.sym} 320 2110 0 0 {name=l130 lab=VDD}
-T {1.4 pF} 260 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2080 0 0 {name=Pgo1
-l=2u
-w=32u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=7.28e-12 ad=6.08e-12 ps=43.64u pd=35.04u
+T {kick, off once running} 2030 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 820 0 0 {name=Cw6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2560 820 0 0 {name=Rfg1 w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {50 kohm, pole near 2 MHz} 2590 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2760 820 0 0 {name=Cfg1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {1.4 pF} 2790 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 820 0 0 {name=Pgo1 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X as=2.312e-11 ad=2.176e-11 ps=0.0001476 pd=0.0001389
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 2110 0 0 {name=l133 lab=IGM1}
-C {lab_pin.sym} 660 2050 0 0 {name=l134 lab=VDD}
-C {lab_pin.sym} 620 2080 0 0 {name=l135 lab=pg1}
-C {lab_pin.sym} 660 2080 0 0 {name=l136 lab=VDD}
-T {IGM source, same as Pg1} 580 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 2080 0 0 {name=Rfg2
-w=0.5u
-l=96u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 960 2050 0 0 {name=l139 lab=vpg}
-C {lab_pin.sym} 960 2110 0 0 {name=l140 lab=pg2}
-T {50 kohm, pole near 2 MHz} 900 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 2080 0 0 {name=Cfg2
-model=cap_cmim
-w=30u
-l=30u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1280 2050 0 0 {name=l143 lab=pg2}
-C {lab_pin.sym} 1280 2110 0 0 {name=l144 lab=VDD}
-T {1.4 pF} 1220 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2080 0 0 {name=Pgo2
-l=2u
-w=32u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=7.28e-12 ad=6.08e-12 ps=43.64u pd=35.04u
+T {IGM1, twice Pg2, 512 um2 for matching} 2990 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3160 820 0 0 {name=Rfg2 w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {50 kohm, pole near 2 MHz} 3190 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3360 820 0 0 {name=Cfg2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {1.4 pF} 3390 856 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 820 0 0 {name=Pgo2 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X as=2.312e-11 ad=2.176e-11 ps=0.0001476 pd=0.0001389
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 2110 0 0 {name=l147 lab=IGM2}
-C {lab_pin.sym} 1620 2050 0 0 {name=l148 lab=VDD}
-C {lab_pin.sym} 1580 2080 0 0 {name=l149 lab=pg2}
-C {lab_pin.sym} 1620 2080 0 0 {name=l150 lab=VDD}
-T {IGM source, same as Pg1} 1540 2130 0 0 0.2 0.2 {}
-T {Estimated wiring} -60 2340 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=Cwvn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 2570 0 0 {name=l154 lab=vn}
-C {lab_pin.sym} 0 2630 0 0 {name=l155 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 2600 0 0 {name=Cwvpg model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 2570 0 0 {name=l157 lab=vpg}
-C {lab_pin.sym} 320 2630 0 0 {name=l158 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 2600 0 0 {name=Cwvr model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 640 2570 0 0 {name=l160 lab=vr}
-C {lab_pin.sym} 640 2630 0 0 {name=l161 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 2600 0 0 {name=Cwpea model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 2570 0 0 {name=l163 lab=pea}
-C {lab_pin.sym} 960 2630 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 2600 0 0 {name=CwIBIAS model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 2570 0 0 {name=l166 lab=IBIAS}
-C {lab_pin.sym} 1280 2630 0 0 {name=l167 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 2600 0 0 {name=Cwsu model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 2570 0 0 {name=l169 lab=su}
-C {lab_pin.sym} 1600 2630 0 0 {name=l170 lab=VSS}
+T {IGM2, twice Pg2} 3590 856 0 0 0.18 0.18 {}
+N -200 40 1180 40 {lab=IBIAS}
+N 0 190 0 40 {lab=IBIAS}
+N 220 190 220 40 {lab=IBIAS}
+N 180 220 180 40 {lab=IBIAS}
+N 380 220 380 40 {lab=IBIAS}
+N 580 220 580 40 {lab=IBIAS}
+N 780 220 780 40 {lab=IBIAS}
+N 980 220 980 40 {lab=IBIAS}
+N 1180 220 1180 40 {lab=IBIAS}
+N -300 60 420 60 {lab=ITIA1I}
+N 420 190 420 60 {lab=ITIA1I}
+N -320 80 620 80 {lab=ITIA1Q}
+N 620 190 620 80 {lab=ITIA1Q}
+N -340 100 820 100 {lab=ITIA2I}
+N 820 190 820 100 {lab=ITIA2I}
+N -360 120 1020 120 {lab=ITIA2Q}
+N 1020 190 1020 120 {lab=ITIA2Q}
+N -380 140 1800 140 {lab=pea}
+N 1220 190 1220 140 {lab=pea}
+N 1400 190 1400 140 {lab=pea}
+N 1580 220 1580 140 {lab=pea}
+N 1800 190 1800 140 {lab=pea}
+N -400 160 2380 160 {lab=pea_f}
+N 2000 190 2000 160 {lab=pea_f}
+N 2180 220 2180 160 {lab=pea_f}
+N 2380 220 2380 160 {lab=pea_f}
+N -380 300 1620 300 {lab=pea}
+N 1620 250 1620 300 {lab=pea}
+N -400 280 1800 280 {lab=pea_f}
+N 1800 250 1800 280 {lab=pea_f}
+N -220 340 2220 340 {lab=IEA1}
+N 2220 250 2220 340 {lab=IEA1}
+N -240 320 2420 320 {lab=IEA2}
+N 2420 250 2420 320 {lab=IEA2}
+N -480 720 1780 720 {lab=vn}
+N 20 790 20 720 {lab=vn}
+N -20 820 -20 720 {lab=vn}
+N 200 790 200 720 {lab=vn}
+N 380 820 380 720 {lab=vn}
+N 1780 820 1780 720 {lab=vn}
+N -500 740 3160 740 {lab=vpg}
+N 420 790 420 740 {lab=vpg}
+N 980 820 980 740 {lab=vpg}
+N 1180 820 1180 740 {lab=vpg}
+N 1400 790 1400 740 {lab=vpg}
+N 2020 790 2020 740 {lab=vpg}
+N 2560 790 2560 740 {lab=vpg}
+N 3160 790 3160 740 {lab=vpg}
+N -520 760 800 760 {lab=vr}
+N 600 790 600 760 {lab=vr}
+N 800 790 800 760 {lab=vr}
+N -460 700 2200 700 {lab=su}
+N 1820 790 1820 700 {lab=su}
+N 1980 820 1980 700 {lab=su}
+N 2200 790 2200 700 {lab=su}
+N -420 660 2940 660 {lab=pg1}
+N 2760 790 2760 660 {lab=pg1}
+N 2940 820 2940 660 {lab=pg1}
+N -440 680 3540 680 {lab=pg2}
+N 3360 790 3360 680 {lab=pg2}
+N 3540 820 3540 680 {lab=pg2}
+N -520 880 420 880 {lab=vr}
+N 420 850 420 880 {lab=vr}
+N -480 920 1020 920 {lab=vn}
+N 1020 850 1020 920 {lab=vn}
+N -500 900 1220 900 {lab=vpg}
+N 1220 850 1220 900 {lab=vpg}
+N -460 940 1620 940 {lab=su}
+N 1620 850 1620 940 {lab=su}
+N -420 980 2560 980 {lab=pg1}
+N 2560 850 2560 980 {lab=pg1}
+N -260 1020 2980 1020 {lab=IGM1}
+N 2980 850 2980 1020 {lab=IGM1}
+N -440 960 3160 960 {lab=pg2}
+N 3160 850 3160 960 {lab=pg2}
+N -280 1000 3580 1000 {lab=IGM2}
+N 3580 850 3580 1000 {lab=IGM2}
+N -200 -40 -200 40 {lab=IBIAS}
+N -220 -80 -220 340 {lab=IEA1}
+N -240 -120 -240 320 {lab=IEA2}
+N -260 -160 -260 1020 {lab=IGM1}
+N -280 -200 -280 1000 {lab=IGM2}
+N -300 -240 -300 60 {lab=ITIA1I}
+N -320 -280 -320 80 {lab=ITIA1Q}
+N -340 -320 -340 100 {lab=ITIA2I}
+N -360 -360 -360 120 {lab=ITIA2Q}
+N -380 140 -380 300 {lab=pea}
+N -400 160 -400 280 {lab=pea_f}
+N -420 660 -420 980 {lab=pg1}
+N -440 680 -440 960 {lab=pg2}
+N -460 700 -460 940 {lab=su}
+N -480 720 -480 920 {lab=vn}
+N -500 740 -500 900 {lab=vpg}
+N -520 760 -520 880 {lab=vr}

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+# LNTA schematic generator
+
+"""Generates tafxc_lnta.sch. Edit the sizes here and rerun, never the sheet itself."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schgen import Device as D, write_sheet  # noqa: E402
+
+PORTS = {"VDD": "iopin", "VSS": "iopin", "RFIN": "iopin", "OUTP": "opin", "OUTN": "opin",
+         "MODE": "ipin", "IGM": "iopin", "IEA": "iopin"}
+
+
+def nmos(name, d, g, s, w, l, ng=1, note="", b="VSS"):
+    return D("nmos", name, {"D": d, "G": g, "S": s, "B": b}, note, w=w, l=l, ng=ng)
+
+
+def pmos(name, d, g, s, w, l, ng=1, note="", b="VDD"):
+    return D("pmos", name, {"D": d, "G": g, "S": s, "B": b}, note, w=w, l=l, ng=ng)
+
+
+def res(name, p, m, w, l, note=""):
+    return D("rppd", name, {"P": p, "M": m}, note, w=w, l=l)
+
+
+def cap(name, top, bottom, w, l, note=""):
+    return D("cmim", name, {"c0": top, "c1": bottom}, note, w=w, l=l)
+
+
+def wire(name, net, c):
+    return D("cpara", name, {"c0": net, "c1": "VSS"}, c=c)
+
+
+# input, common gate and its tail
+input_stage = [
+    wire("C20", "RFIN", "40f"),
+    res("R2", "RFIN", "vhold", 0.5, 48.38, "holds RFIN above 20k when the CG is off"),
+    nmos("M2", "RFIN", "vtail", "tail_s", 45, 1.0, 6, "tail 0.6 mA, long for low gm"),
+    res("R1", "tail_s", "VSS", 9, 10.2, "0.18 V, tail noise near 1/R"),
+    wire("C30", "vtail", "10f"),
+    nmos("M1", "RFP", "gcg", "RFIN", 140, 0.13, 28, "CG 10 mS near weak inversion"),
+    wire("C27", "gcg", "15f"),
+    cap("C4", "RFIN", "csn_g", 36.46, 36.46, "bottom plate on the gate side"),
+    cap("C5", "RFIN", "csp_g", 44.0, 44.0, "bottom plate on the gate side"),
+    wire("C25", "csn_g", "25f"),
+    wire("C26", "csp_g", "30f"),
+]
+
+# inverter common source with cascodes
+cs_stage = [
+    nmos("M14", "csn_d", "csn_g", "VSS", 200, 0.13, 40, "CS NMOS carries most of gm"),
+    wire("C28", "csn_d", "10f"),
+    nmos("M15", "RFN", "vcasn", "csn_d", 200, 0.13, 40, "cascode keeps Miller off RFIN"),
+    pmos("M16", "RFN", "vcasp", "csp_d", 300, 0.13, 60, "cascode"),
+    wire("C29", "csp_d", "15f"),
+    pmos("M17", "csp_d", "csp_g", "VDD", 180, 0.2, 36, "CS PMOS sets the CS current, L 0.2 for lower gamma"),
+]
+
+# loads and output coupling
+output_stage = [
+    wire("C21", "RFP", "30f"),
+    pmos("M25", "RFP", "eap_g", "load_s", 120, 0.3, 24, "RF+ load, degenerated for low noise"),
+    res("R13", "VDD", "load_s", 4, 2.812),
+    res("R14", "RFP", "vretp", 0.5, 9.458, "DC path sets loop pole at RF+"),
+    cap("C11", "RFP", "OUTP", 81.6, 81.6, "10 pF to the mixer"),
+    wire("C23", "OUTP", "60f"),
+    wire("C22", "RFN", "30f"),
+    res("R18", "RFN", "vretn", 0.5, 3.62, "DC path sets loop pole at RF-"),
+    cap("C12", "RFN", "OUTN", 81.6, 81.6, "10 pF to the mixer"),
+    wire("C24", "OUTN", "60f"),
+]
+
+# currents from the constant-gm reference
+current_bias = [
+    nmos("M7", "IGM", "IGM", "tail_rs", 7.5, 1.0, 1, "tail replica 1:6, same density"),
+    res("R3", "tail_rs", "VSS", 1.5, 10.2, "6x tail degeneration"),
+    res("R4", "IGM", "vtail", 0.5, 194.3, "tail gate filter"),
+    cap("C1", "vtail", "VSS", 57.68, 57.68),
+    nmos("M3", "pb", "IGM", "sink_s", 37.5, 1.0, 5, "5x IGM into the PMOS replica"),
+    res("R24", "sink_s", "VSS", 7.5, 10.2, "5x tail replica degeneration"),
+    pmos("M5", "pb", "pb", "VDD", 24, 0.2, 4, "CS PMOS replica 1:7.5, large for matching"),
+    res("R8", "pb", "csp_g", 0.5, 1946, "gate bias, high R for low shared noise"),
+]
+
+# CG gate replica and the high-impedance mode
+cg_gate = [
+    res("R25", "VDD", "gcg_r", 2, 30, "wide resistor feeds the CG replica, matched far better than a small mirror"),
+    nmos("M9", "gcg_r", "gcg_r", "vhold", 20, 1.0, 4, "CG gate replica, L 1 um for a 20 um2 gate"),
+    res("R5", "vhold", "VSS", 2, 60, "sets RFIN near 0.45 V"),
+    cap("C2", "vhold", "VSS", 36.46, 36.46),
+    res("R6", "gcg_r", "gcg", 0.5, 194.3, "CG gate filter"),
+    cap("C3", "gcg", "VSS", 57.68, 57.68, "CG gate AC ground"),
+    pmos("M10", "modeb", "MODE", "VDD", 1, 0.13),
+    nmos("M11", "modeb", "MODE", "VSS", 0.5, 0.13),
+    nmos("M12", "gcg", "modeb", "VSS", 2, 0.13, 1, "CG off in high-Z mode"),
+    nmos("M13", "vtail", "modeb", "VSS", 2, 0.13, 1, "tail off in high-Z mode"),
+]
+
+# RF- loop: the error amplifier steers the CS NMOS replica
+rfn_loop = [
+    nmos("M31", "ean_a", "RFN", "ean_sa", 20, 0.5, 4),
+    res("R19", "ean_sa", "ean_t", 0.5, 3.62),
+    nmos("M32", "ean_out", "vrefn", "ean_sb", 20, 0.5, 4),
+    res("R20", "ean_sb", "ean_t", 0.5, 3.62),
+    nmos("M33", "ean_t", "IEA", "VSS", 4, 0.5, 1, "EA tail"),
+    pmos("M34", "ean_a", "ean_a", "VDD", 0.67, 0.13),
+    pmos("M35", "ean_out", "ean_out", "VDD", 0.67, 0.13),
+    pmos("M41", "vbn_r", "ean_a", "VDD", 1.34, 0.13, 1, "copies the RFN side current"),
+    nmos("M19", "vbn_r", "vbn_r", "VSS", 1, 0.13, 1, "CS NMOS replica, its current set by the loop"),
+    res("R7", "vbn_r", "csn_g", 0.5, 972.8, "dominant pole of the RF- loop"),
+]
+
+# RF+ loop
+rfp_loop = [
+    nmos("M26", "eap_a", "RFP", "eap_t", 10, 0.5, 2),
+    nmos("M27", "eap_b", "vref", "eap_t", 10, 0.5, 2),
+    nmos("M28", "eap_t", "IEA", "VSS", 4, 0.5, 1, "EA tail 20 uA"),
+    pmos("M29", "eap_a", "eap_a", "eap_as", 2.15, 0.3),
+    res("R15", "VDD", "eap_as", 0.5, 19.19),
+    pmos("M30", "eap_b", "eap_b", "eap_bs", 2.15, 0.3),
+    res("R16", "VDD", "eap_bs", 0.5, 19.19),
+    res("R17", "eap_b", "eap_g", 0.5, 1946, "dominant pole of the RF+ loop"),
+    cap("C10", "eap_g", "VDD", 57.68, 57.68),
+]
+
+# cascode gates and references from IEA
+references = [
+    nmos("M20", "IEA", "IEA", "VSS", 10, 0.5, 2, "IEA diode"),
+    nmos("M21", "vcasp", "IEA", "VSS", 4, 0.5, 1),
+    pmos("M38", "vcasp", "vcasp", "casp_s", 3.5, 0.13, 1, "PMOS cascode replica"),
+    res("R10", "VDD", "casp_s", 0.5, 50, "CS PMOS drop"),
+    cap("C7", "vcasp", "VDD", 57.68, 57.68),
+    nmos("M22", "pe", "IEA", "VSS", 4, 0.5, 1),
+    pmos("M23", "pe", "pe", "VDD", 10, 1.0, 2),
+    pmos("M24", "vcasn", "pe", "VDD", 10, 1.0, 2),
+    nmos("M39", "vcasn", "vcasn", "casn_s", 1.75, 0.13, 1, "NMOS cascode replica"),
+    res("R11", "casn_s", "VSS", 0.5, 26.97, "CS NMOS drain"),
+    cap("C8", "vcasn", "VSS", 57.68, 57.68),
+    pmos("M40", "vref", "pe", "VDD", 10, 1.0, 2),
+    res("R12", "vref", "vrefn", 0.5, 4.593),
+    res("R22", "vrefn", "VSS", 0.5, 53.25, "RF+ and RF- references"),
+    cap("C9", "vref", "VSS", 57.68, 57.68),
+    cap("C14", "vrefn", "VSS", 57.68, 57.68),
+    pmos("M36", "vretp", "pe", "VDD", 10, 1.0, 2),
+    res("R21", "vretp", "VSS", 0.5, 58.11, "return for the output DC paths"),
+    cap("C13", "vretp", "VSS", 57.68, 57.68),
+    pmos("M37", "vretn", "pe", "VDD", 10, 1.0, 2),
+    res("R23", "vretn", "VSS", 0.5, 53.25),
+    cap("C15", "vretn", "VSS", 57.68, 57.68),
+]
+
+ROWS = [
+    [("Input and common gate", input_stage), ("Common source", cs_stage), ("Loads and outputs", output_stage)],
+    [("Currents from IGM", current_bias), ("CG gate and mode", cg_gate)],
+    [("RF- loop", rfn_loop), ("RF+ loop", rfp_loop)],
+    [("Cascode gates and references", references)],
+]
+
+if __name__ == "__main__":
+    here = os.path.dirname(os.path.abspath(__file__))
+    write_sheet(os.path.join(here, "tafxc_lnta.sch"), ROWS, PORTS)
