@@ -149,16 +149,16 @@ C {sg13g2_pr/rppd.sym} 2560 820 0 0 {name=Rfg1 w=0.5u l=96u model=rppd body=VSS 
 T {50 kohm, pole near 2 MHz} 2590 856 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2760 820 0 0 {name=Cfg1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 T {1.4 pF} 2790 856 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 820 0 0 {name=Pgo1 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X as=2.312e-11 ad=2.176e-11 ps=0.0001476 pd=0.0001389
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 820 0 0 {name=Pgo1 l=4u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X as=4.488e-11 ad=4.352e-11 ps=0.0002864 pd=0.0002778
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {IGM1, twice Pg2, 512 um2 for matching} 2990 856 0 0 0.18 0.18 {}
+T {IGM1, four times Pg2, 1024 um2 for matching} 2990 856 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 3160 820 0 0 {name=Rfg2 w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {50 kohm, pole near 2 MHz} 3190 856 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 820 0 0 {name=Cfg2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 T {1.4 pF} 3390 856 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3560 820 0 0 {name=Pgo2 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X as=2.312e-11 ad=2.176e-11 ps=0.0001476 pd=0.0001389
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 820 0 0 {name=Pgo2 l=4u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X as=4.488e-11 ad=4.352e-11 ps=0.0002864 pd=0.0002778
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {IGM2, twice Pg2} 3590 856 0 0 0.18 0.18 {}
+T {IGM2, four times Pg2} 3590 856 0 0 0.18 0.18 {}
 N -200 40 1180 40 {lab=IBIAS}
 N 0 190 0 40 {lab=IBIAS}
 N 220 190 220 40 {lab=IBIAS}

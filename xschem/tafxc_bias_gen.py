@@ -67,14 +67,14 @@ loop = [
     wire("Cw6", "su", "2f"),
 ]
 
-# filtered IGM sources, two units each for 100 uA
+# filtered IGM sources, four units each for 200 uA
 sources = [
     res("Rfg1", "vpg", "pg1", 0.5, 96, "50 kohm, pole near 2 MHz"),
     cap("Cfg1", "pg1", "VDD", 30, 30, "1.4 pF"),
-    pmos("Pgo1", "IGM1", "pg1", "VDD", 128, 4, 32, "IGM1, twice Pg2, 512 um2 for matching"),
+    pmos("Pgo1", "IGM1", "pg1", "VDD", 256, 4, 64, "IGM1, four times Pg2, 1024 um2 for matching"),
     res("Rfg2", "vpg", "pg2", 0.5, 96, "50 kohm, pole near 2 MHz"),
     cap("Cfg2", "pg2", "VDD", 30, 30, "1.4 pF"),
-    pmos("Pgo2", "IGM2", "pg2", "VDD", 128, 4, 32, "IGM2, twice Pg2"),
+    pmos("Pgo2", "IGM2", "pg2", "VDD", 256, 4, 64, "IGM2, four times Pg2"),
 ]
 
 ROWS = [

@@ -37,10 +37,10 @@ def wire(name, net, c):
 input_stage = [
     wire("C20", "RFIN", "40f"),
     res("R2", "RFIN", "vhold", 0.5, 48.38, "holds RFIN above 20k when the CG is off"),
-    nmos("M2", "RFIN", "vtail", "tail_s", 45, 1.0, 6, "tail 0.6 mA, long for low gm"),
+    nmos("M2", "RFIN", "vtail", "tail_s", 20, 1.0, 4, "tail 0.6 mA, narrow for low gm"),
     res("R1", "tail_s", "VSS", 9, 10.2, "0.18 V, tail noise near 1/R"),
     wire("C30", "vtail", "10f"),
-    nmos("M1", "RFP", "gcg", "RFIN", 140, 0.13, 28, "CG 10 mS near weak inversion"),
+    nmos("M1", "RFP", "gcg", "RFIN", 150, 0.2, 30, "CG 10 mS near weak inversion, L 0.2 so that 2 nm of length spread moves its threshold little"),
     wire("C27", "gcg", "15f"),
     cap("C4", "RFIN", "csn_g", 36.46, 36.46, "bottom plate on the gate side"),
     cap("C5", "RFIN", "csp_g", 44.0, 44.0, "bottom plate on the gate side"),
@@ -55,7 +55,9 @@ cs_stage = [
     nmos("M15", "RFN", "vcasn", "csn_d", 200, 0.13, 40, "cascode keeps Miller off RFIN"),
     pmos("M16", "RFN", "vcasp", "csp_d", 300, 0.13, 60, "cascode"),
     wire("C29", "csp_d", "15f"),
-    pmos("M17", "csp_d", "csp_g", "VDD", 180, 0.2, 36, "CS PMOS sets the CS current, L 0.2 for lower gamma"),
+    *[pmos(f"M17{unit}", "csp_d", "csp_g", "VDD", 22.5, 0.2, 4,
+           "CS PMOS sets the CS current, eight units so that their length spread averages" if unit == "A" else "")
+      for unit in "ABCDEFGH"],
 ]
 
 # loads and output coupling
@@ -74,20 +76,25 @@ output_stage = [
 
 # currents from the constant-gm reference
 current_bias = [
-    nmos("M7", "IGM", "IGM", "tail_rs", 7.5, 1.0, 1, "tail replica 1:6, same density"),
-    res("R3", "tail_rs", "VSS", 1.5, 10.2, "6x tail degeneration"),
-    res("R4", "IGM", "vtail", 0.5, 194.3, "tail gate filter"),
+    nmos("M7", "IGM", "IGM", "igm_s", 15, 1.0, 2, "IGM diode, degenerated for matching"),
+    res("R3", "igm_s", "VSS", 3, 10.2),
+    res("R4", "vtail_r", "vtail", 0.5, 194.3, "tail gate filter"),
     cap("C1", "vtail", "VSS", 57.68, 57.68),
-    nmos("M3", "pb", "IGM", "sink_s", 37.5, 1.0, 5, "5x IGM into the PMOS replica"),
-    res("R24", "sink_s", "VSS", 7.5, 10.2, "5x tail replica degeneration"),
-    pmos("M5", "pb", "pb", "VDD", 24, 0.2, 4, "CS PMOS replica 1:7.5, large for matching"),
+    nmos("M3", "pb", "IGM", "sink_s", 60, 1.0, 8, "4x IGM into the PMOS replica"),
+    res("R24", "sink_s", "VSS", 12, 10.2, "quarter of the IGM degeneration"),
+    pmos("M5A", "pb_c", "pb", "VDD", 22.5, 0.2, 4, "CS PMOS replica 1:4, two of the same units"),
+    pmos("M5B", "pb_c", "pb", "VDD", 22.5, 0.2, 4),
+    pmos("M42", "pb", "vcasp", "pb_c", 75, 0.13, 16, "replica cascode, same drain voltage as M17"),
     res("R8", "pb", "csp_g", 0.5, 1946, "gate bias, high R for low shared noise"),
+    pmos("M6", "vtail_r", "pb", "VDD", 5.6, 0.2, 1, "0.1 mA for the tail replica"),
+    nmos("M4", "vtail_r", "vtail_r", "tail_rs", 3.33, 1.0, 1, "tail replica 1:6, its match does not matter"),
+    res("R27", "tail_rs", "VSS", 1.5, 10.2, "6x tail degeneration"),
 ]
 
 # CG gate replica and the high-impedance mode
 cg_gate = [
-    res("R25", "VDD", "gcg_r", 2, 30, "wide resistor feeds the CG replica, matched far better than a small mirror"),
-    nmos("M9", "gcg_r", "gcg_r", "vhold", 20, 1.0, 4, "CG gate replica, L 1 um for a 20 um2 gate"),
+    res("R25", "VDD", "gcg_r", 2, 25, "wide resistor feeds the CG replica, matched far better than a small mirror"),
+    nmos("M9", "gcg_r", "gcg_r", "vhold", 40, 2.0, 8, "CG gate replica, 80 um2 for matching"),
     res("R5", "vhold", "VSS", 2, 60, "sets RFIN near 0.45 V"),
     cap("C2", "vhold", "VSS", 36.46, 36.46),
     res("R6", "gcg_r", "gcg", 0.5, 194.3, "CG gate filter"),
@@ -138,9 +145,9 @@ references = [
     nmos("M39", "vcasn", "vcasn", "casn_s", 1.75, 0.13, 1, "NMOS cascode replica"),
     res("R11", "casn_s", "VSS", 0.5, 26.97, "CS NMOS drain"),
     cap("C8", "vcasn", "VSS", 57.68, 57.68),
-    pmos("M40", "vref", "pe", "VDD", 10, 1.0, 2),
-    res("R12", "vref", "vrefn", 0.5, 4.593),
-    res("R22", "vrefn", "VSS", 0.5, 53.25, "RF+ and RF- references"),
+    res("R26", "VDD", "vref", 2, 200, "RF+ reference from a wide divider, matched to 0.1%"),
+    res("R12", "vref", "vrefn", 2, 12),
+    res("R22", "vrefn", "VSS", 2, 224, "0.65 V and 0.62 V at 1.2 V"),
     cap("C9", "vref", "VSS", 57.68, 57.68),
     cap("C14", "vrefn", "VSS", 57.68, 57.68),
     pmos("M36", "vretp", "pe", "VDD", 10, 1.0, 2),

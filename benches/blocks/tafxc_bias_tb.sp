@@ -1,9 +1,9 @@
 tafxc_bias block bench
 
 * select the corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .temp 27
 
@@ -19,11 +19,11 @@ Ibias 0 ibias 50u
 
 Xbias vdd 0 ibias igm1 igm2 iea1 iea2 t1i t1q t2i t2q tafxc_bias
 
-* load each IGM with one 5/0.13 unit and each IEA with a diode near 0.5 V
+* load each IGM with four 5/0.13 units and each IEA with a diode near 0.5 V
 Vmg1 igm1 gd1 0
 Vmg2 igm2 gd2 0
-Xg1 gd1 gd1 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u
-Xg2 gd2 gd2 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u
+Xg1 gd1 gd1 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.1e-12 ad=3.4e-12 ps=30.7u pd=20.4u
+Xg2 gd2 gd2 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.1e-12 ad=3.4e-12 ps=30.7u pd=20.4u
 Vme1 iea1 ed1 0
 Vme2 iea2 ed2 0
 Xe1 ed1 ed1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u

@@ -5,36 +5,36 @@
 .temp 27
 
 * bias each device as in the pair bench at typical
-.param vs_cg=0.429 vg_cg=0.981 vd_cg=0.611
-.param vg_csn=0.606 vd_csn=0.295
-.param vdd=1.2 vg_csp=0.586 vd_csp=0.974
-.param vg_tail=0.7067
+.param vs_cg=0.484 vg_cg=0.962 vd_cg=0.624
+.param vg_csn=0.574 vd_csn=0.272
+.param vdd=1.2 vg_csp=0.493 vd_csp=0.857
+.param vg_tail=0.855
 
-* common gate, W 100u as 20 fingers
+* common gate, W 150u L 0.2u as 30 fingers
 vgcg gcg 0 {vg_cg} ac 1
 vscg scg 0 {vs_cg}
 vdcg dcg 0 {vd_cg}
-xcg dcg gcg scg 0 sg13_lv_nmos w=100u l=0.13u ng=20
+xcg dcg gcg scg 0 sg13_lv_nmos w=150u l=0.2u ng=30
 hcg ocg 0 vdcg 1
 
-* common source NMOS, W 120u as 24 fingers
+* common source NMOS, W 200u as 40 fingers
 vgcsn gcsn 0 {vg_csn} ac 1
 vdcsn dcsn 0 {vd_csn}
-xcsn dcsn gcsn 0 0 sg13_lv_nmos w=120u l=0.13u ng=24
+xcsn dcsn gcsn 0 0 sg13_lv_nmos w=200u l=0.13u ng=40
 hcsn ocsn 0 vdcsn 1
 
-* common source PMOS, W 240u as 48 fingers
+* common source PMOS, eight 22.5u units at L 0.2u taken as one device
 vsup sup 0 {vdd}
 vgcsp gcsp 0 {vg_csp} ac 1
 vdcsp dcsp 0 {vd_csp}
-xcsp dcsp gcsp sup sup sg13_lv_pmos w=240u l=0.13u ng=48
+xcsp dcsp gcsp sup sup sg13_lv_pmos w=180u l=0.2u ng=36
 hcsp ocsp 0 vdcsp 1
 
 * CG tail with its degeneration, drain at RFIN
 vgtl gtl 0 {vg_tail} ac 1
 vdtl dtl 0 {vs_cg}
-xtl dtl gtl stl 0 sg13_lv_nmos w=40u l=0.5u ng=8
-xrtl stl 0 0 rppd w=4u l=5.123u m=1 b=0
+xtl dtl gtl stl 0 sg13_lv_nmos w=20u l=1u ng=4
+xrtl stl 0 0 rppd w=9u l=10.2u m=1 b=0
 htl otl 0 vdtl 1
 
 * mixer switch on, gate at the supply, source and drain at the TIA common mode

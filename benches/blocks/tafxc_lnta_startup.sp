@@ -13,8 +13,8 @@
 * ramp supply, mode and bias currents from zero
 vdd vdd 0 pwl(0 0 1u {vsupply})
 vmode mode 0 pwl(0 0 1u {vsupply})
-igm1 vdd igm1 pwl(0 0 1u 50u)
-igm2 vdd igm2 pwl(0 0 1u 50u)
+igm1 vdd igm1 pwl(0 0 1u 200u)
+igm2 vdd igm2 pwl(0 0 1u 200u)
 iea1 vdd iea1 pwl(0 0 1u 50u)
 iea2 vdd iea2 pwl(0 0 1u 50u)
 

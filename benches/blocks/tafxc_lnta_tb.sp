@@ -13,8 +13,8 @@
 * drive supply, mode and bias currents
 vdd vdd 0 {vsupply}
 vmode mode 0 {vsupply}
-igm1 vdd igm1 50u
-igm2 vdd igm2 50u
+igm1 vdd igm1 200u
+igm2 vdd igm2 200u
 iea1 vdd iea1 50u
 iea2 vdd iea2 50u
 
@@ -65,7 +65,7 @@ iinj xcore.xlnta1.rfp rfin dc 0 ac 0
 set num_threads=1
 save v(rfin) v(xcore.xlnta1.rfp) v(xcore.xlnta1.rfn) v(xcore.xlnta2.rfp) v(xcore.xlnta2.rfn) v(xcore.xlnta1.gcg) i(vdd) i(vin)
 + i(v.xt1.vam) i(v.xt2.vam) i(v.xt5.vam) i(v.xt6.vam) v(xcore.xlnta1.csp_g) v(xcore.xlnta1.eap_g)
-+ @n.xcore.xlnta1.xm1.nsg13_lv_nmos[gm] @n.xcore.xlnta1.xm14.nsg13_lv_nmos[gm] @n.xcore.xlnta1.xm17.nsg13_lv_pmos[gm]
++ @n.xcore.xlnta1.xm1.nsg13_lv_nmos[gm] @n.xcore.xlnta1.xm14.nsg13_lv_nmos[gm] @n.xcore.xlnta1.xm17a.nsg13_lv_pmos[gm] @n.xcore.xlnta1.xm17b.nsg13_lv_pmos[gm] @n.xcore.xlnta1.xm17c.nsg13_lv_pmos[gm] @n.xcore.xlnta1.xm17d.nsg13_lv_pmos[gm] @n.xcore.xlnta1.xm17e.nsg13_lv_pmos[gm] @n.xcore.xlnta1.xm17f.nsg13_lv_pmos[gm] @n.xcore.xlnta1.xm17g.nsg13_lv_pmos[gm] @n.xcore.xlnta1.xm17h.nsg13_lv_pmos[gm]
 + @n.xcore.xlnta1.xm1.nsg13_lv_nmos[gmb] @n.xcore.xlnta1.xm1.nsg13_lv_nmos[ids] @n.xcore.xlnta1.xm14.nsg13_lv_nmos[ids]
 
 * print the operating point
@@ -74,7 +74,8 @@ let idd_ma = -i(vdd) * 1e3
 let lnta_ma = idd_ma / 2
 let gm_cg_ms = @n.xcore.xlnta1.xm1.nsg13_lv_nmos[gm] * 1e3
 let gmb_cg_ms = @n.xcore.xlnta1.xm1.nsg13_lv_nmos[gmb] * 1e3
-let gm_cs_ms = (@n.xcore.xlnta1.xm14.nsg13_lv_nmos[gm] + @n.xcore.xlnta1.xm17.nsg13_lv_pmos[gm]) * 1e3
+let gm_csp = @n.xcore.xlnta1.xm17a.nsg13_lv_pmos[gm] + @n.xcore.xlnta1.xm17b.nsg13_lv_pmos[gm] + @n.xcore.xlnta1.xm17c.nsg13_lv_pmos[gm] + @n.xcore.xlnta1.xm17d.nsg13_lv_pmos[gm] + @n.xcore.xlnta1.xm17e.nsg13_lv_pmos[gm] + @n.xcore.xlnta1.xm17f.nsg13_lv_pmos[gm] + @n.xcore.xlnta1.xm17g.nsg13_lv_pmos[gm] + @n.xcore.xlnta1.xm17h.nsg13_lv_pmos[gm]
+let gm_cs_ms = (@n.xcore.xlnta1.xm14.nsg13_lv_nmos[gm] + gm_csp) * 1e3
 let i_cg_ma = @n.xcore.xlnta1.xm1.nsg13_lv_nmos[ids] * 1e3
 let i_cs_ma = @n.xcore.xlnta1.xm14.nsg13_lv_nmos[ids] * 1e3
 let v_rfin = v(rfin)

@@ -34,7 +34,8 @@ save v(rfin) v(rfsrc) v(xdut.xcore.xlnta1.rfp) v(xdut.xcore.xlnta1.rfn) v(xdut.x
 + @n.xdut.xcore.xlnta1.xm14.nsg13_lv_nmos[ids] @n.xdut.xcore.xlnta2.xm14.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xlnta1.xm1.nsg13_lv_nmos[gm] @n.xdut.xcore.xlnta2.xm1.nsg13_lv_nmos[gm]
 + @n.xdut.xcore.xlnta1.xm14.nsg13_lv_nmos[gm] @n.xdut.xcore.xlnta2.xm14.nsg13_lv_nmos[gm]
-+ @n.xdut.xcore.xlnta1.xm17.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta2.xm17.nsg13_lv_pmos[gm]
++ @n.xdut.xcore.xlnta1.xm17a.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta1.xm17b.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta1.xm17c.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta1.xm17d.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta1.xm17e.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta1.xm17f.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta1.xm17g.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta1.xm17h.nsg13_lv_pmos[gm]
++ @n.xdut.xcore.xlnta2.xm17a.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta2.xm17b.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta2.xm17c.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta2.xm17d.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta2.xm17e.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta2.xm17f.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta2.xm17g.nsg13_lv_pmos[gm] @n.xdut.xcore.xlnta2.xm17h.nsg13_lv_pmos[gm]
 op
 
 * print the bias currents of both receivers
@@ -44,8 +45,10 @@ let ics1 = @n.xdut.xcore.xlnta1.xm14.nsg13_lv_nmos[ids] * 1e3
 let ics2 = @n.xdut.xcore.xlnta2.xm14.nsg13_lv_nmos[ids] * 1e3
 let gmcg1 = @n.xdut.xcore.xlnta1.xm1.nsg13_lv_nmos[gm] * 1e3
 let gmcg2 = @n.xdut.xcore.xlnta2.xm1.nsg13_lv_nmos[gm] * 1e3
-let gmcs1 = (@n.xdut.xcore.xlnta1.xm14.nsg13_lv_nmos[gm] + @n.xdut.xcore.xlnta1.xm17.nsg13_lv_pmos[gm]) * 1e3
-let gmcs2 = (@n.xdut.xcore.xlnta2.xm14.nsg13_lv_nmos[gm] + @n.xdut.xcore.xlnta2.xm17.nsg13_lv_pmos[gm]) * 1e3
+let gmp1 = @n.xdut.xcore.xlnta1.xm17a.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta1.xm17b.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta1.xm17c.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta1.xm17d.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta1.xm17e.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta1.xm17f.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta1.xm17g.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta1.xm17h.nsg13_lv_pmos[gm]
+let gmcs1 = (@n.xdut.xcore.xlnta1.xm14.nsg13_lv_nmos[gm] + gmp1) * 1e3
+let gmp2 = @n.xdut.xcore.xlnta2.xm17a.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta2.xm17b.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta2.xm17c.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta2.xm17d.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta2.xm17e.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta2.xm17f.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta2.xm17g.nsg13_lv_pmos[gm] + @n.xdut.xcore.xlnta2.xm17h.nsg13_lv_pmos[gm]
+let gmcs2 = (@n.xdut.xcore.xlnta2.xm14.nsg13_lv_nmos[gm] + gmp2) * 1e3
 let dcg = 100 * (icg1 - icg2) / (icg1 + icg2) * 2
 let dcs = 100 * (ics1 - ics2) / (ics1 + ics2) * 2
 let rfin_dc = v(rfin)
