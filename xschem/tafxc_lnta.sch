@@ -412,11 +412,11 @@ T {NMOS cascode replica} 1630 3236 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1800 3200 0 0 {name=R11 w=0.5u l=26.97u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {CS NMOS drain} 1830 3236 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 3200 0 0 {name=C8 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2200 3200 0 0 {name=R26 w=2u l=200u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 3200 0 0 {name=R26 w=2u l=174u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RF+ reference from a wide divider, matched to 0.1%} 2230 3236 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2400 3200 0 0 {name=R12 w=2u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2600 3200 0 0 {name=R22 w=2u l=224u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {0.65 V and 0.62 V at 1.2 V} 2630 3236 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2400 3200 0 0 {name=R12 w=2u l=44u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 3200 0 0 {name=R22 w=2u l=218u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {0.72 V and 0.60 V at 1.2 V, RF+ high for a low CG reverse transfer} 2630 3236 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 3200 0 0 {name=C9 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3000 3200 0 0 {name=C14 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 3200 0 0 {name=M36 l=1.0u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
