@@ -1,13 +1,6 @@
 # Wired xschem sheet writer
 
-"""Writes an xschem schematic from a device list, with every signal net drawn as wires.
-
-Devices sit in rows, left to right in the order given. Each net runs on its own horizontal
-track above or below the row and drops to the pins on vertical stubs. A net that spans
-rows, or reaches pins both above and below a row, is joined by a vertical trunk in the
-left margin. VDD and VSS are drawn as labels at the pins. The generator scripts beside
-this file call write_sheet() and are the source of the schematics.
-"""
+"""Draws an xschem sheet from a device list, signal nets as wires and supplies as labels."""
 
 SUPPLIES = ("VDD", "VSS")
 PITCH = 200
@@ -88,8 +81,8 @@ def pack(spans):
     return result, len(ends)
 
 
-def write_sheet(path, rows, ports, notes=()):
-    """rows: list of rows, each a list of (group title, [Device]). ports: net -> pin symbol."""
+def write_sheet(path, rows, ports):
+    """rows holds (group title, devices) pairs per row, and ports maps each pin net to its symbol."""
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     wires = []
     label_count = 0
@@ -97,7 +90,7 @@ def write_sheet(path, rows, ports, notes=()):
     # place the devices and collect pin stubs per row
     placed = []
     trunk_x = -200
-    trunks = {}
+    sides_seen = {}
     row_info = []
     for row_index, row in enumerate(rows):
         x = 0
@@ -115,14 +108,13 @@ def write_sheet(path, rows, ports, notes=()):
                         stubs[side].setdefault(net, []).append((px, py))
                 x += PITCH
             x += GROUP_GAP
-        row_info.append((row_index, stubs, labels, titles, x))
+        row_info.append((row_index, stubs, labels, titles))
         nets_here = set(stubs["up"]) | set(stubs["down"])
         for net in nets_here:
-            trunks.setdefault(net, 0)
-            trunks[net] += (net in stubs["up"]) + (net in stubs["down"])
+            sides_seen[net] = sides_seen.get(net, 0) + (net in stubs["up"]) + (net in stubs["down"])
 
-    # nets seen more than once, or on a port, get a trunk in the left margin
-    trunk_nets = sorted(n for n, count in trunks.items() if count > 1 or n in ports)
+    # give a left-margin trunk to every net seen more than once or on a port
+    trunk_nets = sorted(n for n, count in sides_seen.items() if count > 1 or n in ports)
     trunk_of = {}
     for net in trunk_nets:
         trunk_of[net] = trunk_x
@@ -132,7 +124,7 @@ def write_sheet(path, rows, ports, notes=()):
     y = 0
     row_y_of = {}
     trunk_points = {}
-    for row_index, stubs, labels, titles, width in row_info:
+    for row_index, stubs, labels, titles in row_info:
         up_spans = []
         down_spans = []
         for side, spans in (("up", up_spans), ("down", down_spans)):
@@ -171,12 +163,11 @@ def write_sheet(path, rows, ports, notes=()):
     for order, (net, symbol) in enumerate(ports.items()):
         if net in SUPPLIES:
             pin_lines.append((order, f"C {{{symbol}.sym}} {trunk_x - 120} {-40 * order} 0 0 {{name=p{order} lab={net}}}"))
-    top = 0
     for net in trunk_nets:
         points = sorted(trunk_points.get(net, []))
         tx = trunk_of[net]
         if net in ports:
-            port_y = top - 40 - 40 * trunk_nets.index(net)
+            port_y = -40 - 40 * trunk_nets.index(net)
             points = [port_y] + points
             symbol = ports[net]
             pin_lines.append((list(ports).index(net), f"C {{{symbol}.sym}} {tx} {port_y} 0 0 "
@@ -184,7 +175,7 @@ def write_sheet(path, rows, ports, notes=()):
         if len(points) > 1:
             wires.append((tx, points[0], tx, points[-1], net))
 
-    # emit pins, devices, notes and wires
+    # write pins, devices, notes and wires
     lines[6:6] = [text for _, text in sorted(pin_lines)]
     for device, dx, row_index in placed:
         dy = row_y_of[row_index]
@@ -192,8 +183,6 @@ def write_sheet(path, rows, ports, notes=()):
         lines.append(f"C {{{symbol}}} {dx} {dy} 0 0 {{{props}}}")
         if device.note:
             lines.append(f"T {{{device.note}}} {dx + 30} {dy + 36} 0 0 0.18 0.18 {{}}")
-    for note_x, note_y, text in notes:
-        lines.append(f"T {{{text}}} {note_x} {note_y} 0 0 0.25 0.25 {{}}")
     for x1, y1, x2, y2, net in wires:
         lines.append(f"N {x1} {int(y1)} {x2} {int(y2)} {{lab={net}}}")
     with open(path, "w") as handle:

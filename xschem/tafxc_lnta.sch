@@ -336,7 +336,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1360 0 0 {name=M9 l=2.0u w=40u ng=8 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {CG gate replica, 80 um2 for matching} 2990 1396 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 3160 1360 0 0 {name=R5 w=2u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {sets RFIN near 0.45 V} 3190 1396 0 0 0.18 0.18 {}
+T {sets RFIN near 0.49 V} 3190 1396 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 1360 0 0 {name=C2 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3560 1360 0 0 {name=R6 w=0.5u l=194.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {CG gate filter} 3590 1396 0 0 0.18 0.18 {}

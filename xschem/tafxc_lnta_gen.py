@@ -95,7 +95,7 @@ current_bias = [
 cg_gate = [
     res("R25", "VDD", "gcg_r", 2, 25, "wide resistor feeds the CG replica, matched far better than a small mirror"),
     nmos("M9", "gcg_r", "gcg_r", "vhold", 40, 2.0, 8, "CG gate replica, 80 um2 for matching"),
-    res("R5", "vhold", "VSS", 2, 60, "sets RFIN near 0.45 V"),
+    res("R5", "vhold", "VSS", 2, 60, "sets RFIN near 0.49 V"),
     cap("C2", "vhold", "VSS", 36.46, 36.46),
     res("R6", "gcg_r", "gcg", 0.5, 194.3, "CG gate filter"),
     cap("C3", "gcg", "VSS", 57.68, 57.68, "CG gate AC ground"),
