@@ -6,5 +6,7 @@ The CG got a 150/0.13 µm cascode with its gate at the RC-filtered supply, and t
 |---|---|---|---|
 | signoff sim signoff/tafxc.toml noise | typical | 6f588cb | 1.55 dB at 1 GHz |
 | signoff sim signoff/tafxc.toml noise | slow_hot | 6f588cb | 1.53 dB at 500 MHz |
+| signoff sim signoff/tafxc.toml noise | slow_cold | 6f588cb | 1.28 dB |
+| signoff sim signoff/tafxc.toml noise | fast_cold | 6f588cb | 1.56 dB |
 
-The row is met at both corners that were run. The TIA common-mode loop devices now give 0.08 of the correlated noise factor per TIA at 1 GHz (0.59 in attempt 2), and the largest LNTA terms are the CG devices (0.05 each) and the tails (0.08 each, device and rppd together). The slow_cold and fast_cold corners were not run.
+The row is met at all four corners. The TIA common-mode loop devices now give 0.08 of the correlated noise factor per TIA at 1 GHz (0.59 in attempt 2), and the largest LNTA terms are the CG devices (0.05 each) and the tails (0.08 each, device and rppd together).
