@@ -9,6 +9,7 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
 SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+RESISTORS = ("rppd", "rsil", "rhigh")
 LUMP_FARADS = 0.1e-15
 GROUND = "VSS"
 
@@ -78,6 +79,96 @@ def merge(text):
     return "\n".join(out) + "\n"
 
 
+def join_resistors(text, models=RESISTORS):
+    """The netlist with each chain of resistor segments of one width joined into one device, the sum of their lengths.
+
+    A net between two segments that reaches nothing but wiring capacitors is no port of the cell, and its capacitors
+    move to the far end of the first segment. Every segment of a long bias resistor is three noise sources of the
+    kit, and the joined chain keeps the resistance but not the small contact resistance of each joint.
+    """
+    out, inside, body = [], False, []
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside, body, ports = True, [], {word.lower() for word in words[2:] if "=" not in word}
+            out.append(line)
+            continue
+        if head.startswith(".ends"):
+            out += _joined_body(body, ports, models)
+            inside = False
+        if inside:
+            body.append(line)
+        else:
+            out.append(line)
+    if inside:
+        raise MergeError("a .subckt has no .ends")
+    return "\n".join(out) + "\n"
+
+
+def _joined_body(lines, ports, models):
+    elements = [line.split() for line in lines]
+    resistors = {}
+    for index, words in enumerate(elements):
+        if words and words[0][0].lower() == "x" and len(words) > 4 and words[4].lower() in models:
+            params = {}
+            for word in words[5:]:
+                if "=" not in word:
+                    raise MergeError(f"{words[0]}: {word!r} is no parameter")
+                key, value = word.split("=", 1)
+                params[key.lower()] = value
+            if "l" not in params or "w" not in params:
+                raise MergeError(f"{words[0]} has no l or w")
+            resistors[index] = params
+
+    # nets that only joints and capacitors reach
+    users = {}
+    for index, words in enumerate(elements):
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0].lower() == "c":
+            continue
+        nodes = words[1:3] if index in resistors else [word for word in words[1:] if "=" not in word][:-1]
+        if index in resistors:
+            users.setdefault(words[3].lower(), []).append((index, None))
+        for place, node in enumerate(nodes):
+            users.setdefault(node.lower(), []).append((index, place))
+    for net, reached in list(users.items()):
+        if net in ports or len(reached) != 2 or any(place is None for _, place in reached):
+            continue
+        (first, first_end), (second, second_end) = reached
+        if first == second or first not in resistors or second not in resistors or first_end is None:
+            continue
+        a, b = resistors[first], resistors[second]
+        same = {key: value for key, value in a.items() if key != "l"} == {key: value for key, value in b.items() if key != "l"}
+        if not same or elements[first][3].lower() != elements[second][3].lower():
+            continue
+        far = elements[second][2 if second_end == 0 else 1]
+        near = elements[first][2 if first_end == 0 else 1]
+        elements[first][1 + first_end] = far
+        a["l"] = f"{number(a['l']) + number(b['l']):.6g}"
+        elements[second] = []
+        del resistors[second]
+        for place, (index, end) in enumerate(users.get(far.lower(), [])):
+            if index == second:
+                users[far.lower()][place] = (first, first_end)
+        for words in elements:
+            if words and words[0][0].lower() == "c":
+                words[1:3] = [near if node.lower() == net else node for node in words[1:3]]
+        users[net] = []
+    out = []
+    for index, words in enumerate(elements):
+        if not words:
+            continue
+        if index in resistors:
+            params = resistors[index]
+            words = words[:5] + [f"{key}={value}" for key, value in params.items()]
+        elif words[0][0].lower() == "c" and len(words) >= 4 and words[1].lower() == words[2].lower():
+            continue
+        out.append(" ".join(words))
+    return out
+
+
 def lump(text, threshold=LUMP_FARADS, ground=GROUND):
     """The netlist with each wiring capacitor under threshold between two signal nets moved to ground at both ends.
 
@@ -122,7 +213,7 @@ def main():
         if not source.is_file():
             raise MergeError(f"{source} is missing")
         text = source.read_text()
-        result = lump(merge(text))
+        result = lump(join_resistors(merge(text)))
     except MergeError as error:
         print(f"extraction: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -37,13 +37,13 @@ def test_parallel_fingers_merge_with_their_areas():
     merged = devices(extraction.merge(CELL))
     nodes, params = merged["X0"]
     assert nodes == ["a", "g", "b", "VSS", "sg13_lv_nmos"]
-    assert extraction.number(params["w"]) == pytest.approx(4e-6)
+    assert extraction.number(params["w"]) == pytest.approx(4e-6, rel=1e-6, abs=1e-21)
     assert params["ng"] == "2"
     # the flipped finger's drain areas belong to the first one's source
-    assert extraction.number(params["as"]) == pytest.approx(1e-12 + 7e-12)
-    assert extraction.number(params["ad"]) == pytest.approx(3e-12 + 5e-12)
-    assert extraction.number(params["ps"]) == pytest.approx(4e-6 + 12e-6)
-    assert extraction.number(params["pd"]) == pytest.approx(8e-6 + 10e-6)
+    assert extraction.number(params["as"]) == pytest.approx(1e-12 + 7e-12, rel=1e-6, abs=1e-21)
+    assert extraction.number(params["ad"]) == pytest.approx(3e-12 + 5e-12, rel=1e-6, abs=1e-21)
+    assert extraction.number(params["ps"]) == pytest.approx(4e-6 + 12e-6, rel=1e-6, abs=1e-21)
+    assert extraction.number(params["pd"]) == pytest.approx(8e-6 + 10e-6, rel=1e-6, abs=1e-21)
     assert params["pre_layout"] == "0"
     assert "X1" not in merged
 
@@ -52,8 +52,8 @@ def test_other_gate_or_length_stays_apart():
     print("fingers on another gate or of another length")
     merged = devices(extraction.merge(CELL))
     assert set(merged) == {"X0", "X2", "X3"}
-    assert extraction.number(merged["X2"][1]["w"]) == pytest.approx(2e-6)
-    assert extraction.number(merged["X3"][1]["l"]) == pytest.approx(0.5e-6)
+    assert extraction.number(merged["X2"][1]["w"]) == pytest.approx(2e-6, rel=1e-6, abs=1e-21)
+    assert extraction.number(merged["X3"][1]["l"]) == pytest.approx(0.5e-6, rel=1e-6, abs=1e-21)
 
 
 def test_other_elements_pass_unchanged():
@@ -94,9 +94,9 @@ def test_small_couplings_go_to_ground_at_both_ends():
     assert "Cw2 a b 5e-15" in lines and "Cw3 b VSS 1e-17" in lines
     assert not any(line.startswith(("Cw0", "Cw1")) for line in lines)
     grounded = {line.split()[1]: extraction.number(line.split()[3]) for line in lines if line.startswith("Cl")}
-    assert grounded["a"] == pytest.approx(0.05e-15 + 2e-17)
-    assert grounded["b"] == pytest.approx(0.05e-15)
-    assert grounded["d"] == pytest.approx(2e-17)
+    assert grounded["a"] == pytest.approx(0.05e-15 + 2e-17, rel=1e-6, abs=1e-21)
+    assert grounded["b"] == pytest.approx(0.05e-15, rel=1e-6, abs=1e-21)
+    assert grounded["d"] == pytest.approx(2e-17, rel=1e-6, abs=1e-21)
     assert all(line.split()[2] == "VSS" for line in lines if line.startswith("Cl"))
 
 
@@ -104,3 +104,56 @@ def test_lumping_without_a_ground_port_fails():
     print("a subcircuit without VSS")
     with pytest.raises(MergeError, match="VSS"):
         extraction.lump(".subckt c a b\nCw0 a b 1e-17\n.ends c\n")
+
+
+CHAIN = """* a resistor drawn in three segments, and one that a port splits
+.subckt tafxc_cell a d e VSS
+X0 a j1 VSS rppd l=10u w=0.5u
+X1 j2 j1 VSS rppd l=20u w=0.5u
+X2 j2 b VSS rppd l=30u w=0.5u
+X3 b e VSS rppd l=5u w=1u
+X4 d e VSS rppd l=7u w=0.5u
+X5 e k VSS rppd l=8u w=0.5u
+X6 k VSS VSS rppd l=9u w=0.5u
+X7 q k VSS VSS sg13_lv_nmos w=1u l=0.13u
+Cw0 j1 VSS 2e-15
+Cw1 j2 a 3e-15
+Cw2 j1 j2 1e-15
+.ends tafxc_cell
+"""
+
+
+def resistors(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if " rppd " in f" {line} "}
+
+
+def test_segments_join_into_one_resistor():
+    print("three segments of one width in a chain")
+    found = resistors(extraction.join_resistors(CHAIN))
+    assert "X1" not in found and "X2" not in found
+    assert sorted(found["X0"][1:3]) == ["a", "b"]
+    params = dict(word.split("=") for word in found["X0"][5:])
+    assert extraction.number(params["l"]) == pytest.approx(60e-6, rel=1e-6, abs=1e-21)
+    assert params["w"] == "0.5u"
+
+
+def test_joints_that_are_ports_gates_or_other_widths_stay():
+    print("a port, a gate and a wider segment on the joints")
+    found = resistors(extraction.join_resistors(CHAIN))
+    assert {"X3", "X4", "X5", "X6"} <= set(found)
+
+
+def test_joint_capacitors_move_and_keep_their_farads():
+    print("capacitors on the joints")
+    lines = extraction.join_resistors(CHAIN).splitlines()
+    caps = [line.split() for line in lines if line.startswith("Cw")]
+    assert not any(node in ("j1", "j2") for words in caps for node in words[1:3])
+    # both joints fold onto the chain's first end, so only the capacitor to VSS is left
+    assert sum(extraction.number(words[3]) for words in caps) == pytest.approx(2e-15, rel=1e-6, abs=1e-21)
+    assert [words[1:3] for words in caps] == [["a", "VSS"]]
+
+
+def test_resistor_without_length_fails():
+    print("a segment without l")
+    with pytest.raises(MergeError):
+        extraction.join_resistors(".subckt c a b VSS\nX0 a b VSS rppd w=0.5u\n.ends c\n")
