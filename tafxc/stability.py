@@ -27,7 +27,7 @@ class Loop:
 # every loop of each cell, opened where only MOS gates hang on the gate side
 LOOPS = {
     "tafxc_tia": (Loop("differential", "tafxc_tia", ("inp", "inn")), Loop("common_mode", "tafxc_tia", ("cms",))),
-    "tafxc_lnta": (Loop("rfp_load", "tafxc_lnta", ("eap_g",)), Loop("rfn_load", "tafxc_lnta", ("csp_g",))),
+    "tafxc_lnta": (Loop("rfp_load", "tafxc_lnta", ("eap_g",)), Loop("rfn_load", "tafxc_lnta", ("csn_g",))),
     "tafxc_bias": (Loop("constant_gm", "tafxc_bias", ("vn",)),),
 }
 
