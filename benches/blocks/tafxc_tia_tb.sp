@@ -43,8 +43,8 @@ rld outp outn 5k
 * driven by the injection source, and current-controlled sources that copy its current
 * into the cell. The replicas must keep the sizes of XRF1/XCF1 and XRS1/XCS1.
 vinf rfa 0 dc 0 ac 0
-xrfr rfa rfb 0 rppd w=2u l=8.22u m=1 b=0
-xcfr rfa rfb cap_cmim w=48.94u l=48.94u m=1
+xrfr rfa rfb 0 rppd w=3u l=10.15u m=1 b=0
+xcfr rfa rfb cap_cmim w=54.2u l=54.2u m=1
 vmf rfb 0 0
 ff1 outn inp vmf 0.5
 ff2 outp inn vmf -0.5
