@@ -27,33 +27,33 @@ spiceprefix=X}
 T {second half, 7.4 pF each} 250 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 100 0 0 {name=RI1
 w=2u
-l=15.93u
+l=17.73u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {input cm 0.35 V, 2.1 kohm} 350 40 0 0 0.2 0.2 {}
+T {input cm 0.35 V, 2.33 kohm} 350 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 100 0 0 {name=CWI1
 model=cparasitic
 C=15f
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 460 -100 0 0 {name=RF1
 w=3u
-l=10.15u
+l=11.29u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {Rf 0.90 kohm, sigma 0.44% pair} 490 -160 0 0 0.2 0.2 {}
+T {Rf 1.0 kohm, sigma 0.42% pair} 490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 -100 0 0 {name=CF1
 model=cap_cmim
-w=54.2u
-l=54.2u
+w=51.5u
+l=51.5u
 m=1
 spiceprefix=X}
-T {Cf 4.4 pF, pole 40 MHz} 570 -160 0 0 0.2 0.2 {}
+T {Cf 4.0 pF, pole 40 MHz} 570 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 40 0 0 {name=MP1
 l=0.4u
 w=1200u
@@ -66,7 +66,7 @@ pd=1223u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {gm 11 mS at 0.6 mA, gm/ID 18} 670 -20 0 0 0.2 0.2 {}
+T {gm 11 mS at 0.57 mA, gm/ID 19} 670 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 180 0 0 {name=MN1
 l=0.5u
 w=20u
@@ -79,7 +79,7 @@ pd=20.76u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.3 mA, cm diode through RL} 670 120 0 0 0.2 0.2 {}
+T {0.27 mA, cm diode through RL} 670 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 760 180 0 0 {name=RB1
 w=1u
 l=5.53u
@@ -91,13 +91,13 @@ m=1}
 T {bleed 1.5 kohm, quieter than a wider load} 790 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 180 0 0 {name=RL1
 w=1u
-l=77.11u
+l=19.3u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {cm sense 20 kohm} 870 120 0 0 0.2 0.2 {}
+T {cm sense of the loads, 5.1 kohm} 870 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 920 180 0 0 {name=CWX1
 model=cparasitic
 C=10f
@@ -110,14 +110,14 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {nulling resistor} 1030 120 0 0 0.2 0.2 {}
+T {nulling resistor, 380 ohm} 1030 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1060 240 0 0 {name=CC1
 model=cap_cmim
-w=25u
-l=25u
+w=22u
+l=22u
 m=1
 spiceprefix=X}
-T {Miller 2.5 pF, GBW 0.6 GHz} 1090 180 0 0 0.2 0.2 {}
+T {Miller 0.73 pF} 1090 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 180 0 0 {name=MD1
 l=0.5u
 w=54u
@@ -130,7 +130,7 @@ pd=56.28u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {3x the load, 0.8 mA} 1150 120 0 0 0.2 0.2 {}
+T {2.7x the load, 0.8 mA} 1150 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 20 0 0 {name=MO1
 l=0.2u
 w=120u
@@ -143,7 +143,7 @@ pd=124.6u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {push-pull above 3 MHz, dc from cmfb} 1150 -40 0 0 0.2 0.2 {}
+T {push-pull above 1 MHz, dc from cmfb} 1150 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 20 0 0 {name=MF1
 l=0.2u
 w=56u
@@ -163,7 +163,7 @@ w=36u
 l=36u
 m=1
 spiceprefix=X}
-T {couples X to the source gate} 1230 -160 0 0 0.2 0.2 {}
+T {1.9 pF, couples X to the source gate} 1230 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 -100 0 0 {name=RG1
 w=0.5u
 l=194u
@@ -172,7 +172,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {cmfb into the source gate} 1310 -160 0 0 0.2 0.2 {}
+T {100 kohm, cmfb into the source gate} 1310 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1240 180 0 0 {name=RS1
 w=1u
 l=38.42u
@@ -209,33 +209,33 @@ spiceprefix=X}
 T {second half, 7.4 pF each} 250 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 700 0 0 {name=RI2
 w=2u
-l=15.93u
+l=17.73u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {input cm 0.35 V, 2.1 kohm} 350 640 0 0 0.2 0.2 {}
+T {input cm 0.35 V, 2.33 kohm} 350 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=CWI2
 model=cparasitic
 C=15f
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 460 500 0 0 {name=RF2
 w=3u
-l=10.15u
+l=11.29u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {Rf 0.90 kohm, sigma 0.44% pair} 490 440 0 0 0.2 0.2 {}
+T {Rf 1.0 kohm, sigma 0.42% pair} 490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 500 0 0 {name=CF2
 model=cap_cmim
-w=54.2u
-l=54.2u
+w=51.5u
+l=51.5u
 m=1
 spiceprefix=X}
-T {Cf 4.4 pF, pole 40 MHz} 570 440 0 0 0.2 0.2 {}
+T {Cf 4.0 pF, pole 40 MHz} 570 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 640 0 0 {name=MP2
 l=0.4u
 w=1200u
@@ -248,7 +248,7 @@ pd=1223u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {gm 11 mS at 0.6 mA, gm/ID 18} 670 580 0 0 0.2 0.2 {}
+T {gm 11 mS at 0.57 mA, gm/ID 19} 670 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=MN2
 l=0.5u
 w=20u
@@ -261,7 +261,7 @@ pd=20.76u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.3 mA, cm diode through RL} 670 720 0 0 0.2 0.2 {}
+T {0.27 mA, cm diode through RL} 670 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 760 780 0 0 {name=RB2
 w=1u
 l=5.53u
@@ -273,13 +273,13 @@ m=1}
 T {bleed 1.5 kohm, quieter than a wider load} 790 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 780 0 0 {name=RL2
 w=1u
-l=77.11u
+l=19.3u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {cm sense 20 kohm} 870 720 0 0 0.2 0.2 {}
+T {cm sense of the loads, 5.1 kohm} 870 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 920 780 0 0 {name=CWX2
 model=cparasitic
 C=10f
@@ -292,14 +292,14 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {nulling resistor} 1030 720 0 0 0.2 0.2 {}
+T {nulling resistor, 380 ohm} 1030 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1060 840 0 0 {name=CC2
 model=cap_cmim
-w=25u
-l=25u
+w=22u
+l=22u
 m=1
 spiceprefix=X}
-T {Miller 2.5 pF, GBW 0.6 GHz} 1090 780 0 0 0.2 0.2 {}
+T {Miller 0.73 pF} 1090 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 780 0 0 {name=MD2
 l=0.5u
 w=54u
@@ -312,7 +312,7 @@ pd=56.28u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {3x the load, 0.8 mA} 1150 720 0 0 0.2 0.2 {}
+T {2.7x the load, 0.8 mA} 1150 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 620 0 0 {name=MO2
 l=0.2u
 w=120u
@@ -325,7 +325,7 @@ pd=124.6u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {push-pull above 3 MHz, dc from cmfb} 1150 560 0 0 0.2 0.2 {}
+T {push-pull above 1 MHz, dc from cmfb} 1150 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 620 0 0 {name=MF2
 l=0.2u
 w=56u
@@ -345,7 +345,7 @@ w=36u
 l=36u
 m=1
 spiceprefix=X}
-T {couples X to the source gate} 1230 440 0 0 0.2 0.2 {}
+T {1.9 pF, couples X to the source gate} 1230 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 500 0 0 {name=RG2
 w=0.5u
 l=194u
@@ -354,7 +354,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {cmfb into the source gate} 1310 440 0 0 0.2 0.2 {}
+T {100 kohm, cmfb into the source gate} 1310 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1240 780 0 0 {name=RS2
 w=1u
 l=38.42u
@@ -401,6 +401,22 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {tail 24x ITIA, 1.2 mA} 670 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 460 -300 0 0 {name=RTB
+w=0.5u
+l=97u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+T {50 kohm with CTB, 0.8 MHz} 490 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 540 -300 0 0 {name=CTB
+model=cap_cmim
+w=51.6u
+l=51.6u
+m=1
+spiceprefix=X}
+T {keeps the 24x diode noise off the tail} 570 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1250 0 0 {name=MPR
 l=0.3u
 w=8u
@@ -536,7 +552,7 @@ pd=24.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {1:16 into MO1, MO2} 1230 1040 0 0 0.2 0.2 {}
+T {1:15 into MO and MF} 1230 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 760 -260 0 0 {name=CWT
 model=cparasitic
 C=10f
@@ -694,66 +710,70 @@ C {lab_pin.sym} 120 1220 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 120 1250 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 660 -290 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 660 -260 0 0 {name=l52 lab=VDD}
-C {lab_pin.sym} 280 1220 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 280 1250 0 0 {name=l54 lab=VDD}
-C {lab_pin.sym} 720 1220 0 0 {name=l55 lab=VDD}
-C {lab_pin.sym} 720 1250 0 0 {name=l56 lab=VDD}
-C {lab_pin.sym} 1040 1070 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 1040 1100 0 0 {name=l58 lab=VDD}
-C {lab_pin.sym} 1220 1070 0 0 {name=l59 lab=VDD}
-C {lab_pin.sym} 1220 1100 0 0 {name=l60 lab=VDD}
-C {lab_pin.sym} 620 180 0 0 {name=l61 lab=NG}
-C {lab_pin.sym} 840 210 0 0 {name=l62 lab=NG}
-C {lab_pin.sym} 620 780 0 0 {name=l63 lab=NG}
-C {lab_pin.sym} 840 810 0 0 {name=l64 lab=NG}
-C {lab_pin.sym} 1000 300 0 0 {name=l65 lab=Z1}
-C {lab_pin.sym} 1100 20 0 0 {name=l66 lab=G1}
-C {lab_pin.sym} 1200 -70 0 0 {name=l67 lab=G1}
-C {lab_pin.sym} 1280 -70 0 0 {name=l68 lab=G1}
-C {lab_pin.sym} 1180 20 0 0 {name=l69 lab=CMC}
-C {lab_pin.sym} 1180 620 0 0 {name=l70 lab=CMC}
-C {lab_pin.sym} 1200 1220 0 0 {name=l71 lab=CMC}
-C {lab_pin.sym} 1220 1130 0 0 {name=l72 lab=CMC}
-C {lab_pin.sym} 1180 1100 0 0 {name=l73 lab=CMC}
-C {lab_pin.sym} 1300 1070 0 0 {name=l74 lab=CMC}
-C {lab_pin.sym} 1200 -130 0 0 {name=l75 lab=X1}
-C {lab_pin.sym} 1280 -130 0 0 {name=l76 lab=CMC}
-C {lab_pin.sym} 1280 470 0 0 {name=l77 lab=CMC}
-C {lab_pin.sym} 1240 210 0 0 {name=l78 lab=CMS}
-C {lab_pin.sym} 1320 210 0 0 {name=l79 lab=CMS}
-C {lab_pin.sym} 1240 810 0 0 {name=l80 lab=CMS}
-C {lab_pin.sym} 1320 810 0 0 {name=l81 lab=CMS}
-C {lab_pin.sym} 980 1250 0 0 {name=l82 lab=CMS}
-C {lab_pin.sym} 1300 1220 0 0 {name=l83 lab=CMS}
-C {lab_pin.sym} 460 470 0 0 {name=l84 lab=OUTP}
-C {lab_pin.sym} 540 470 0 0 {name=l85 lab=OUTP}
-C {lab_pin.sym} 660 720 0 0 {name=l86 lab=X2}
-C {lab_pin.sym} 1000 900 0 0 {name=l87 lab=Z2}
-C {lab_pin.sym} 1100 620 0 0 {name=l88 lab=G2}
-C {lab_pin.sym} 1200 530 0 0 {name=l89 lab=G2}
-C {lab_pin.sym} 1280 530 0 0 {name=l90 lab=G2}
-C {lab_pin.sym} 1200 470 0 0 {name=l91 lab=X2}
-C {lab_pin.sym} 120 1280 0 0 {name=l92 lab=ITIA}
-C {lab_pin.sym} 80 1250 0 0 {name=l93 lab=ITIA}
-C {lab_pin.sym} 620 -260 0 0 {name=l94 lab=ITIA}
-C {lab_pin.sym} 240 1250 0 0 {name=l95 lab=ITIA}
-C {lab_pin.sym} 680 1250 0 0 {name=l96 lab=ITIA}
-C {lab_pin.sym} 280 1280 0 0 {name=l97 lab=VREF}
-C {lab_pin.sym} 280 1370 0 0 {name=l98 lab=VREF}
-C {lab_pin.sym} 360 1370 0 0 {name=l99 lab=VREF}
-C {lab_pin.sym} 460 1370 0 0 {name=l100 lab=VREF}
-C {lab_pin.sym} 460 1430 0 0 {name=l101 lab=VREFF}
-C {lab_pin.sym} 560 1370 0 0 {name=l102 lab=VREFF}
-C {lab_pin.sym} 1160 1250 0 0 {name=l103 lab=VREFF}
-C {lab_pin.sym} 720 1280 0 0 {name=l104 lab=NB}
-C {lab_pin.sym} 880 1370 0 0 {name=l105 lab=NB}
-C {lab_pin.sym} 840 1400 0 0 {name=l106 lab=NB}
-C {lab_pin.sym} 1000 1400 0 0 {name=l107 lab=NB}
-C {lab_pin.sym} 1040 1370 0 0 {name=l108 lab=TE}
-C {lab_pin.sym} 1020 1280 0 0 {name=l109 lab=TE}
-C {lab_pin.sym} 1200 1280 0 0 {name=l110 lab=TE}
-C {lab_pin.sym} 1020 1220 0 0 {name=l111 lab=CMD}
-C {lab_pin.sym} 1040 1130 0 0 {name=l112 lab=CMD}
-C {lab_pin.sym} 1000 1100 0 0 {name=l113 lab=CMD}
+C {lab_pin.sym} 540 -270 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 280 1220 0 0 {name=l54 lab=VDD}
+C {lab_pin.sym} 280 1250 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 720 1220 0 0 {name=l56 lab=VDD}
+C {lab_pin.sym} 720 1250 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} 1040 1070 0 0 {name=l58 lab=VDD}
+C {lab_pin.sym} 1040 1100 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 1220 1070 0 0 {name=l60 lab=VDD}
+C {lab_pin.sym} 1220 1100 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 620 180 0 0 {name=l62 lab=NG}
+C {lab_pin.sym} 840 210 0 0 {name=l63 lab=NG}
+C {lab_pin.sym} 620 780 0 0 {name=l64 lab=NG}
+C {lab_pin.sym} 840 810 0 0 {name=l65 lab=NG}
+C {lab_pin.sym} 1000 300 0 0 {name=l66 lab=Z1}
+C {lab_pin.sym} 1100 20 0 0 {name=l67 lab=G1}
+C {lab_pin.sym} 1200 -70 0 0 {name=l68 lab=G1}
+C {lab_pin.sym} 1280 -70 0 0 {name=l69 lab=G1}
+C {lab_pin.sym} 1180 20 0 0 {name=l70 lab=CMC}
+C {lab_pin.sym} 1180 620 0 0 {name=l71 lab=CMC}
+C {lab_pin.sym} 1200 1220 0 0 {name=l72 lab=CMC}
+C {lab_pin.sym} 1220 1130 0 0 {name=l73 lab=CMC}
+C {lab_pin.sym} 1180 1100 0 0 {name=l74 lab=CMC}
+C {lab_pin.sym} 1300 1070 0 0 {name=l75 lab=CMC}
+C {lab_pin.sym} 1200 -130 0 0 {name=l76 lab=X1}
+C {lab_pin.sym} 1280 -130 0 0 {name=l77 lab=CMC}
+C {lab_pin.sym} 1280 470 0 0 {name=l78 lab=CMC}
+C {lab_pin.sym} 1240 210 0 0 {name=l79 lab=CMS}
+C {lab_pin.sym} 1320 210 0 0 {name=l80 lab=CMS}
+C {lab_pin.sym} 1240 810 0 0 {name=l81 lab=CMS}
+C {lab_pin.sym} 1320 810 0 0 {name=l82 lab=CMS}
+C {lab_pin.sym} 980 1250 0 0 {name=l83 lab=CMS}
+C {lab_pin.sym} 1300 1220 0 0 {name=l84 lab=CMS}
+C {lab_pin.sym} 460 470 0 0 {name=l85 lab=OUTP}
+C {lab_pin.sym} 540 470 0 0 {name=l86 lab=OUTP}
+C {lab_pin.sym} 660 720 0 0 {name=l87 lab=X2}
+C {lab_pin.sym} 1000 900 0 0 {name=l88 lab=Z2}
+C {lab_pin.sym} 1100 620 0 0 {name=l89 lab=G2}
+C {lab_pin.sym} 1200 530 0 0 {name=l90 lab=G2}
+C {lab_pin.sym} 1280 530 0 0 {name=l91 lab=G2}
+C {lab_pin.sym} 1200 470 0 0 {name=l92 lab=X2}
+C {lab_pin.sym} 120 1280 0 0 {name=l93 lab=ITIA}
+C {lab_pin.sym} 80 1250 0 0 {name=l94 lab=ITIA}
+C {lab_pin.sym} 460 -330 0 0 {name=l95 lab=ITIA}
+C {lab_pin.sym} 240 1250 0 0 {name=l96 lab=ITIA}
+C {lab_pin.sym} 680 1250 0 0 {name=l97 lab=ITIA}
+C {lab_pin.sym} 620 -260 0 0 {name=l98 lab=TB}
+C {lab_pin.sym} 460 -270 0 0 {name=l99 lab=TB}
+C {lab_pin.sym} 540 -330 0 0 {name=l100 lab=TB}
+C {lab_pin.sym} 280 1280 0 0 {name=l101 lab=VREF}
+C {lab_pin.sym} 280 1370 0 0 {name=l102 lab=VREF}
+C {lab_pin.sym} 360 1370 0 0 {name=l103 lab=VREF}
+C {lab_pin.sym} 460 1370 0 0 {name=l104 lab=VREF}
+C {lab_pin.sym} 460 1430 0 0 {name=l105 lab=VREFF}
+C {lab_pin.sym} 560 1370 0 0 {name=l106 lab=VREFF}
+C {lab_pin.sym} 1160 1250 0 0 {name=l107 lab=VREFF}
+C {lab_pin.sym} 720 1280 0 0 {name=l108 lab=NB}
+C {lab_pin.sym} 880 1370 0 0 {name=l109 lab=NB}
+C {lab_pin.sym} 840 1400 0 0 {name=l110 lab=NB}
+C {lab_pin.sym} 1000 1400 0 0 {name=l111 lab=NB}
+C {lab_pin.sym} 1040 1370 0 0 {name=l112 lab=TE}
+C {lab_pin.sym} 1020 1280 0 0 {name=l113 lab=TE}
+C {lab_pin.sym} 1200 1280 0 0 {name=l114 lab=TE}
+C {lab_pin.sym} 1020 1220 0 0 {name=l115 lab=CMD}
+C {lab_pin.sym} 1040 1130 0 0 {name=l116 lab=CMD}
+C {lab_pin.sym} 1000 1100 0 0 {name=l117 lab=CMD}
 T {Baseband capacitors to VSS take the common-mode RF current as well, because the two LNTA halves carry unequal currents.} 0 -420 0 0 0.2 0.2 {}
 T {bias and output common-mode loop} 0 1000 0 0 0.2 0.2 {}

@@ -6,8 +6,6 @@
 import sys
 from pathlib import Path
 
-GRID = 10
-
 # junction strips of a multi-finger device, in um
 INNER = 0.38
 OUTER = 0.34
@@ -78,12 +76,13 @@ SOURCE_W = 120
 SOURCE_NG = 12
 FIXED_W = 56
 FIXED_NG = 4
-RF = (3, 10.15)
-CF = 54.2
-RI = (2, 15.93)
+RF = (3, 11.29)
+CF = 51.5
+RI = (2, 17.73)
 RB = (1, 5.53)
 RZ = (1, 1.2)
-CC = 25
+RL = (1, 19.3)
+CC = 22
 CBB = 70
 CA = 36
 CS = 14.09
@@ -92,7 +91,6 @@ RG = (0.5, 194)
 devices = []
 wires = []
 labels = []
-texts = []
 
 
 def half(tag, y0, inp, x1, z1, out, feedback_from):
@@ -101,27 +99,27 @@ def half(tag, y0, inp, x1, z1, out, feedback_from):
     devices.extend([
         cmim(f"CB{n}A", 120, y0 + 100, inp, "VSS", CBB, f"baseband capacitor, {CBB}x{CBB} um"),
         cmim(f"CB{n}B", 220, y0 + 100, inp, "VSS", CBB, "second half, 7.4 pF each"),
-        rppd(f"RI{n}", 320, y0 + 100, inp, "VSS", *RI, "input cm 0.35 V, 2.1 kohm"),
+        rppd(f"RI{n}", 320, y0 + 100, inp, "VSS", *RI, "input cm 0.35 V, 2.33 kohm"),
         wire_cap(f"CWI{n}", 400, y0 + 100, inp, "15f"),
-        rppd(f"RF{n}", 460, y0 - 100, "@" + feedback_from, inp, *RF, "Rf 0.90 kohm, sigma 0.44% pair"),
-        cmim(f"CF{n}", 540, y0 - 100, "@" + feedback_from, inp, CF, "Cf 4.4 pF, pole 40 MHz"),
+        rppd(f"RF{n}", 460, y0 - 100, "@" + feedback_from, inp, *RF, "Rf 1.0 kohm, sigma 0.42% pair"),
+        cmim(f"CF{n}", 540, y0 - 100, "@" + feedback_from, inp, CF, "Cf 4.0 pF, pole 40 MHz"),
         mos("pmos", f"MP{n}", 640, y0 + 40, x1, inp, "TAIL", "VDD", PAIR_W, PAIR_L, PAIR_NG,
-            "gm 11 mS at 0.6 mA, gm/ID 18"),
+            "gm 11 mS at 0.57 mA, gm/ID 19"),
         mos("nmos", f"MN{n}", 640, y0 + 180, x1, "NG", "VSS", "VSS", LOAD_W, LOAD_L, LOAD_NG,
-            "0.3 mA, cm diode through RL"),
+            "0.27 mA, cm diode through RL"),
         rppd(f"RB{n}", 760, y0 + 180, x1, "VSS", *RB, "bleed 1.5 kohm, quieter than a wider load"),
-        rppd(f"RL{n}", 840, y0 + 180, x1, "NG", 1, 77.11, "cm sense 20 kohm"),
+        rppd(f"RL{n}", 840, y0 + 180, x1, "NG", *RL, "cm sense of the loads, 5.1 kohm"),
         wire_cap(f"CWX{n}", 920, y0 + 180, x1, "10f"),
-        rppd(f"RZ{n}", 1000, y0 + 180, x1, z1, *RZ, "nulling resistor"),
-        cmim(f"CC{n}", 1060, y0 + 240, out, z1, CC, "Miller 2.5 pF, GBW 0.6 GHz"),
+        rppd(f"RZ{n}", 1000, y0 + 180, x1, z1, *RZ, "nulling resistor, 380 ohm"),
+        cmim(f"CC{n}", 1060, y0 + 240, out, z1, CC, "Miller 0.73 pF"),
         mos("nmos", f"MD{n}", 1120, y0 + 180, out, x1, "VSS", "VSS", DRIVER_W, LOAD_L, DRIVER_NG,
-            "3x the load, 0.8 mA"),
+            "2.7x the load, 0.8 mA"),
         mos("pmos", f"MO{n}", 1120, y0 + 20, out, f"G{n}", "VDD", "VDD", SOURCE_W, 0.2, SOURCE_NG,
-            "push-pull above 3 MHz, dc from cmfb"),
+            "push-pull above 1 MHz, dc from cmfb"),
         mos("pmos", f"MF{n}", 1200, y0 + 20, out, "CMC", "VDD", "VDD", FIXED_W, 0.2, FIXED_NG,
             "direct cmfb path, keeps the cm loop fast"),
-        cmim(f"CA{n}", 1200, y0 - 100, "@" + x1, f"G{n}", CA, "couples X to the source gate"),
-        rppd(f"RG{n}", 1280, y0 - 100, "@CMC", f"G{n}", *RG, "cmfb into the source gate"),
+        cmim(f"CA{n}", 1200, y0 - 100, "@" + x1, f"G{n}", CA, "1.9 pF, couples X to the source gate"),
+        rppd(f"RG{n}", 1280, y0 - 100, "@CMC", f"G{n}", *RG, "100 kohm, cmfb into the source gate"),
         rppd(f"RS{n}", 1240, y0 + 180, out, "CMS", 1, 38.42, "cm sense 10 kohm"),
         cmim(f"CS{n}", 1320, y0 + 180, out, "CMS", CS, "sense lead, cm loop zero"),
         wire_cap(f"CWO{n}", 1400, y0 + 180, out, "20f"),
@@ -135,7 +133,9 @@ half("2", 600, "INN", "X2", "Z2", "OUTN", "OUTP")
 YB = 1250
 devices.extend([
     mos("pmos", "MPB", 100, YB, "ITIA", "ITIA", "VDD", "VDD", 16, 0.3, 2, "ITIA diode, 50 uA"),
-    mos("pmos", "MPT", 640, -260, "TAIL", "ITIA", "VDD", "VDD", TAIL_W, 0.3, TAIL_NG, "tail 24x ITIA, 1.2 mA"),
+    mos("pmos", "MPT", 640, -260, "TAIL", "TB", "VDD", "VDD", TAIL_W, 0.3, TAIL_NG, "tail 24x ITIA, 1.2 mA"),
+    rppd("RTB", 460, -300, "ITIA", "TB", 0.5, 97, "50 kohm with CTB, 0.8 MHz"),
+    cmim("CTB", 540, -300, "TB", "VDD", 51.6, "keeps the 24x diode noise off the tail"),
     mos("pmos", "MPR", 260, YB, "VREF", "ITIA", "VDD", "VDD", 8, 0.3, 1, "reference 25 uA"),
     rppd("RR", 280, YB + 150, "VREF", "VSS", 1, 77.11, "25 uA x 20 kohm = 0.5 V"),
     cmim("CR", 360, YB + 150, "VREF", "VSS", 19.95, "0.6 pF"),
@@ -147,7 +147,7 @@ devices.extend([
     mos("nmos", "MNS", 1000, YB, "CMD", "CMS", "TE", "VSS", 48, 0.5, 4, "sensed output cm"),
     mos("nmos", "MNR", 1180, YB, "CMC", "VREFF", "TE", "VSS", 48, 0.5, 4, "reference side"),
     mos("pmos", "MPD1", 1020, YB - 150, "CMD", "CMD", "VDD", "VDD", 12, 0.2, 1, "dummy diode, balance"),
-    mos("pmos", "MPD2", 1200, YB - 150, "CMC", "CMC", "VDD", "VDD", 12, 0.2, 1, "1:16 into MO1, MO2"),
+    mos("pmos", "MPD2", 1200, YB - 150, "CMC", "CMC", "VDD", "VDD", 12, 0.2, 1, "1:15 into MO and MF"),
     wire_cap("CWT", 760, -260, "TAIL", "10f"),
     wire_cap("CWC", 1300, YB - 150, "CMC", "5f"),
     wire_cap("CWS", 1300, YB, "CMS", "5f"),

@@ -1,7 +1,7 @@
 tafxc_tia block bench
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../../build/tafxc_tia.spice
 .param vdd=1.2
 .temp 27
@@ -30,6 +30,12 @@ rswn mn nn 20 noisy=0
 van nn inn 0
 csn inn 0 0.2p
 
+* noiseless common-mode probes
+ecmi1 cmi_half 0 inp 0 0.5
+ecmi2 cmi cmi_half inn 0 0.5
+ecmo1 cmo_half 0 outp 0 0.5
+ecmo2 cmo cmo_half outn 0 0.5
+
 * ADC input model
 rlp outp lp 50
 clp lp 0 2p
@@ -43,8 +49,8 @@ rld outp outn 5k
 * driven by the injection source, and current-controlled sources that copy its current
 * into the cell. The replicas must keep the sizes of XRF1/XCF1 and XRS1/XCS1.
 vinf rfa 0 dc 0 ac 0
-xrfr rfa rfb 0 rppd w=3u l=10.15u m=1 b=0
-xcfr rfa rfb cap_cmim w=54.2u l=54.2u m=1
+xrfr rfa rfb 0 rppd w=3u l=11.29u m=1 b=0
+xcfr rfa rfb cap_cmim w=51.5u l=51.5u m=1
 vmf rfb 0 0
 ff1 outn inp vmf 0.5
 ff2 outp inn vmf -0.5
@@ -117,6 +123,10 @@ meas ac lg30_db find tdm_db at=30e6
 meas ac fc_dm_hz when tdm_db=0 fall=1
 meas ac ph_dm find tdm_ph when tdm_db=0 fall=1
 let pm_dm_deg = 180+ph_dm
+* wrap into -180 to 180 degrees, since the unwrapped phase can start a turn away
+if pm_dm_deg gt 180
+  let pm_dm_deg = pm_dm_deg-360
+end
 echo "pm_dm_deg = $&pm_dm_deg"
 alter @ijd1[acmag]=0
 alter @ijd2[acmag]=0
@@ -143,6 +153,10 @@ meas ac lgcm_dc_db find tcm_db at=1e5
 meas ac fc_cm_hz when tcm_db=0 fall=1
 meas ac ph_cm find tcm_ph when tcm_db=0 fall=1
 let pm_cm_deg = 180+ph_cm
+* wrap into -180 to 180 degrees, since the unwrapped phase can start a turn away
+if pm_cm_deg gt 180
+  let pm_cm_deg = pm_cm_deg-360
+end
 echo "pm_cm_deg = $&pm_cm_deg"
 alter @ijc1[acmag]=0
 alter @ijc2[acmag]=0
@@ -159,6 +173,12 @@ setplot previous
 let on10 = onoise_spectrum[10]
 let in_pa_rthz = on10/10^(ac1.zt_db/20)*1e12
 echo "in_pa_rthz = $&in_pa_rthz"
+
+* common-mode noise at the inputs, which the held-phase estimate carries to RFIN
+noise v(cmi) isp1 dec 10 1e6 1e8
+setplot previous
+let cmi_nv_rthz = onoise_spectrum[10]*1e9
+echo "cmi_nv_rthz = $&cmi_nv_rthz"
 
 * two tones at 20 and 30 MHz, IM3 at 10 MHz over a 1 us Hann window
 tran 0.25n 1.2u 0 0.25n
