@@ -403,20 +403,20 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 T {tail 24x ITIA, 1.2 mA} 670 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 460 -300 0 0 {name=RTB
 w=0.5u
-l=97u
+l=194u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {50 kohm with CTB, 0.8 MHz} 490 -360 0 0 0.2 0.2 {}
+T {100 kohm with CTB, 0.2 MHz} 490 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 -300 0 0 {name=CTB
 model=cap_cmim
-w=51.6u
-l=51.6u
+w=73u
+l=73u
 m=1
 spiceprefix=X}
-T {keeps the 24x diode noise off the tail} 570 -360 0 0 0.2 0.2 {}
+T {8 pF, keeps the 24x diode noise off the tail} 570 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1250 0 0 {name=MPR
 l=0.3u
 w=8u

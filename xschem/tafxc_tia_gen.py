@@ -134,8 +134,8 @@ YB = 1250
 devices.extend([
     mos("pmos", "MPB", 100, YB, "ITIA", "ITIA", "VDD", "VDD", 16, 0.3, 2, "ITIA diode, 50 uA"),
     mos("pmos", "MPT", 640, -260, "TAIL", "TB", "VDD", "VDD", TAIL_W, 0.3, TAIL_NG, "tail 24x ITIA, 1.2 mA"),
-    rppd("RTB", 460, -300, "ITIA", "TB", 0.5, 97, "50 kohm with CTB, 0.8 MHz"),
-    cmim("CTB", 540, -300, "TB", "VDD", 51.6, "keeps the 24x diode noise off the tail"),
+    rppd("RTB", 460, -300, "ITIA", "TB", 0.5, 194, "100 kohm with CTB, 0.2 MHz"),
+    cmim("CTB", 540, -300, "TB", "VDD", 73, "8 pF, keeps the 24x diode noise off the tail"),
     mos("pmos", "MPR", 260, YB, "VREF", "ITIA", "VDD", "VDD", 8, 0.3, 1, "reference 25 uA"),
     rppd("RR", 280, YB + 150, "VREF", "VSS", 1, 77.11, "25 uA x 20 kohm = 0.5 V"),
     cmim("CR", 360, YB + 150, "VREF", "VSS", 19.95, "0.6 pF"),
@@ -231,7 +231,7 @@ def write(path):
         lines.append(f"C {{{device['symbol']}}} {device['x']} {device['y']} 0 0 {{{device['props']}}}")
         if device["note"]:
             lines.append(text(device["x"] + 30, device["y"] - 60, device["note"]))
-    for index, (x1, y1, x2, y2) in enumerate(wires):
+    for x1, y1, x2, y2 in wires:
         lines.append(f"N {x1} {y1} {x2} {y2} {{}}")
     for index, (x, y, net) in enumerate(labels):
         lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{index + 1} lab={net}}}")

@@ -41,12 +41,12 @@ let op_outp = v(outp)
 let op_inp = v(inp)
 let op_idd = -i(vdd)
 
-* supply ramp from 0 V, settled 4 us after the ramp ends
-tran 2n 5u uic
-meas tran end_outp find v(outp) at=5u
-meas tran end_outn find v(outn) at=5u
-meas tran end_inp find v(inp) at=5u
-meas tran end_idd find i(vdd) at=5u
+* supply ramp from 0 V, checked 19 us after the ramp ends, since the tail gate filter settles in about 10 us
+tran 2n 20u uic
+meas tran end_outp find v(outp) at=20u
+meas tran end_outn find v(outn) at=20u
+meas tran end_inp find v(inp) at=20u
+meas tran end_idd find i(vdd) at=20u
 let out_error_pct = 100*abs(end_outp-op1.op_outp)/op1.op_outp
 let in_error_pct = 100*abs(end_inp-op1.op_inp)/op1.op_inp
 let idd_error_pct = 100*abs(-end_idd-op1.op_idd)/op1.op_idd
@@ -65,9 +65,9 @@ echo "error_pct = $&error_pct"
 
 * 10 MHz differential drive for 0.3 V peak per side, distortion over two periods
 * The supply ramps again in this run, so the window starts well after the ramp.
-alter @isp[sin] = [ 0 400u 10meg ]
-alter @isn[sin] = [ 0 400u 10meg 0 0 180 ]
-tran 0.5n 3.2u 3u
+alter @isp[sin] = [ 0 360u 10meg ]
+alter @isn[sin] = [ 0 360u 10meg 0 0 180 ]
+tran 0.5n 20.2u 20u
 let vdiff = v(outp)-v(outn)
 meas tran outp_max max v(outp)
 meas tran outp_min min v(outp)
