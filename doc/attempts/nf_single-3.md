@@ -1,4 +1,4 @@
-# nf_single, attempt 1: quieter TIA with its baseband capacitor
+# nf_single, attempt 3: quieter TIA with its baseband capacitor
 
 ## What was changed
 
