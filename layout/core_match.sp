@@ -3,8 +3,8 @@
 * supply, mode and bias currents
 vdd vdd 0 {vdd}
 vmode mode 0 {vdd}
-igm1 vdd igm1 50u
-igm2 vdd igm2 50u
+igm1 vdd igm1 200u
+igm2 vdd igm2 200u
 iea1 vdd iea1 50u
 iea2 vdd iea2 50u
 

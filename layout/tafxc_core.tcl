@@ -2,25 +2,34 @@
 
 # LNTA transistors: name, type, W, L (um), fingers, drain, gate, source
 set lnta_mos {
-    {M1   n    100  0.13  20  RFP      gcg      RFIN    }
-    {M2   n     40   0.5   8  RFIN     vtail    tail_s  }
-    {M3   n      5  0.13   1  IGM      IGM      VSS     }
-    {M4   n      5  0.13   1  pb       IGM      VSS     }
-    {M5   p     40   0.5   8  pb       pb       VDD     }
-    {M6   p     40   0.5   8  vtail_r  pb       VDD     }
-    {M7   n      4   0.5   1  vtail_r  vtail_r  tail_rs }
-    {M8   p     20   0.5   4  gcg_r    pb       VDD     }
-    {M9   n      5  0.13   1  gcg_r    gcg_r    vhold   }
+    {M1   n    150   0.2  30  cg_d     gcg      RFIN    }
+    {M43  n    150  0.13  30  RFP      vcgc     cg_d    }
+    {M2   n     20     1   4  RFIN     vtail    tail_s  }
+    {M7   n     15     1   2  IGM      IGM      igm_s   }
+    {M3   n     60     1   8  pb       IGM      sink_s  }
+    {M5A  p   22.5   0.2   4  pb_c     pb       VDD     }
+    {M5B  p   22.5   0.2   4  pb_c     pb       VDD     }
+    {M42  p     75  0.13  16  pb       vcasp    pb_c    }
+    {M6   p    5.6   0.2   1  vtail_r  pb       VDD     }
+    {M4   n   3.33     1   1  vtail_r  vtail_r  tail_rs }
+    {M9   n     40     2   8  gcg_r    gcg_r    vhold   }
     {M10  p      1  0.13   1  modeb    MODE     VDD     }
     {M11  n    0.5  0.13   1  modeb    MODE     VSS     }
     {M12  n      2  0.13   1  gcg      modeb    VSS     }
     {M13  n      2  0.13   1  vtail    modeb    VSS     }
-    {M14  n    120  0.13  24  csn_d    csn_g    VSS     }
-    {M15  n    240  0.13  48  RFN      vcasn    csn_d   }
-    {M16  p    480  0.13  96  RFN      vcasp    csp_d   }
-    {M17  p    240  0.13  48  csp_d    csp_g    VDD     }
-    {M18  p     40   0.5   8  vbn_r    pb       VDD     }
-    {M19  n    2.5  0.13   1  vbn_r    vbn_r    VSS     }
+    {M14  n    200  0.13  40  csn_d    csn_g    VSS     }
+    {M15  n    200  0.13  40  RFN      vcasn    csn_d   }
+    {M16  p    300  0.13  60  RFN      vcasp    csp_d   }
+    {M17A p   22.5   0.2   4  csp_d    csp_g    VDD     }
+    {M17B p   22.5   0.2   4  csp_d    csp_g    VDD     }
+    {M17C p   22.5   0.2   4  csp_d    csp_g    VDD     }
+    {M17D p   22.5   0.2   4  csp_d    csp_g    VDD     }
+    {M17E p   22.5   0.2   4  csp_d    csp_g    VDD     }
+    {M17F p   22.5   0.2   4  csp_d    csp_g    VDD     }
+    {M17G p   22.5   0.2   4  csp_d    csp_g    VDD     }
+    {M17H p   22.5   0.2   4  csp_d    csp_g    VDD     }
+    {M41  p   1.34  0.13   1  vbn_r    ean_a    VDD     }
+    {M19  n      1  0.13   1  vbn_r    vbn_r    VSS     }
     {M20  n     10   0.5   2  IEA      IEA      VSS     }
     {M21  n      4   0.5   1  vcasp    IEA      VSS     }
     {M38  p    3.5  0.13   1  vcasp    vcasp    casp_s  }
@@ -28,7 +37,6 @@ set lnta_mos {
     {M23  p     10     1   2  pe       pe       VDD     }
     {M24  p     10     1   2  vcasn    pe       VDD     }
     {M39  n   1.75  0.13   1  vcasn    vcasn    casn_s  }
-    {M40  p     10     1   2  vref     pe       VDD     }
     {M36  p     10     1   2  vretp    pe       VDD     }
     {M37  p     10     1   2  vretn    pe       VDD     }
     {M25  p    120   0.3  24  RFP      eap_g    load_s  }
@@ -46,19 +54,23 @@ set lnta_mos {
 
 # LNTA rppd resistors: name, W, L (um), ends
 set lnta_res {
-    {R1      4   5.123  tail_s   VSS     }
     {R2    0.5   48.38  RFIN     vhold   }
-    {R3    0.5   6.539  tail_rs  VSS     }
+    {R1      9    10.2  tail_s   VSS     }
+    {R3      3    10.2  igm_s    VSS     }
+    {R24    12    10.2  sink_s   VSS     }
+    {R27   1.5    10.2  tail_rs  VSS     }
     {R4    0.5   194.3  vtail_r  vtail   }
-    {R5    0.5   34.76  vhold    VSS     }
+    {R25     2      25  VDD      gcg_r   }
+    {R29   0.5   194.3  VDD      vcgc    }
+    {R5      2      60  vhold    VSS     }
     {R6    0.5   194.3  gcg_r    gcg     }
-    {R7    0.5   972.8  vbn      csn_g   }
-    {R8    0.5    1946  ean_out  csp_g   }
-    {R9    0.5   194.3  vbn_r    vbn     }
-    {R10   0.5   24.05  VDD      casp_s  }
+    {R7    0.5   972.8  vbn_r    csn_g   }
+    {R8    0.5    1946  pb       csp_g   }
+    {R10   0.5      50  VDD      casp_s  }
     {R11   0.5   26.97  casn_s   VSS     }
-    {R12   0.5   4.593  vref     vrefn   }
-    {R22   0.5   53.25  vrefn    VSS     }
+    {R26     2     135  VDD      vref    }
+    {R12     2      83  vref     vrefn   }
+    {R22     2     218  vrefn    VSS     }
     {R21   0.5   58.11  vretp    VSS     }
     {R23   0.5   53.25  vretn    VSS     }
     {R13     4   2.812  VDD      load_s  }
@@ -74,11 +86,11 @@ set lnta_res {
 # LNTA cap_cmim capacitors: name, side (um), top plate, bottom plate
 set lnta_cap {
     {C1    57.68  vtail    VSS     }
+    {C16   57.68  vcgc     VSS     }
     {C2    36.46  vhold    VSS     }
     {C3    57.68  gcg      VSS     }
     {C4    36.46  RFIN     csn_g   }
-    {C5    51.59  RFIN     csp_g   }
-    {C6    57.68  vbn      VSS     }
+    {C5     44.0  RFIN     csp_g   }
     {C7    57.68  vcasp    VDD     }
     {C8    57.68  vcasn    VSS     }
     {C9    57.68  vref     VSS     }
@@ -104,31 +116,36 @@ set mixer_mos {
 
 # Rows of the left half, listed from the centre line outwards. The right
 # half is its mirror image with the receivers swapped. "DEV own" is a whole
-# device of receiver 1 on the left. "DEV 1" and "DEV 2" are quarters of a
-# matched device for receiver 1 or 2 on the left, so that each matched
-# device is a common centroid about the centre line (1 2 2 1 | 2 1 1 2) and
-# every net of receiver 2 is the mirror image of the same net of receiver 1.
-# Rows above the channel run upwards, rows below it downwards.
+# device of receiver 1 on the left, "DEV other" one of receiver 2. "DEV 1"
+# and "DEV 2" are quarters of a matched device for receiver 1 or 2 on the
+# left, so that each matched device is a common centroid about the centre
+# line (1 2 2 1 | 2 1 1 2) and every net of receiver 2 is the mirror image
+# of the same net of receiver 1. A third number gives a quarter its own
+# finger count where the fingers do not divide by four. Rows above the
+# channel run upwards, rows below it downwards.
 set rows_above {
-    {mos {L.M16 1} {L.M16 2} {L.M16 2} {L.M16 1} {L.M17 2} {L.M17 1} {L.M17 1} {L.M17 2}
-         {dummy p 5 0.13 4}
-         {L.M25 own} {L.M5 own} {L.M6 own} {L.M8 own} {L.M18 own}
-         {L.M23 own} {L.M24 own} {L.M40 own} {L.M36 own} {L.M37 own}
+    {mos {L.M16 1} {L.M16 2} {L.M16 2} {L.M16 1}
+         {L.M17A own} {L.M17B other} {L.M17C other} {L.M17D own}
+         {L.M17E own} {L.M17F other} {L.M17G other} {L.M17H own}
+         {dummy p 11.25 0.2 2}
+         {L.M25 own} {L.M5A own} {L.M5B own} {L.M42 own} {L.M6 own} {L.M41 own}
+         {L.M23 own} {L.M24 own} {L.M36 own} {L.M37 own}
          {L.M38 own} {L.M29 own} {L.M30 own} {L.M34 own} {L.M35 own}
          {L.M10 own} {dummy p 1 0.13 2}}
-    {res {L.R2 own} {L.R8 own} {L.R17 own} {L.R7 own} {L.R4 own} {L.R6 own} {L.R9 own}
-         {L.R5 own} {L.R10 own} {L.R11 own} {L.R12 own}
+    {res {L.R2 own} {L.R8 own} {L.R17 own} {L.R7 own} {L.R4 own} {L.R6 own} {L.R29 own}
+         {L.R5 own} {L.R25 own} {L.R10 own} {L.R11 own} {L.R26 own} {L.R12 own}
          {L.R22 own} {L.R21 own} {L.R23 own} {L.R14 own} {L.R15 own}
-         {L.R16 own} {L.R18 own} {L.R19 own} {L.R20 own} {L.R3 own}
-         {L.R1 own} {L.R13 own}}
+         {L.R16 own} {L.R18 own} {L.R19 own} {L.R20 own} {L.R27 own} {L.R3 own}
+         {L.R1 own} {L.R24 own} {L.R13 own}}
     {cap {L.C5 own} {L.C10 own} {L.C7 own} {L.C9 own} {L.C14 own}}
     {cap {L.C11 own} {L.C13 own} {L.C15 own} {L.C8 own}}
 }
 set rows_below {
-    {mos {L.M1 1} {L.M1 2} {L.M1 2} {L.M1 1} {L.M14 2} {L.M14 1} {L.M14 1} {L.M14 2}
-         {L.M15 1} {L.M15 2} {L.M15 2} {L.M15 1}
+    {mos {L.M1 1 8} {L.M1 2 7} {L.M1 2 8} {L.M1 1 7}
+         {L.M43 2 8} {L.M43 1 7} {L.M43 1 8} {L.M43 2 7}
+         {L.M14 1} {L.M14 2} {L.M14 2} {L.M14 1} {L.M15 2} {L.M15 1} {L.M15 1} {L.M15 2}
          {dummy n 5 0.13 4}
-         {L.M2 own} {L.M3 own} {L.M4 own} {L.M7 own} {L.M9 own}
+         {L.M2 own} {L.M7 own} {L.M3 own} {L.M4 own} {L.M9 own}
          {L.M11 own} {L.M12 own} {L.M13 own} {L.M19 own} {L.M20 own}
          {L.M21 own} {L.M22 own} {L.M39 own} {L.M26 own} {L.M27 own}
          {L.M28 own} {L.M31 own} {L.M32 own} {L.M33 own}
@@ -139,7 +156,7 @@ set rows_below {
          {X.M7 1} {X.M7 2} {X.M7 2} {X.M7 1} {X.M8 2} {X.M8 1} {X.M8 1} {X.M8 2}
          {dummy n 2 0.13 2}}
     {cap {L.C4 own} {L.C12 own} {L.C1 own} {L.C3 own}}
-    {cap {L.C2 own} {L.C6 own}}
+    {cap {L.C2 own} {L.C16 own}}
 }
 
 # pitches and limits (um)
@@ -156,7 +173,8 @@ set mixer_pins {RFP rf@p RFN rf@n P0 P0_@ P90 P90_@ P180 P180_@ P270 P270_@
     IP I@P IN I@N QP Q@P QN Q@N VSS VSS}
 set ports {VDD VSS RFIN MODE IGM1 IGM2 IEA1 IEA2 P0_1 P90_1 P180_1 P270_1
     P0_2 P90_2 P180_2 P270_2 I1P I1N Q1P Q1N I2P I2N Q2P Q2N}
-set probes {xlnta1_eap_g xlnta1_csp_g xlnta2_eap_g xlnta2_csp_g}
+set probes {xlnta1_eap_g xlnta1_csn_g xlnta2_eap_g xlnta2_csn_g
+    xlnta1_RFP xlnta1_RFN xlnta2_RFP xlnta2_RFN}
 
 # ---------------------------------------------------------------------------
 
@@ -348,7 +366,7 @@ proc cap_item {size nets side} {
 
 # Build the items of one row entry, for the left half and its mirror
 proc entry_items {entry side} {
-    lassign $entry what role
+    lassign $entry what role count
     if {$what eq "dummy"} {
         lassign $entry - type w l nf
         set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
@@ -357,7 +375,7 @@ proc entry_items {entry side} {
     }
     lassign [split $what .] cell name
     set row [table_row $cell $name]
-    set rxs [expr {$role eq "2" ? {2 1} : {1 2}}]
+    set rxs [expr {$role in {2 other} ? {2 1} : {1 2}}]
     set items {}
     foreach rx $rxs {
         set nets {}
@@ -367,7 +385,10 @@ proc entry_items {entry side} {
                 set bulk [expr {$type eq "n" ? "VSS" : "VDD"}]
                 foreach net [list $d $g $s] {lappend nets [core_net $cell $rx $net]}
                 lappend nets $bulk
-                if {$role ne "own"} {
+                if {$role in {1 2} && $count ne ""} {
+                    set w [expr {double($w) * $count / $nf}]
+                    set nf $count
+                } elseif {$role in {1 2}} {
                     if {$nf % 4} {error "$cell.$name has $nf fingers, which do not split into quarters"}
                     set w [expr {$w / 4.0}]
                     set nf [expr {$nf / 4}]
