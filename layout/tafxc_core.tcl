@@ -141,11 +141,11 @@ set rows_above {
     {cap {L.C11 own} {L.C13 own} {L.C15 own} {L.C8 own}}
 }
 set rows_below {
-    {mos {L.M1 1 8} {L.M1 2 7} {L.M1 2 8} {L.M1 1 7}
+    {mos {L.M2 own} {L.M1 1 8} {L.M1 2 7} {L.M1 2 8} {L.M1 1 7}
          {L.M43 2 8} {L.M43 1 7} {L.M43 1 8} {L.M43 2 7}
          {L.M14 1} {L.M14 2} {L.M14 2} {L.M14 1} {L.M15 2} {L.M15 1} {L.M15 1} {L.M15 2}
          {dummy n 5 0.13 4}
-         {L.M2 own} {L.M7 own} {L.M3 own} {L.M4 own} {L.M9 own}
+         {L.M7 own} {L.M3 own} {L.M4 own} {L.M9 own}
          {L.M11 own} {L.M12 own} {L.M13 own} {L.M19 own} {L.M20 own}
          {L.M21 own} {L.M22 own} {L.M39 own} {L.M26 own} {L.M27 own}
          {L.M28 own} {L.M31 own} {L.M32 own} {L.M33 own}
