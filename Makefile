@@ -41,7 +41,7 @@ extracted: build/extracted/tafxc_core.reduced.spice
 
 build/extracted/tafxc_core.reduced.spice: build/layout/tafxc_core.gds tafxc/extraction.py
 	signoff extract signoff/core.toml tafxc_core
-	$(PYTHON) -m tafxc.extraction build/extracted/tafxc_core.spice $@
+	$(PYTHON) -m tafxc.extraction build/extracted/tafxc_core.spice $@ --schematic build/layout/tafxc_core.lvs.spice
 
 doc/tafxc_core.png: build/layout/tafxc_core.gds layout/tafxc_core_png.py
 	klayout -zz -r layout/tafxc_core_png.py

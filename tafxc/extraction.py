@@ -25,11 +25,13 @@ def number(text):
     return float(match[1]) * SCALE.get(match[2] or "", 1.0)
 
 
-def merge(text):
+def merge(text, instances=None):
     """The netlist with the MOS fingers that share all four nets and their length merged into one device each.
 
     A finger whose drain and source are swapped against the first one brings its source areas to the drain and its
-    drain areas to the source. Widths, finger counts and junction areas and perimeters add up.
+    drain areas to the source. Widths, finger counts and junction areas and perimeters add up. Where instances gives
+    the schematic's number of devices on those nets (see schematic_instances), the sum is shared out among that many
+    equal devices again, because the kit draws each instance's mismatch on its own.
     """
     out, merged, order = [], {}, []
     lines = text.splitlines()
@@ -47,7 +49,8 @@ def merge(text):
             inside = True
         elif head.startswith(".ends"):
             for key in order:
-                out.append(_line(merged[key]))
+                count = (instances or {}).get(key[:4] + tuple(sorted(key[4:])), 1)
+                out += [_line(part) for part in _shares(merged[key], count)]
             merged, order, inside = {}, [], False
         if not inside or not head.startswith("x") or len(words) < 6 or words[5].lower() not in MOS:
             out.append(line)
@@ -196,6 +199,68 @@ def lump(text, threshold=LUMP_FARADS, ground=GROUND):
     return "\n".join(out) + "\n"
 
 
+def _shares(device, count):
+    """A merged device as count equal devices, its fingers shared out as evenly as they go."""
+    fingers = int(round(device["values"]["ng"]))
+    if count <= 1 or fingers < count:
+        return [device]
+    parts = []
+    for index in range(count):
+        own = fingers // count + (1 if index < fingers % count else 0)
+        share = own / fingers
+        values = {item: value * share for item, value in device["values"].items()}
+        values["ng"] = own
+        parts.append({**device, "name": f"{device['name']}_{index}", "values": values})
+    return parts
+
+
+def schematic_instances(text, top):
+    """How many MOS the schematic has on each set of nets, (model, gate, bulk, length, drain and source sorted),
+    with the inner nets of each instance named as in a flat extraction (instance_net)."""
+    cells, inside = {}, None
+    for line in _lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower()
+            cells[inside] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif head.startswith(".ends"):
+            inside = None
+        elif inside and head[0] in "xm":
+            cells[inside][1].append(words)
+    if top.lower() not in cells:
+        raise MergeError(f"the schematic has no .subckt {top}")
+    counts = {}
+
+    def walk(cell, prefix, mapping):
+        ports, body = cells[cell]
+        for words in body:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes[-1].lower()
+            names = [mapping.get(node.lower(), f"{prefix}{node.lower()}") for node in nodes[:-1]]
+            if model in MOS:
+                params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                drain, gate, source, bulk = names[:4]
+                key = (model, gate, bulk, round(number(params["l"]), 12), *sorted((drain, source)))
+                counts[key] = counts.get(key, 0) + 1
+            elif model in cells:
+                child_ports = cells[model][0]
+                walk(model, f"{prefix}{words[0].lower()}_", dict(zip(child_ports, names)))
+
+    walk(top.lower(), "", {port: port for port in cells[top.lower()][0]})
+    return counts
+
+
+def _lines(text):
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    return joined
+
+
 def _line(device):
     values = device["values"]
     sizes = " ".join(f"{item}={values[item]:.6g}" if item != "ng" else f"ng={int(round(values[item]))}" for item in SUMMED)
@@ -207,13 +272,21 @@ def main():
     parser = argparse.ArgumentParser(description="merge the MOS fingers of an extracted netlist and ground its smallest couplings")
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--schematic", help="the cell's schematic, whose device count on each set of nets is kept")
+    parser.add_argument("--cell", default="tafxc_core")
     options = parser.parse_args()
     try:
         source = Path(options.source)
         if not source.is_file():
             raise MergeError(f"{source} is missing")
         text = source.read_text()
-        result = lump(join_resistors(merge(text)))
+        instances = None
+        if options.schematic:
+            schematic = Path(options.schematic)
+            if not schematic.is_file():
+                raise MergeError(f"{schematic} is missing")
+            instances = schematic_instances(schematic.read_text(), options.cell)
+        result = lump(join_resistors(merge(text, instances)))
     except MergeError as error:
         print(f"extraction: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -157,3 +157,43 @@ def test_resistor_without_length_fails():
     print("a segment without l")
     with pytest.raises(MergeError):
         extraction.join_resistors(".subckt c a b VSS\nX0 a b VSS rppd w=0.5u\n.ends c\n")
+
+
+HIERARCHY = """* a pair of cells, one with two instances on the same nets
+.subckt tafxc_pair a b g VSS
+xone a b g VSS tafxc_unit
+xtwo a b g VSS tafxc_unit
+.ends tafxc_pair
+.subckt tafxc_unit d s g VSS
+XMA d g inner VSS sg13_lv_nmos w=4u l=0.2u ng=2
+XMB d g inner VSS sg13_lv_nmos w=4u l=0.2u ng=2
+XMC inner g s VSS sg13_lv_nmos w=4u l=0.2u ng=2
+.ends tafxc_unit
+"""
+
+
+def test_schematic_instances_are_counted_on_flat_names():
+    print("instances of a two-level schematic")
+    counts = extraction.schematic_instances(HIERARCHY, "tafxc_pair")
+    assert counts[("sg13_lv_nmos", "g", "vss", 2e-7, "a", "xone_inner")] == 2
+    assert counts[("sg13_lv_nmos", "g", "vss", 2e-7, "b", "xtwo_inner")] == 1
+
+
+def test_merged_fingers_are_shared_out_to_the_schematic_instances():
+    print("eight fingers of two instances")
+    fingers = "\n".join(f"X{n} a g xone_inner VSS sg13_lv_nmos w=1u l=0.2u as=1p ad=1p ps=2u pd=2u" for n in range(8))
+    text = f".subckt tafxc_pair a b g VSS\n{fingers}\n.ends tafxc_pair\n"
+    counts = extraction.schematic_instances(HIERARCHY, "tafxc_pair")
+    found = devices(extraction.merge(text, counts))
+    assert len(found) == 2
+    for _, params in found.values():
+        assert params["ng"] == "4"
+        assert extraction.number(params["w"]) == pytest.approx(4e-6, rel=1e-6, abs=1e-21)
+        assert extraction.number(params["as"]) == pytest.approx(4e-12, rel=1e-6, abs=1e-21)
+    assert len(devices(extraction.merge(text))) == 1
+
+
+def test_schematic_without_the_cell_fails():
+    print("a schematic that lacks the cell")
+    with pytest.raises(MergeError):
+        extraction.schematic_instances(HIERARCHY, "tafxc_missing")
