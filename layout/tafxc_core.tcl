@@ -64,7 +64,7 @@ set lnta_res {
     {R29   0.5   194.3  VDD      vcgc    }
     {R5      2      60  vhold    VSS     }
     {R6    0.5   194.3  gcg_r    gcg     }
-    {R7    0.5   972.8  vbn_r    csn_g   }
+    {R7    0.5  1945.6  vbn_r    csn_g   }
     {R8    0.5    1946  pb       csp_g   }
     {R10   0.5      50  VDD      casp_s  }
     {R11   0.5   26.97  casn_s   VSS     }

@@ -388,7 +388,7 @@ T {copies the RFN side current} 1430 2476 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2440 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {CS NMOS replica, its current set by the loop} 1630 2476 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1800 2440 0 0 {name=R7 w=0.5u l=972.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 2440 0 0 {name=R7 w=0.5u l=1945.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {dominant pole of the RF- loop} 1830 2476 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2440 0 0 {name=M26 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -120,7 +120,7 @@ rfn_loop = [
     pmos("M35", "ean_out", "ean_out", "VDD", 0.67, 0.13),
     pmos("M41", "vbn_r", "ean_a", "VDD", 1.34, 0.13, 1, "copies the RFN side current"),
     nmos("M19", "vbn_r", "vbn_r", "VSS", 1, 0.13, 1, "CS NMOS replica, its current set by the loop"),
-    res("R7", "vbn_r", "csn_g", 0.5, 972.8, "dominant pole of the RF- loop"),
+    res("R7", "vbn_r", "csn_g", 0.5, 1945.6, "dominant pole of the RF- loop"),
 ]
 
 # RF+ loop

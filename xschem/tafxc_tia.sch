@@ -40,20 +40,20 @@ C=15f
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 460 -100 0 0 {name=RF1
 w=3u
-l=11.29u
+l=14.85u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {Rf 1.0 kohm, sigma 0.42% pair} 490 -160 0 0 0.2 0.2 {}
+T {Rf 1.3 kohm, centres the gain at slow_hot and fast_cold} 490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 -100 0 0 {name=CF1
 model=cap_cmim
-w=51.5u
-l=51.5u
+w=45.2u
+l=45.2u
 m=1
 spiceprefix=X}
-T {Cf 4.0 pF, pole 40 MHz} 570 -160 0 0 0.2 0.2 {}
+T {Cf 3.1 pF, pole 40 MHz} 570 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 40 0 0 {name=MP1
 l=0.4u
 w=1200u
@@ -222,20 +222,20 @@ C=15f
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 460 500 0 0 {name=RF2
 w=3u
-l=11.29u
+l=14.85u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {Rf 1.0 kohm, sigma 0.42% pair} 490 440 0 0 0.2 0.2 {}
+T {Rf 1.3 kohm, centres the gain at slow_hot and fast_cold} 490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 500 0 0 {name=CF2
 model=cap_cmim
-w=51.5u
-l=51.5u
+w=45.2u
+l=45.2u
 m=1
 spiceprefix=X}
-T {Cf 4.0 pF, pole 40 MHz} 570 440 0 0 0.2 0.2 {}
+T {Cf 3.1 pF, pole 40 MHz} 570 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 640 0 0 {name=MP2
 l=0.4u
 w=1200u

@@ -76,8 +76,8 @@ SOURCE_W = 120
 SOURCE_NG = 12
 FIXED_W = 56
 FIXED_NG = 4
-RF = (3, 11.29)
-CF = 51.5
+RF = (3, 14.85)
+CF = 45.2
 RI = (2, 17.73)
 RB = (1, 5.53)
 RZ = (1, 1.2)
@@ -101,8 +101,8 @@ def half(tag, y0, inp, x1, z1, out, feedback_from):
         cmim(f"CB{n}B", 220, y0 + 100, inp, "VSS", CBB, "second half, 7.4 pF each"),
         rppd(f"RI{n}", 320, y0 + 100, inp, "VSS", *RI, "input cm 0.35 V, 2.33 kohm"),
         wire_cap(f"CWI{n}", 400, y0 + 100, inp, "15f"),
-        rppd(f"RF{n}", 460, y0 - 100, "@" + feedback_from, inp, *RF, "Rf 1.0 kohm, sigma 0.42% pair"),
-        cmim(f"CF{n}", 540, y0 - 100, "@" + feedback_from, inp, CF, "Cf 4.0 pF, pole 40 MHz"),
+        rppd(f"RF{n}", 460, y0 - 100, "@" + feedback_from, inp, *RF, "Rf 1.3 kohm, centres the gain at slow_hot and fast_cold"),
+        cmim(f"CF{n}", 540, y0 - 100, "@" + feedback_from, inp, CF, "Cf 3.1 pF, pole 40 MHz"),
         mos("pmos", f"MP{n}", 640, y0 + 40, x1, inp, "TAIL", "VDD", PAIR_W, PAIR_L, PAIR_NG,
             "gm 11 mS at 0.57 mA, gm/ID 19"),
         mos("nmos", f"MN{n}", 640, y0 + 180, x1, "NG", "VSS", "VSS", LOAD_W, LOAD_L, LOAD_NG,
