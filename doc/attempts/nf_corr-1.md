@@ -9,3 +9,5 @@ The LNTA was resized for matching and noise: the CS current set by eight 22.5/0.
 | signoff sim signoff/tafxc.toml noise | slow_hot | d63f28b | 3.68 dB at 1 GHz |
 
 The figure got worse. The TIA common-mode loop devices (MPN, MPD2, RL1, MNB) each gave 0.73 of the correlated noise factor at 1 GHz against 0.38 with the first cut, because the CG kept only 0.14 V of drain voltage and so passed more of RF+ back to RFIN.
+
+These runs used the noise estimate as it stood before review case D3 was mended, so they still count the common-mode path through the held switch.

@@ -10,3 +10,5 @@ The CG got a 150/0.13 µm cascode with its gate at the RC-filtered supply, and t
 | signoff sim signoff/tafxc.toml noise | fast_cold | 6f588cb | 1.56 dB |
 
 The row is met at all four corners. The TIA common-mode loop devices now give 0.08 of the correlated noise factor per TIA at 1 GHz (0.59 in attempt 2), and the largest LNTA terms are the CG devices (0.05 each) and the tails (0.08 each, device and rppd together).
+
+These runs used the noise estimate as it stood before review case D3 was mended, so they still count the common-mode path through the held switch.

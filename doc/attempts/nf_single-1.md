@@ -11,3 +11,5 @@ The CS stage moved gm from the PMOS to the NMOS (γCS 1.24 to 1.12), and the CG 
 | signoff sim signoff/tafxc.toml noise | slow_hot | fe36124 | 11.27 dB at 1 GHz |
 
 The TIA dominates this row (4.3 of the noise factor from its own receiver's I TIA at typical and 1 GHz, 7.8 at slow_hot), so no LNTA change can meet 6 dB alone. The LNTA's own CS stage gives 1.65 of the noise factor at a 500 MHz LO, the same as the first cut's 1.61 in the same estimate, although its γ fell. Why its share did not fall with γ was not traced.
+
+These runs used the noise estimate as it stood before review case D3 was mended, so they still count the common-mode path through the held switch.

@@ -10,3 +10,5 @@ Same LNTA as attempt 1 with the CG cascode of nf_corr attempt 3, which also remo
 | signoff sim signoff/tafxc.toml noise | fast_cold | 6f588cb | 7.50 dB |
 
 At slow_hot and 1 GHz the noise factor of 12.2 splits into 7.45 from the receiver's own I TIA, 2.98 from its own LNTA (CS PMOS 1.25, CS NMOS 1.17) and 0.41 from the other receiver's LNTA. The row stays out of reach until the TIA is redesigned. For the LNTA alone, the remaining lever is γ of the CS stage, which the kit's PMOS does not offer (see the failure note on the CS PMOS γ).
+
+These runs used the noise estimate as it stood before review case D3 was mended, so they still count the common-mode path through the held switch.
