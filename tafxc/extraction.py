@@ -25,6 +25,17 @@ def number(text):
     return float(match[1]) * SCALE.get(match[2] or "", 1.0)
 
 
+def _params(name, words):
+    """A device's name=value words, by lower-case name."""
+    params = {}
+    for word in words:
+        if "=" not in word:
+            raise MergeError(f"{name}: {word!r} is no parameter")
+        key, value = word.split("=", 1)
+        params[key.lower()] = value
+    return params
+
+
 def merge(text, instances=None):
     """The netlist with the MOS fingers that share all four nets and their length merged into one device each.
 
@@ -56,12 +67,7 @@ def merge(text, instances=None):
             out.append(line)
             continue
         name, drain, gate, source, bulk, model = words[:6]
-        params = {}
-        for word in words[6:]:
-            if "=" not in word:
-                raise MergeError(f"{name}: {word!r} is no parameter")
-            key, value = word.split("=", 1)
-            params[key.lower()] = value
+        params = _params(name, words[6:])
         for key in ("w", "l"):
             if key not in params:
                 raise MergeError(f"{name} has no {key}")
@@ -114,12 +120,7 @@ def _joined_body(lines, ports, models):
     resistors = {}
     for index, words in enumerate(elements):
         if words and words[0][0].lower() == "x" and len(words) > 4 and words[4].lower() in models:
-            params = {}
-            for word in words[5:]:
-                if "=" not in word:
-                    raise MergeError(f"{words[0]}: {word!r} is no parameter")
-                key, value = word.split("=", 1)
-                params[key.lower()] = value
+            params = _params(words[0], words[5:])
             if "l" not in params or "w" not in params:
                 raise MergeError(f"{words[0]} has no l or w")
             resistors[index] = params

@@ -65,6 +65,26 @@ class Device:
                 (second, self.pins[second], x, y + 30, "down")]
 
 
+
+def nmos(name, d, g, s, w, l, ng=1, note="", b="VSS"):
+    return Device("nmos", name, {"D": d, "G": g, "S": s, "B": b}, note, w=w, l=l, ng=ng)
+
+
+def pmos(name, d, g, s, w, l, ng=1, note="", b="VDD"):
+    return Device("pmos", name, {"D": d, "G": g, "S": s, "B": b}, note, w=w, l=l, ng=ng)
+
+
+def res(name, p, m, w, l, note=""):
+    return Device("rppd", name, {"P": p, "M": m}, note, w=w, l=l)
+
+
+def cap(name, top, bottom, w, l, note=""):
+    return Device("cmim", name, {"c0": top, "c1": bottom}, note, w=w, l=l)
+
+
+def wire(name, net, c):
+    return Device("cpara", name, {"c0": net, "c1": "VSS"}, c=c)
+
 def pack(spans):
     """Give each (net, lo, hi) a track index so that spans on one track keep 40 apart."""
     ends = []

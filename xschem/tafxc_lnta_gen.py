@@ -7,30 +7,11 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from schgen import Device as D, write_sheet  # noqa: E402
+from schgen import cap, nmos, pmos, res, wire, write_sheet  # noqa: E402
 
 PORTS = {"VDD": "iopin", "VSS": "iopin", "RFIN": "iopin", "OUTP": "opin", "OUTN": "opin",
          "MODE": "ipin", "IGM": "iopin", "IEA": "iopin"}
 
-
-def nmos(name, d, g, s, w, l, ng=1, note="", b="VSS"):
-    return D("nmos", name, {"D": d, "G": g, "S": s, "B": b}, note, w=w, l=l, ng=ng)
-
-
-def pmos(name, d, g, s, w, l, ng=1, note="", b="VDD"):
-    return D("pmos", name, {"D": d, "G": g, "S": s, "B": b}, note, w=w, l=l, ng=ng)
-
-
-def res(name, p, m, w, l, note=""):
-    return D("rppd", name, {"P": p, "M": m}, note, w=w, l=l)
-
-
-def cap(name, top, bottom, w, l, note=""):
-    return D("cmim", name, {"c0": top, "c1": bottom}, note, w=w, l=l)
-
-
-def wire(name, net, c):
-    return D("cpara", name, {"c0": net, "c1": "VSS"}, c=c)
 
 
 # input, common gate and its tail

@@ -20,43 +20,39 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-All figures come from the schematic, since no block is drawn yet, and from one `signoff run signoff/tafxc.toml` of
-the design at commit b58e4fc on 2026-12-21. The NF figures are estimates (see below) and give the worst of the 100 MHz,
-500 MHz and 1 GHz LO. In that run the iip3 and band decks printed their figures but also stopped on a control line that
-has been mended since, so signoff voided those runs. The values below are what those same simulations printed.
+RESULTS_TEXT
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 3.26 | 2.02 | 3.06 | 2.70 | open |
-| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 9.46 | 8.97 | 11.48 | 7.27 | open |
-| S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.67 | −10.27 | −10.38 | −10.75 | met on the schematic core |
-| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 26.0 | 24.0 | 23.4 | 28.2 | open at slow_hot |
-| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 2.09 | | | | open |
-| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −1.7 | −3.1 | −0.8 | +0.5 | met |
-| Supply current, 1 GHz LO | ≤ 45 mA | 25.9 | | | | met |
-| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 39.3 | 37.7 | 33.2 | 40.7 | met |
-| Phase between the receivers' I outputs (own row) | ±10° | 0.0 | 0.0 | 0.0 | 0.0 | met |
-| Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.50 | 0.67 | 0.45 | 0.54 | met |
-| SFDR after 1000 averages (stretch, model) | ≥ 65 dB | | | | | no model yet |
+RESULTS_ROWS
 
-The gain and IIP3 columns give the worse receiver and path. Over the eight mismatch samples the phase between the
-receivers stays within −1.6° and +1.3°.
+The gain, IIP3 and image rejection columns give the worse receiver and path. Every NF figure is an estimate (see
+Noise estimate) and gives the worst of the 100 MHz, 500 MHz and 1 GHz LO.
 
-One gain transient of 250 ns took 15.8 minutes at typical and 16.1 at fast_cold, with eight runs side by side on
-8 cores. The spec check of a whole `signoff run` took 60 minutes there, against the 30 minutes that CI aims at.
+The noise bench also prints the conversion gain that its held-phase transfers imply at each LO. Beside the gain
+bench's transient figure at a 500 MHz LO it reads:
+
+GAIN_ESTIMATE_TABLE
 
 ## Getting started
 
-You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI, xschem, Python 3 with pytest,
-and `signoff`, the sign-off command that the project is judged by. Only a `signoff run` whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`.
+You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI, xschem, Magic, netgen, KLayout,
+Python 3 with pytest, and `signoff`, the sign-off command that the project is judged by. Only a `signoff run` whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists every xschem cell into `build/` and runs every bench at the typical corner through `signoff sim`, with logs in `build/results/` |
+| `make` | Netlists every xschem cell, draws and extracts the core, and runs every bench at the typical corner through `signoff sim`, with logs in `build/results/` |
 | `make test` | Runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make blocks` | Runs the block testbenches of `benches/blocks/` at the typical corner, with logs in `build/blocks/` |
+| `make doc/tafxc_core.png` | Redraws the picture of the core |
 
 `.ci/run` installs what it needs, builds everything from source and calls `make test`.
+`benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
+(`doc/crossings.md`).
+
+CI_TIMING
 
 ## Pins
 
@@ -77,63 +73,97 @@ from each pin to VSS, and 5 kΩ across the pair.
 ## Design
 
 The leaf cells are xschem schematics in `xschem/`, one block per file, with the reason for each size written beside
-the device. `spice/tafxc_core.spice` holds both LNTAs with their mixers, and `spice/tafxc_top.spice` adds the TIAs,
-the LO generators, the clock block and the bias.
+the device. The LNTA, bias and TIA sheets are written by the generator scripts beside them (`tafxc_lnta_gen.py`,
+`tafxc_bias_gen.py`, `tafxc_tia_gen.py`, with `schgen.py`), so you edit a size there and rerun the script.
+`spice/tafxc_core.spice` holds both LNTAs with their mixers, and `spice/tafxc_top.spice` adds the TIAs, the LO
+generators, the clock block and the bias.
 
 | Cell | Per | Function |
 |---|---|---|
-| tafxc_lnta | receiver | Balun LNTA. A common-gate NMOS on RFIN drives RF+, a cascoded inverter common-source stage AC-coupled from RFIN drives RF−. Each output has a PMOS source set by its own slow error amplifier. Both outputs reach the mixer through 10 pF |
+| tafxc_lnta | receiver | Balun LNTA. A cascoded common-gate NMOS on RFIN (150/0.2 µm) drives RF+, and a cascoded inverter common-source stage, AC-coupled from RFIN, drives RF−. Its PMOS is eight separate 22.5/0.2 µm units. The CG tail and the CS current follow IGM (200 µA) through degenerated mirrors. Slow error amplifiers hold RF+ through its PMOS load and RF− through the CS NMOS gate. Both outputs reach the mixer through 10 pF |
 | tafxc_mixer | receiver | Eight NMOS switches of 144 µm at minimum length |
-| tafxc_tia | 2 per receiver | Two-stage Miller TIA with a PMOS input pair, Rf of 1.1 kΩ with Cf for a 40 MHz pole, output common mode at 0.5 V from a reference filtered at 200 kHz |
+| tafxc_tia | 2 per receiver | Two-stage Miller TIA with a 1200/0.4 µm PMOS input pair, 14.7 pF of baseband capacitance from each input to VSS, Rf of 1.3 kΩ with 3.1 pF for a 40 MHz pole, a push-pull output stage, output common mode at 0.5 V from a filtered reference |
 | tafxc_lo | receiver | Static divide-by-2 reset to I = 1, Q = 0, NOR gating and tapered drivers |
 | tafxc_clk | shared | Clock receiver, and the reset synchroniser: the kit flip-flop `sg13g2_dfrbp_1`, then a transistor flip-flop that releases on the falling clock edge |
-| tafxc_bias | shared | Constant-gm loop against an rppd for the LNTA currents (50 µA into each LNTA), mirrors from IBIAS for the TIAs and error amplifiers |
+| tafxc_bias | shared | Constant-gm loop against an rppd for the LNTA currents, mirrors from IBIAS for the TIAs and error amplifiers |
 
 The reset release is timed against the falling edge of the divider clock because the rising edge decides the
 divider phase. A release near the falling edge gives the same divider state on either side of the edge, so both
 receivers always leave reset in the same LO phase.
 
-The noise budget rests on the excess noise factor γ and the transit frequency of the two LNTA transconductors. The
-table gives them at their bias, from `benches/blocks/tafxc_lnta_device.sp` at the typical corner (schematic devices).
-The common-source PMOS is the noisiest device of the LNTA, and the plan's γ ≤ 1.0 for the common-source stage is not
-reached.
+### The drawn core
 
-| Device | γ | fT |
-|---|---|---|
-| common-gate NMOS (100/0.13 µm, 0.56 mA) | 0.79 | 11.7 GHz |
-| common-source stage, NMOS and PMOS together | 1.24 | 17.7 GHz |
-| common-source NMOS alone | 0.84 | |
-| common-source PMOS alone | 1.71 | |
+`layout/tafxc_core.tcl` draws `tafxc_core` in Magic as a common centroid of the two receivers: the CG, its cascode,
+the CS devices and every mixer switch are split into quarters in the order 1 2 2 1 | 2 1 1 2 with dummies at the row
+ends, the eight CS PMOS units are placed whole in the same pattern, and the routing of both receivers is mirrored, so
+every net of one receiver is within 0.2 fF of its twin. The device tables at the top of the script follow
+`build/tafxc_lnta.spice` by hand, so you update them when the LNTA changes. `signoff/core.toml` holds its DRC, LVS and
+an S11 row on the core alone.
+
+![tafxc_core](doc/tafxc_core.png)
+
+Every bench of `signoff/tafxc.toml` simulates the extracted core. `make extracted` has `signoff extract` write
+Magic's netlist and then `tafxc/extraction.py` reduces it for simulation: the MOS fingers of each schematic device
+are merged back into as many devices as the schematic has on those nets, chains of rppd segments are joined, and the
+wiring capacitors under 0.1 fF are moved to VSS at both ends. The reduced netlist still matches the schematic and
+keeps all of the wiring capacitance, and an AC sweep of it runs twenty times faster than of Magic's.
 
 ## Noise estimate
 
 ngspice has no periodic noise analysis, so `tafxc/noise.py` estimates both noise figures from `.noise` with reset
-held low, which keeps phase P0 on in both receivers. It runs one ngspice session per corner. The session itemises
-the noise of every device at the differential P0 TIA input current of each receiver, and at the sum of both, so
-that the cross term Re(H1·H2*)·S of every source follows from the three. Sources on the RF side of the switches are
+held low, which keeps phase P0 on in both receivers. It runs one ngspice session per corner. Sources on the RF side
+of the switches (the LNTA, bias, LO and clock cells) are itemised at the differential P0 TIA input current of each
+receiver and at their sum, so that the cross term Re(H1·H2*)·S of every source follows from the three. They are
 taken at f_LO + 10 MHz and at the sidebands of the odd LO harmonics that the complex output I + jQ keeps, each
-weighted by 1/n², up to the 15th harmonic. The harmonics beyond the last one are bounded by that one's level, which
-is exact for a flat chain and high for one that falls with frequency. TIA and switch noise is taken at 10 MHz at
-the outputs. The source's term is referred to 290 K. The estimate runs at LO frequencies of 100 MHz, 500 MHz and
-1 GHz, in the matched and the high-impedance mode, and prints each figure and the worst LO. The figures are
-estimates, because the held phase stands in for the mixer's time variation.
+weighted by 1/n², up to the 15th harmonic, and the harmonics beyond are bounded by the last one's level. The source's
+term is referred to 290 K.
+
+Sources on the baseband side (TIAs, switches and the bench's loads) are taken at 10 MHz at their own receiver's
+output. In the running mixer only the differential voltage that such a source puts across its own mixer port reaches
+the other receiver, on both RF sidebands of the LO, so the estimate takes the held-phase transfer of that voltage at
+f_LO ± 10 MHz into the other receiver and drops the common-mode path through the held switch. A running-mixer
+transient at typical (`benches/blocks/tafxc_crossing_tb.sp`, first-cut cells at commit 5f88d76, 500 MHz LO) injected
+10 µA at 10 MHz into receiver 1's I TIA inputs and compared the three views of receiver 2's output:
+
+| Injection | Held phase at 10 MHz (old estimate) | New estimate | Running mixer |
+|---|---|---|---|
+| common mode | 2584 µV | 0 | 7.6 µV |
+| differential | 107 µV | 91 µV | 67 µV |
+
+The estimate runs at LO frequencies of 100 MHz, 500 MHz and 1 GHz, in the matched and the high-impedance mode,
+prints each figure and the worst LO, and writes the ten largest contributors to each figure into its log. The figures
+are estimates, because the held phase stands in for the mixer's time variation.
 
 ## Benches
 
 | Bench | Kind | Figures |
 |---|---|---|
-| noise | command, `python3 -m tafxc.noise` | nf_single_db, nf_corr_db, nf_corr_highz_db |
+| noise | command, `python3 -m tafxc.noise` | nf_single_db, nf_corr_db, nf_corr_highz_db, gain_estimate_*_db |
 | s11 | AC, RST_N low | s11_db, the worst from 0.1 to 1 GHz |
 | gain | transient, 500 MHz LO, tone at +10 MHz | gain_db of each receiver's I and Q, gain_diff_db, rx_phase_deg |
 | iip3 | transient, tones at +20 and +30 MHz at −40 dBm, then one tone at +10 MHz | iip3_dbm of each receiver |
 | band | transient, 1 GHz LO, tone at +10 MHz | irr_db of each receiver, idd_ma |
+| stability | command, `python3 -m tafxc.stability`, AC with RST_N low | pm_min_deg |
+| startup | transient, supply ramp from 0 V with RST_N low and no clock | error_pct |
 
-Every transient runs 250 ns with a step of at most 5 ps and measures the last 100 ns, one IF period. The band
-bench prints irr_db only where the wanted tone is within 6 dB of the gain, P0 pulses once per LO period and the two
-receivers' I outputs are in phase. Block testbenches for each cell are in `benches/blocks/`.
+The transients hold RST_N low through the operating point and release it at 10 ns. The gain bench and the one-tone
+part of the iip3 bench run 140 ns with a 10 ps step and measure from 40 ns, the band bench runs 190 ns with a 5 ps
+step and measures from 90 ns, and the two-tone part of the iip3 bench runs 250 ns with a 5 ps step and measures from
+150 ns, each over one IF period (`doc/attempts/transient-length.md`). The band bench prints irr_db only where the
+wanted tone is within 6 dB of 28 dB, P0 pulses once per LO period and the two receivers' I outputs are in phase.
+
+The stability bench opens every loop in a copy of the netlist, the extracted core included: both loops of each TIA
+(differential at the input pair's gates, common mode at the sensing transistor's gate), the two error-amplifier
+loops of each LNTA and the constant-gm loop. It takes the loop gain from a voltage and a current injection at the
+break, which holds whatever loads the two sides, and prints the least phase margin. A loop whose gain stays under one
+is reported and has no margin. The start-up bench ramps the supply in 1 µs, waits 300 µs and compares the
+constant-gm resistor voltage, the four LNTA outputs and the four TIA output common modes with the operating point.
+
+Block testbenches for each cell are in `benches/blocks/`.
 
 ## Open items
 
 `signoff/pending` lists every row of the specification that is not met yet, with its best figure, and every part
-that is not built yet. CI prints it on every run. Notes on design failures met so far are in `doc/failures/`, and
-the review of the plan is in `doc/design_review.rst`.
+that is not built yet. CI prints it on every run. Notes on design failures are in `doc/failures/`, records of the
+attempts at missed rows in `doc/attempts/`, the block benches at the crossings in `doc/crossings.md`, and the review of
+the plan in `doc/design_review.rst`.
