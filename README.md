@@ -20,11 +20,28 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-RESULTS_TEXT
+The figures below come from the CI run of commit 6d3f9e2 on 2026-12-22 (`.ci/run` on a clean clone, whole
+`signoff run` of both configurations). Every bench simulated the drawn core as extracted (`build/extracted/`, see
+The drawn core) with every other block as its schematic, which is why signoff labels them "schematic". The last
+line of `signoff run signoff/tafxc.toml` read SIGNOFF OPEN, because the rows on `signoff/pending` are still open, and
+`signoff run signoff/core.toml` read SIGNOFF PASS.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-RESULTS_ROWS
+| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.76 | 1.55 | 1.70 | 1.57 | met |
+| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.01 | 6.44 | 8.08 | 6.16 | open, on `signoff/pending` |
+| S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.34 | −10.10 | −9.15 | −10.73 | met |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.94 | 26.37 | 25.94 | 28.99 | met |
+| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.19 | | | | met |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.82 | −6.92 | −7.73 | −7.85 | met |
+| Supply current, 1 GHz LO | ≤ 45 mA | 33.98 | | | | met |
+| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.89 | 34.55 | 31.76 | 37.97 | met |
+| Least phase margin of every loop | ≥ 45° | 59.69 | 56.92 | 61.30 | 46.16 | met |
+| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0001 | 0.0003 | met |
+| Phase between the receivers' I outputs (own row) | ±10° | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.75 | 0.84 | 0.65 | met |
+| S11 of the drawn core alone, Magic's whole extraction (`signoff/core.toml`) | ≤ −8 dB | −10.11 | −9.83 | −8.92 | −10.46 | met |
+| Model agreement, SFDR, logic bench and flow | | | | | | not built, on `signoff/pending` |
 
 The gain, IIP3 and image rejection columns give the worse receiver and path. Every NF figure is an estimate (see
 Noise estimate) and gives the worst of the 100 MHz, 500 MHz and 1 GHz LO.
@@ -32,7 +49,17 @@ Noise estimate) and gives the worst of the 100 MHz, 500 MHz and 1 GHz LO.
 The noise bench also prints the conversion gain that its held-phase transfers imply at each LO. Beside the gain
 bench's transient figure at a 500 MHz LO it reads:
 
-GAIN_ESTIMATE_TABLE
+| Corner | Gain bench, transient, 500 MHz LO | Estimate, 100 MHz LO | Estimate, 500 MHz LO | Estimate, 1 GHz LO |
+|---|---|---|---|---|
+| typical | 27.94 to 28.04 dB | 28.01 dB | 27.47 dB | 27.17 dB |
+| slow_cold | 26.37 to 26.48 dB | 26.51 dB | 26.05 dB | 25.66 dB |
+| slow_hot | 25.94 to 26.05 dB | 25.97 dB | 25.78 dB | 25.30 dB |
+| fast_cold | 28.99 to 29.11 dB | 29.09 dB | 28.34 dB | 28.09 dB |
+
+Over the eight mismatch samples the gain difference between the receivers ranges from 0.03 to 0.19 dB. The single
+row is held back by the receivers' own TIAs and CS stages (`doc/attempts/nf_single-*.md`). At slow_hot and a 1 GHz LO
+the ten largest shares of its noise factor of 6.43 are printed in the noise bench's log, with the CS NMOS at 1.20
+and the TIA's Rf and input pair at 0.35 and 0.30 each.
 
 ## Getting started
 
@@ -52,7 +79,22 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failur
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
-CI_TIMING
+The last whole `.ci/run` (commit 6d3f9e2, 8 cores) took 38 minutes, with 222 minutes of user time and half a minute
+of system time. The minutes of each bench in that run, for each of its runs with eight side by side:
+
+| Bench | Minutes per run | Runs |
+|---|---|---|
+| noise | 17.1 to 20.3 | 4 |
+| iip3 | 11.5 to 12.1 | 4 |
+| band | 6.6 to 7.3 | 4, and one more for the planted divider fault |
+| gain | 2.7 to 3.5 | 4 corners and 8 mismatch samples |
+| stability | 2.0 to 4.4 | 4 |
+| startup | 0.5 to 0.6 | 4 |
+| s11 | 0.1 to 0.4 | 4 |
+| `signoff/core.toml` whole (DRC, LVS, extraction, core_s11 at four corners, layout fault) | 4.5 | 1 |
+
+The spec check of `signoff/tafxc.toml` took 27.9 minutes and its fault check 6.5 minutes. The noise bench on the
+extracted core is the longest run. On a 2-core machine the same work would take about 110 minutes of wall time.
 
 ## Pins
 
