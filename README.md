@@ -148,7 +148,10 @@ Every bench of `signoff/tafxc.toml` simulates the extracted core. `make extracte
 Magic's netlist and then `tafxc/extraction.py` reduces it for simulation: the MOS fingers of each schematic device
 are merged back into as many devices as the schematic has on those nets, chains of rppd segments are joined, and the
 wiring capacitors under 0.1 fF are moved to VSS at both ends. The reduced netlist still matches the schematic and
-keeps all of the wiring capacitance, and an AC sweep of it runs twenty times faster than of Magic's.
+keeps all of the wiring capacitance, and an AC sweep of it runs twenty times faster than of Magic's. Note that in the
+core's own match bench at typical the reduced netlist showed 2.02 pF on RFIN against 2.13 pF for Magic's whole
+extraction, so the top-level s11 row reads the input match slightly better than the core alone does. The RFIN
+capacitance is over the architecture's budget of 2.0 pF in both, and under the 2.4 pF at which S11 fails.
 
 ## Noise estimate
 
