@@ -20,8 +20,8 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-The figures below come from the CI run of commit 6d3f9e2 on 2026-12-22 (`.ci/run` on a clean clone, whole
-`signoff run` of both configurations). Every bench simulated the drawn core as extracted (`build/extracted/`, see
+The figures below come from the CI run of commit 63179e5 on 2026-12-22 (`.ci/run` on a clean clone, whole
+`signoff run` of both configurations), which gave the same figures as the run of commit 6d3f9e2 before it. Every bench simulated the drawn core as extracted (`build/extracted/`, see
 The drawn core) with every other block as its schematic, which is why signoff labels them "schematic". The last
 line of `signoff run signoff/tafxc.toml` read SIGNOFF OPEN, because the rows on `signoff/pending` are still open, and
 `signoff run signoff/core.toml` read SIGNOFF PASS.
@@ -79,22 +79,26 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failur
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
-The last whole `.ci/run` (commit 6d3f9e2, 8 cores) took 38 minutes, with 222 minutes of user time and half a minute
-of system time. The minutes of each bench in that run, for each of its runs with eight side by side:
+The last whole `.ci/run` (commit 63179e5, 8 cores, clean clone, empty HOME) was green and took 43 minutes, with
+261 minutes of user time and under a minute of system time. The run before it, of commit 6d3f9e2 with the same
+circuits and benches, gave the same figures in 38 minutes and 222 minutes of user time. Both are over the 30 minutes
+that CI aims at, and the 43 minutes are over the 40 that keep a 2-core machine within the landing limit, so the
+CI time stays an open item in `signoff/pending`. The minutes of each bench in the last run, for each of its runs with
+eight side by side:
 
 | Bench | Minutes per run | Runs |
 |---|---|---|
-| noise | 17.1 to 20.3 | 4 |
-| iip3 | 11.5 to 12.1 | 4 |
-| band | 6.6 to 7.3 | 4, and one more for the planted divider fault |
-| gain | 2.7 to 3.5 | 4 corners and 8 mismatch samples |
-| stability | 2.0 to 4.4 | 4 |
-| startup | 0.5 to 0.6 | 4 |
+| noise | 22.4 to 27.1 | 4 |
+| iip3 | 13.7 to 16.4 | 4 |
+| band | 8.1 to 8.5 | 4, and one more for the planted divider fault |
+| gain | 2.4 to 3.4 | 4 corners and 8 mismatch samples |
+| stability | 2.1 to 4.4 | 4 |
+| startup | 0.6 to 0.8 | 4 |
 | s11 | 0.1 to 0.4 | 4 |
 | `signoff/core.toml` whole (DRC, LVS, extraction, core_s11 at four corners, layout fault) | 4.5 | 1 |
 
-The spec check of `signoff/tafxc.toml` took 27.9 minutes and its fault check 6.5 minutes. The noise bench on the
-extracted core is the longest run. On a 2-core machine the same work would take about 110 minutes of wall time.
+The spec check of `signoff/tafxc.toml` took 32.6 minutes and its fault check 6.4 minutes. The noise bench on the
+extracted core, with 1247 noise sources, is the longest run.
 
 ## Pins
 
