@@ -185,24 +185,29 @@ def worst(figures):
 
 # netlist walk
 
-def read_subcircuits(texts):
+def subcircuit_blocks(texts):
+    """Each subcircuit's header words and the words of every line inside it, from netlist text."""
     found = {}
     for text in texts:
-        lines = _joined(text)
         inside = None
-        for line in lines:
+        for line in _joined(text):
             words = line.split()
             head = words[0].lower()
             if head == ".subckt":
                 if len(words) < 2:
                     raise EstimateError(f"garbled line: {line}")
                 inside = words[1].lower()
-                found[inside] = []
+                found[inside] = (words, [])
             elif head.startswith(".ends"):
                 inside = None
-            elif inside is not None and not head.startswith("."):
-                found[inside].append(words)
+            elif inside is not None:
+                found[inside][1].append(words)
     return found
+
+
+def read_subcircuits(texts):
+    """Each subcircuit's element lines."""
+    return {name: [words for words in lines if not words[0].startswith(".")] for name, (_, lines) in subcircuit_blocks(texts).items()}
 
 
 def _joined(text):
@@ -391,19 +396,16 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
             f"bmix{receiver}r m{receiver}r 0 v = v(bb{receiver}) + {MIX:g} * v(d{receiver})",
             f"bmix{receiver}i m{receiver}i 0 v = v(bb{receiver}) + {MIX:g} * i(vturn{receiver})",
         ]
-    lines += [".control", "set num_threads=1", "set numdgt=12"]
-    vectors = sorted(f"onoise_{device.vector}" for device in devices.values())
+    lines += [".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii"]
     rf_sweeps, _ = sweeps(lo_hz, harmonics)
     points, first, last, place = transfer_frequencies(lo_hz)
 
     def dump(tag, points):
+        # a sweep of several points leaves its integrated noise on top of the densities; printing them costs more than the sweep
         if points > 1:
             lines.append("setplot previous")
         lines.append(f"echo @@ {tag}")
-        # a one-point sweep leaves scalars, which ngspice refuses to index
-        items = [f"{vector}[{place}]" if points > 1 else vector for place in range(points) for vector in vectors]
-        for first in range(0, len(items), 16):
-            lines.append("print " + " ".join(items[first:first + 16]))
+        lines.append(f"write {raw_name(tag)}")
         lines.append("destroy all")
 
     def transfers(tag, outputs):
@@ -480,9 +482,64 @@ class Mode:
     gains: dict = field(default_factory=dict)
 
 
-def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
-    """Noise powers, transfers and gate voltages from ngspice's log, each checked to be there."""
-    wanted = {f"onoise_{device.vector}": name for name, device in devices.items()}
+def raw_name(tag):
+    """The file that the noise sweep of one section is written to."""
+    return tag.replace(" ", "_") + ".raw"
+
+
+@dataclass
+class Spectrum:
+    """The noise densities of one sweep, as ngspice wrote them."""
+    frequencies: list
+    densities: dict
+    repeated: set
+
+
+def read_raw(path):
+    """Read one ASCII raw file of noise densities, refusing anything short, garbled or of another kind."""
+    path = Path(path)
+    if not path.is_file():
+        raise EstimateError(f"ngspice wrote no noise densities to {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    header, at = {}, 0
+    while at < len(lines) and lines[at] != "Variables:":
+        key, _, value = lines[at].partition(":")
+        header[key.strip()] = value.strip()
+        at += 1
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise EstimateError(f"{path} has no count of variables and points") from None
+    if "Noise Spectral Density" not in header.get("Plotname", "") or header.get("Flags") != "real":
+        raise EstimateError(f"{path} holds {header.get('Plotname')!r} ({header.get('Flags')}), not real noise densities")
+    names = []
+    for line in lines[at + 1:at + 1 + count]:
+        words = line.split()
+        if len(words) < 2 or words[0] != str(len(names)):
+            raise EstimateError(f"{path}: variable line {line!r} is garbled")
+        names.append(words[1].lower())
+    if len(names) != count or names[0] != "frequency" or lines[at + 1 + count:at + 2 + count] != ["Values:"]:
+        raise EstimateError(f"{path}: the list of variables is cut short")
+    words = " ".join(lines[at + 2 + count:]).split()
+    if len(words) != points * (count + 1):
+        raise EstimateError(f"{path} holds {len(words)} numbers where {points} points of {count} variables need {points * (count + 1)}")
+    try:
+        table = [[float(word) for word in words[start + 1:start + 1 + count]] for start in range(0, len(words), count + 1)]
+    except ValueError:
+        raise EstimateError(f"{path} holds a value that is not a number") from None
+    densities, repeated = {}, set()
+    for index, name in enumerate(names[1:], start=1):
+        if name in densities:
+            repeated.add(name)
+        densities[name] = [row[index] for row in table]
+    return Spectrum([row[0] for row in table], densities, repeated)
+
+
+def parse_log(text, devices, modes, spectra, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
+    """Noise powers, transfers and gate voltages from ngspice's log and noise sweeps, each checked to be there.
+
+    spectra gives the Spectrum of a section's tag."""
+    wanted = {f"onoise_{device.vector}".lower(): name for name, device in devices.items()}
     _, place = sweeps(lo_hz, harmonics)
     _, _, _, grid = transfer_frequencies(lo_hz)
     blocks, tag = {}, None
@@ -513,16 +570,18 @@ def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
         index = grid[frequency]
         return complex(number(tag, f"{output}_re_{index}"), number(tag, f"{output}_im_{index}"))
 
-    def powers(tag, index):
-        values = block(tag)
+    def powers(tag, index, frequency):
+        block(tag)
+        spectrum = spectra(tag)
+        if index >= len(spectrum.frequencies) or abs(spectrum.frequencies[index] - frequency) > 1e-6 * frequency:
+            raise EstimateError(f"section {tag!r} has no point at {frequency:g} Hz")
         found = {}
         for vector, name in wanted.items():
-            key = f"{vector}[{index}]"
-            if key not in values and index == 0:
-                key = vector
-            if key not in values:
+            if vector in spectrum.repeated:
+                raise EstimateError(f"section {tag!r} names the noise of {name} twice")
+            if vector not in spectrum.densities:
                 raise EstimateError(f"section {tag!r} lacks the noise of {name} at point {index}")
-            density = values[key]
+            density = spectrum.densities[vector][index]
             if not math.isfinite(density) or density < 0:
                 raise EstimateError(f"section {tag!r} gives {name} a noise of {density}")
             found[name] = density ** 2
@@ -557,8 +616,9 @@ def parse_log(text, devices, modes, lo_hz=LO_HZ, harmonics=HARMONICS, gates=()):
                     sides.append(phasor(tag, f"rf{3 - receiver}", frequency) / voltage)
                 ports[receiver, lo] = tuple(sides)
         gains = {lo: tuple(phasor(f"gain {mode}", f"rf{receiver}", lo + IF_HZ) for receiver in (1, 2)) for lo in lo_hz}
-        baseband = Point({output: powers(f"sweep {mode} {output} if", 0) for output in OUTPUTS_BB})
-        rf = {lo: {n: Point({output: powers(f"sweep {mode} {output} {place[lo, n][0]}", place[lo, n][1]) for output in OUTPUTS_RF})
+        baseband = Point({output: powers(f"sweep {mode} {output} if", 0, IF_HZ) for output in OUTPUTS_BB})
+        rf = {lo: {n: Point({output: powers(f"sweep {mode} {output} {place[lo, n][0]}", place[lo, n][1], harmonic_frequency(n, lo))
+                             for output in OUTPUTS_RF})
                    for n in harmonics}
               for lo in lo_hz}
         result[mode] = Mode(gate_values, transimpedance, baseband, rf, ports, gains)
@@ -651,14 +711,11 @@ def run(arguments):
         print(f"{name} = {worst(db(sum(found.values())) for found in each):.3f}")
 
 
-def simulate(folder, includes, devices, gates=(), modes=(("matched", None),)):
-    """Run the estimate's one ngspice session and read back what it printed."""
-    folder = Path(folder)
-    deck = folder / "noise.sp"
-    deck.write_text(deck_text(includes, devices, gates=gates, modes=modes))
-    print(f"noise: running ngspice on {deck}", flush=True)
+def ngspice(folder, deck, name, bench="noise"):
+    """Run one deck in batch mode and return its log, failing on any error that ngspice reports."""
+    print(f"{bench}: running ngspice on {deck}", flush=True)
     # keep the messages apart, so they never split a printed line
-    log, messages = folder / "noise.log", folder / "noise.err"
+    log, messages = folder / f"{name}.log", folder / f"{name}.err"
     with open(log, "w") as out, open(messages, "w") as err:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=err, cwd=folder)
     text = log.read_text(errors="replace")
@@ -666,7 +723,53 @@ def simulate(folder, includes, devices, gates=(), modes=(("matched", None),)):
     if done.returncode != 0 or re.search(r"(?m)^\s*Error\b|simulation interrupted|no such vector", both, re.I):
         first = next((line for line in both.splitlines() if re.search(r"error|no such vector", line, re.I)), "exit code")
         raise EstimateError(f"ngspice failed ({first.strip()}); see {log} and {messages}")
-    return parse_log(text, devices, [mode for mode, _ in modes], gates=gates)
+    return text
+
+
+def nodesets(text):
+    """Turn the node voltages that ngspice's wrnodev wrote (.ic lines) into .nodeset lines."""
+    found = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(rf"\.ic\s+(v\(\S+\))\s*=\s*({NUMBER})", line.strip(), re.I)
+        if not match:
+            raise EstimateError(f"the operating point has a line that is not a node voltage: {line!r}")
+        found.append(f".nodeset {match[1]}={match[2]}")
+    if not found:
+        raise EstimateError("the operating point holds no node voltage")
+    return "\n".join(found) + "\n"
+
+
+def operating_point(folder, includes, bench="noise", elements=()):
+    """Find the operating point of the included netlist in a run of its own and write it as nodesets; return that file.
+
+    ngspice works out the operating point again for every analysis of a session; started from these node voltages it
+    takes a few Newton steps rather than gmin stepping."""
+    folder = Path(folder)
+    for old in (folder / "op.ic", folder / "nodeset.spice"):
+        old.unlink(missing_ok=True)
+    deck = folder / "op.sp"
+    deck.write_text("\n".join([f"* tafxc {bench}: operating point", *[f".include {path}" for path in includes],
+                               *elements, ".control", "set num_threads=1", "op", "wrnodev op.ic", ".endc", ".end", ""]))
+    ngspice(folder, deck, "op", bench)
+    if not (folder / "op.ic").is_file():
+        raise EstimateError(f"ngspice wrote no operating point to {folder / 'op.ic'}")
+    start = folder / "nodeset.spice"
+    start.write_text(nodesets((folder / "op.ic").read_text()))
+    return start
+
+
+def simulate(folder, includes, devices, gates=(), modes=(("matched", None),)):
+    """Run the estimate's ngspice session from the operating point and read back what it gave."""
+    folder = Path(folder)
+    for old in folder.glob("*.raw"):
+        old.unlink()
+    start = operating_point(folder, includes)
+    deck = folder / "noise.sp"
+    deck.write_text(deck_text([*includes, start], devices, gates=gates, modes=modes))
+    text = ngspice(folder, deck, "noise")
+    return parse_log(text, devices, [mode for mode, _ in modes], lambda tag: read_raw(folder / raw_name(tag)), gates=gates)
 
 
 def couplings(mode, lo):

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tafxc.noise import EstimateError, _joined, check_gates, model_of, with_includes
+from tafxc.noise import EstimateError, check_gates, model_of, operating_point, subcircuit_blocks, with_includes
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWEEP = "ac dec 20 10 20e9"
@@ -50,20 +50,10 @@ def loops_of(cells):
 
 def subcircuits(texts):
     """Each subcircuit's header words and element lines, from joined netlist text."""
-    found = {}
-    for text in texts:
-        inside = None
-        for line in _joined(text):
-            words = line.split()
-            head = words[0].lower()
-            if head == ".subckt":
-                inside = words[1].lower()
-                found[inside] = (words, [])
-            elif head.startswith(".ends"):
-                inside = None
-            elif inside is not None:
-                found[inside][1].append(words)
-    return found
+    try:
+        return subcircuit_blocks(texts)
+    except EstimateError as error:
+        raise StabilityError(str(error)) from None
 
 
 def open_cell(header, elements, nets):
@@ -237,12 +227,18 @@ def margin(frequencies, ratios):
 
 # deck
 
-def deck_text(includes, points, gates):
-    lines = ["* tafxc loop stability", *[f".include {path}" for path in includes]]
+def break_elements(points):
+    """A voltage source across each break, which closes the loop at DC, and a current source into its gate side."""
+    lines = []
     for number, (_, sides) in enumerate(points):
         for side, (driver, gate) in enumerate(sides):
             lines.append(f"vbrk{number}_{side} {driver} {gate} dc 0 ac 0")
             lines.append(f"ibrk{number}_{side} 0 {gate} dc 0 ac 0")
+    return lines
+
+
+def deck_text(includes, points, gates):
+    lines = ["* tafxc loop stability", *[f".include {path}" for path in includes], *break_elements(points)]
     lines += [".control", "set num_threads=1", "set numdgt=12", "op", "echo @@ gates"]
     lines += [f"print v({gate})" for gate in gates]
     lines.append("destroy all")
@@ -327,8 +323,13 @@ def run(arguments):
     print(f"stability: {len(points)} loops opened", flush=True)
 
     gates = [f"xdut.p{phase}_{receiver}" for receiver in (1, 2) for phase in (0, 90, 180, 270)]
+    includes = [paths["header"], variant, bench]
+    try:
+        start = operating_point(folder, includes, "stability", break_elements(points))
+    except EstimateError as error:
+        raise StabilityError(str(error)) from None
     deck = folder / "stability.sp"
-    deck.write_text(deck_text([paths["header"], variant, bench], points, gates))
+    deck.write_text(deck_text([*includes, start], points, gates))
     with open(folder / "stability.log", "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
     log = (folder / "stability.log").read_text(errors="replace")

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from tafxc import noise
-from tafxc.noise import Device, EstimateError, Point
+from tafxc.noise import Device, EstimateError, Point, Spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -279,9 +279,8 @@ def test_gate_half_on_fails():
 
 # log reading
 
-def test_log_without_a_noise_source_fails():
-    print("a log that lacks one device")
-    devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
+def complete_log(devices):
+    """A log and noise sweeps with every section, where each sweep holds rsrc alone."""
     found, _ = noise.sweeps()
     lines = ["@@ gates matched", "@@ zt matched 1", "zt1_re = 1", "zt1_im = 0", "@@ zt matched 2", "zt2_re = 1", "zt2_im = 0"]
     _, _, _, grid = noise.transfer_frequencies()
@@ -292,15 +291,53 @@ def test_log_without_a_noise_source_fails():
     lines.append("@@ gain matched")
     for index in grid.values():
         lines += [f"rf{receiver}_{part}_{index} = 0.01" for receiver in (1, 2) for part in ("re", "im")]
+    spectra = {}
     for output in noise.OUTPUTS_BB:
-        lines += [f"@@ sweep matched {output} if", "onoise_rsrc[0] = 1e-9", "onoise_rbb[0] = 1e-9"]
+        lines.append(f"@@ sweep matched {output} if")
+        spectra[f"sweep matched {output} if"] = Spectrum([noise.IF_HZ], {"onoise_rsrc": [1e-9]}, set())
     for output in noise.OUTPUTS_RF:
-        for number, (points, _, _) in enumerate(found):
+        for number, (points, first, last) in enumerate(found):
             lines.append(f"@@ sweep matched {output} {number}")
-            lines += [f"onoise_rsrc[{index}] = 1e-9" for index in range(points)]
+            step = (last - first) / (points - 1) if points > 1 else 0.0
+            spectra[f"sweep matched {output} {number}"] = Spectrum([first + index * step for index in range(points)],
+                                                                   {"onoise_rsrc": [1e-9] * points}, set())
     lines.append("@@ done")
+    return "\n".join(lines), spectra
+
+
+def test_complete_log_is_read():
+    print("a log and sweeps with every section give the density of rsrc everywhere")
+    text, spectra = complete_log({})
+    results = noise.parse_log(text, {"rsrc": Device("rsrc", False)}, ["matched"], spectra.__getitem__)
+    assert results["matched"].baseband.powers["bb1"]["rsrc"] == pytest.approx(1e-18)
+    assert all(point.powers["rf1"]["rsrc"] == pytest.approx(1e-18) for each in results["matched"].rf.values() for point in each.values())
+
+
+def test_log_without_a_noise_source_fails():
+    print("a log that lacks one device")
+    devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
+    text, spectra = complete_log(devices)
     with pytest.raises(EstimateError, match="lacks the noise of rbb"):
-        noise.parse_log("\n".join(lines), devices, ["matched"])
+        noise.parse_log(text, devices, ["matched"], spectra.__getitem__)
+
+
+def test_density_named_twice_fails():
+    print("a sweep that names the noise of rsrc twice")
+    devices = {"rsrc": Device("rsrc", False)}
+    text, spectra = complete_log(devices)
+    spectra["sweep matched rf2 1"].repeated.add("onoise_rsrc")
+    with pytest.raises(EstimateError, match="twice"):
+        noise.parse_log(text, devices, ["matched"], spectra.__getitem__)
+
+
+def test_sweep_at_another_frequency_fails():
+    print("a sweep whose points lie 1 MHz off the folded sidebands")
+    devices = {"rsrc": Device("rsrc", False)}
+    text, spectra = complete_log(devices)
+    moved = spectra["sweep matched rfsum 2"]
+    moved.frequencies = [frequency + 1e6 for frequency in moved.frequencies]
+    with pytest.raises(EstimateError, match="no point at"):
+        noise.parse_log(text, devices, ["matched"], spectra.__getitem__)
 
 
 def test_sweeps_hold_every_sideband():
@@ -318,14 +355,66 @@ def test_log_cut_short_fails():
     print("a log that stops early")
     devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
     with pytest.raises(EstimateError):
-        noise.parse_log("@@ gates matched\nv(x) = 1.2\n", devices, ["matched"])
+        noise.parse_log("@@ gates matched\nv(x) = 1.2\n", devices, ["matched"], {}.__getitem__)
 
 
 def test_garbled_log_fails():
     print("a garbled log")
     devices = {"rsrc": Device("rsrc", False), "rbb": Device("rbb", True)}
     with pytest.raises(EstimateError):
-        noise.parse_log("@@ zt matched 1\nzt1 = banana\n@@ done\n", devices, ["matched"])
+        noise.parse_log("@@ zt matched 1\nzt1 = banana\n@@ done\n", devices, ["matched"], {}.__getitem__)
+
+
+# noise densities as ngspice writes them
+
+def raw_text(names, rows, plot="Noise Spectral Density Curves", flags="real"):
+    lines = ["Title: * case", "Date: none", f"Plotname: {plot}", f"Flags: {flags}", f"No. Variables: {len(names) + 1}",
+             f"No. Points: {len(rows)}", "Variables:", "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names, start=1)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.12e}")
+        lines += [f"\t{value:.12e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_raw_file_is_read_by_name_and_point(tmp_path):
+    print("two densities at two frequencies, read back by name and point")
+    path = tmp_path / "case.raw"
+    path.write_text(raw_text(["onoise_rsrc", "ONOISE_RBB"], [(1e8, 1e-9, 3e-9), (5e8, 2e-9, 4e-9)]))
+    found = noise.read_raw(path)
+    assert found.frequencies == pytest.approx([1e8, 5e8])
+    assert found.densities["onoise_rsrc"] == pytest.approx([1e-9, 2e-9])
+    assert found.densities["onoise_rbb"] == pytest.approx([3e-9, 4e-9])
+    assert not found.repeated
+
+
+@pytest.mark.parametrize("case", ["missing", "short", "garbled", "wrong plot", "complex"])
+def test_bad_raw_file_fails(tmp_path, case):
+    print(f"a raw file that is {case}")
+    path = tmp_path / "case.raw"
+    text = raw_text(["onoise_rsrc"], [(1e8, 1e-9), (5e8, 2e-9)])
+    if case == "short":
+        text = text.rsplit("\n", 2)[0] + "\n"
+    elif case == "garbled":
+        text = text.replace("2.000000000000e-09", "banana")
+    elif case == "wrong plot":
+        text = raw_text(["onoise_total"], [(1e8, 1e-9), (5e8, 2e-9)], plot="Integrated Noise")
+    elif case == "complex":
+        text = raw_text(["onoise_rsrc"], [(1e8, 1e-9), (5e8, 2e-9)], flags="complex")
+    if case != "missing":
+        path.write_text(text)
+    with pytest.raises(EstimateError):
+        noise.read_raw(path)
+
+
+def test_nodesets_from_written_node_voltages():
+    print("node voltages written by ngspice become nodesets; anything else fails")
+    text = "* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n.ic v(xdut.net1) = -3.5e-05\n"
+    assert noise.nodesets(text) == ".nodeset v(vdd)=1.2\n.nodeset v(xdut.net1)=-3.5e-05\n"
+    for bad in ("* only a comment\n", ".ic v(vdd) = banana\n", ".ic v(vdd) = 1.2\ngarbage\n"):
+        with pytest.raises(EstimateError):
+            noise.nodesets(bad)
 
 
 def test_garbled_netlist_fails():

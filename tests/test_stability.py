@@ -185,3 +185,9 @@ def test_loops_of_a_flat_core_take_the_lnta_nets_by_name():
     assert ("xlnta1_eap_g",) in nets and ("xlnta2_eap_g",) in nets
     assert len(nets) == 2 * len(stability.LOOPS["tafxc_lnta"])
     assert stability.loops_of({"tafxc_lnta": None, "tafxc_core": None}) is stability.LOOPS
+
+
+def test_subcircuit_without_a_name_fails():
+    print("a .subckt line with no name is a stability error, not a crash")
+    with pytest.raises(StabilityError):
+        stability.subcircuits([".subckt\nxm1 a b c d sg13_lv_nmos\n.ends\n"])

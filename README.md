@@ -183,6 +183,14 @@ The estimate runs at LO frequencies of 100 MHz, 500 MHz and 1 GHz, in the matche
 prints each figure and the worst LO, and writes the ten largest contributors to each figure into its log. The figures
 are estimates, because the held phase stands in for the mixer's time variation.
 
+ngspice works out the operating point again for each of the session's 64 analyses, and on the extracted core each
+one took 3 to 4 seconds of gmin stepping. The bench therefore first finds the operating point in a short run of its
+own and starts the session from its node voltages as nodesets (`operating_point` in `tafxc/noise.py`, which the
+stability bench uses too), and ngspice writes each noise sweep to a raw file rather than printing 1247 densities.
+At typical, run alone, the old session's matched mode took 8.7 minutes, and the whole bench now takes 2; the
+stability bench went from 2.2 minutes to 0.5. Every printed figure stayed the same to the last digit (typical runs
+of this change against the CI run of commit 63179e5).
+
 ## Benches
 
 | Bench | Kind | Figures |
