@@ -647,11 +647,18 @@ def run(arguments):
     parser.add_argument("--temp", type=float, default=_number(os.environ.get("SIGNOFF_TEMP")))
     parser.add_argument("--vdd", type=float, default=_number(os.environ.get("SIGNOFF_VDD")))
     parser.add_argument("--root", default=str(Path(__file__).resolve().parent.parent))
+    parser.add_argument("--lo", default=",".join(f"{lo / 1e6:g}" for lo in LO_HZ), help="LO frequencies in MHz, by commas")
     options = parser.parse_args(arguments)
 
     for what in ("header", "netlist", "temp", "vdd"):
         if getattr(options, what) is None:
             raise EstimateError(f"no {what}: set SIGNOFF_{what.upper()} or --{what}")
+    entries = [_number(lo.strip()) for lo in options.lo.split(",")]
+    if None in entries:
+        raise EstimateError(f"LO frequencies {options.lo!r} have an empty entry")
+    lo_hz = tuple(sorted({lo * 1e6 for lo in entries}))
+    if min(lo_hz) <= IF_HZ:
+        raise EstimateError(f"LO frequencies {options.lo!r} must each lie above the {IF_HZ / 1e6:g} MHz IF")
     root = Path(options.root)
     folder = Path(options.folder)
     paths = {
@@ -680,7 +687,7 @@ def run(arguments):
     gates = [f"xdut.p{phase}_{receiver}" for receiver in (1, 2) for phase in (0, 90, 180, 270)]
     modes = (("matched", None), ("highz", "alter vmode dc = 0"))
     includes = [paths["header"], paths["netlist"], *cores, sense, paths["bench"]]
-    results = simulate(folder, includes, devices, gates=gates, modes=modes)
+    results = simulate(folder, includes, devices, gates=gates, modes=modes, lo_hz=lo_hz)
     for mode_name, mode in results.items():
         for gate, volts in mode.gates.items():
             print(f"gate_{gate.split('.')[-1]}_{mode_name}_v = {volts:.4f}")
@@ -693,7 +700,7 @@ def run(arguments):
         for value in values:
             print(f"gain_estimate_{lo / 1e6:.0f}mhz_db = {value:.3f}")
     for mode_name, mode in results.items():
-        for lo in LO_HZ:
+        for lo in lo_hz:
             for receiver, value in zip((1, 2), couplings(mode, lo)):
                 print(f"noise: {mode_name}, {lo / 1e6:.0f} MHz LO, receiver {3 - receiver} output per volt across receiver "
                       f"{receiver}'s I port: {abs(value):.4g} V/V at {math.degrees(cmath.phase(value)):.1f} degrees")
@@ -701,7 +708,7 @@ def run(arguments):
     # report each LO, its largest contributors, then the worst
     shares = breakdowns(results, devices, options.temp)
     for name, each in shares.items():
-        for lo, found in zip(LO_HZ, each):
+        for lo, found in zip(lo_hz, each):
             total = sum(found.values())
             print(f"{name.replace('_db', '')}_{lo / 1e6:.0f}mhz_db = {db(total):.3f}")
             print(f"noise: largest shares of {name.replace('_db', '')} at a {lo / 1e6:.0f} MHz LO, of a noise factor of {total:.3f}:")
@@ -760,16 +767,17 @@ def operating_point(folder, includes, bench="noise", elements=()):
     return start
 
 
-def simulate(folder, includes, devices, gates=(), modes=(("matched", None),)):
+def simulate(folder, includes, devices, gates=(), modes=(("matched", None),), lo_hz=LO_HZ):
     """Run the estimate's ngspice session from the operating point and read back what it gave."""
     folder = Path(folder)
     for old in folder.glob("*.raw"):
         old.unlink()
     start = operating_point(folder, includes)
     deck = folder / "noise.sp"
-    deck.write_text(deck_text([*includes, start], devices, gates=gates, modes=modes))
+    deck.write_text(deck_text([*includes, start], devices, lo_hz=lo_hz, gates=gates, modes=modes))
     text = ngspice(folder, deck, "noise")
-    return parse_log(text, devices, [mode for mode, _ in modes], lambda tag: read_raw(folder / raw_name(tag)), gates=gates)
+    return parse_log(text, devices, [mode for mode, _ in modes], lambda tag: read_raw(folder / raw_name(tag)), lo_hz=lo_hz,
+                     gates=gates)
 
 
 def couplings(mode, lo):
@@ -780,7 +788,7 @@ def couplings(mode, lo):
 def breakdowns(results, devices, temp_c):
     """Each figure's device shares at each LO: {figure: [shares at each LO]}."""
     found = {"nf_single_db": [], "nf_corr_db": [], "nf_corr_highz_db": []}
-    for lo in LO_HZ:
+    for lo in results["matched"].rf:
         mode = results["matched"]
         singles = [contributions(mode.rf[lo], mode.baseband, devices, temp_c, mode.transimpedance, receiver) for receiver in (1, 2)]
         found["nf_single_db"].append(max(singles, key=lambda shares: sum(shares.values())))
@@ -803,7 +811,7 @@ def figures_of(results, devices, temp_c):
 def gains_of(mode):
     """Conversion gain in dB from the available input voltage of each receiver at each LO, from the held-phase transfers."""
     return {lo: [20 * math.log10(CONVERSION * abs(current) * 2 * abs(zt)) for current, zt in zip(mode.gains[lo], mode.transimpedance)]
-            for lo in LO_HZ}
+            for lo in mode.gains}
 
 
 def largest(shares, count=CONTRIBUTORS):

@@ -463,6 +463,33 @@ def test_command_without_corner_fails(tmp_path):
     assert "nf_" not in done.stdout
 
 
+@pytest.mark.parametrize("lo", ["5", "banana", ""])
+def test_command_with_a_bad_lo_fails(tmp_path, lo):
+    print(f"the command with LO frequencies {lo!r}")
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt tafxc_tia a b\n.ends\n")
+    done = subprocess.run([sys.executable, "-m", "tafxc.noise", "--header", str(header), "--netlist", str(netlist),
+                           "--folder", str(tmp_path), "--temp", "27", "--vdd", "1.2", "--lo", lo],
+                          cwd=ROOT, capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "error" in done.stderr
+    assert "nf_" not in done.stdout
+
+
+def test_matched_load_at_other_lo_frequencies(tmp_path):
+    print("matched load through ngspice at LO frequencies of 200 and 700 MHz")
+    case = CASES / "matched_load.cir"
+    text = case.read_text()
+    devices = noise.devices_of(noise.top_elements(text), noise.read_subcircuits([text]))
+    results = noise.simulate(tmp_path, [CASES / "header_85c.spice", case], devices, lo_hz=(200e6, 700e6))
+    assert sorted(noise.gains_of(results["matched"])) == [200e6, 700e6]
+    figures = noise.figures_of(results, devices, 85)
+    assert len(figures["nf_single_db"]) == 2
+    expected = 10 * math.log10((1 + (85 + 273.15) / noise.T0) * math.pi ** 2 / 8)
+    assert figures["nf_single_db"] == pytest.approx([expected, expected], abs=0.01)
+
+
 # whole estimate through ngspice
 
 @pytest.mark.parametrize("temp_c, header", [(85, "header_85c.spice"), (-40, "header_m40c.spice")])
