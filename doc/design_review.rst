@@ -130,7 +130,8 @@ Second review
      - The s11 row can pass on the schematic core while the drawn core has more capacitance on RFIN.
      - The core, when drawn, gets a configuration of kind analog with DRC and LVS, and the s11 deck loads its
        extracted netlist.
-     - Not built yet. Listed in ``signoff/pending`` under ``s11-extracted``.
+     - s11 bench at every corner on the extracted core, whose deck stops where the extracted netlist is absent;
+       core_s11 of ``signoff/core.toml``.
 
 Review of the first cut
 -----------------------

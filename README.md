@@ -20,9 +20,9 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-The figures below come from the CI run of commit 63179e5 on 2026-12-22 (`.ci/run` on a clean clone, whole
-`signoff run` of both configurations), which gave the same figures as the run of commit 6d3f9e2 before it. Every bench simulated the drawn core as extracted (`build/extracted/`, see
-The drawn core) with every other block as its schematic, which is why signoff labels them "schematic". The last
+The figures below come from the CI run of commit cd44f12 on 2026-12-22 (`.ci/run` on a clean clone, whole
+`signoff run` of both configurations), which gave the same figures as the runs of commits 63179e5 and 6d3f9e2
+before it. Every bench simulated the drawn core as extracted (`build/extracted/`, see The drawn core) with every other block as its schematic, which is why signoff labels them "schematic". The last
 line of `signoff run signoff/tafxc.toml` read SIGNOFF OPEN, because the rows on `signoff/pending` are still open, and
 `signoff run signoff/core.toml` read SIGNOFF PASS.
 
@@ -79,26 +79,25 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failur
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
-The last whole `.ci/run` (commit 63179e5, 8 cores, clean clone, empty HOME) was green and took 43 minutes, with
-261 minutes of user time and under a minute of system time. The run before it, of commit 6d3f9e2 with the same
-circuits and benches, gave the same figures in 38 minutes and 222 minutes of user time. Both are over the 30 minutes
-that CI aims at, and the 43 minutes are over the 40 that keep a 2-core machine within the landing limit, so the
-CI time stays an open item in `signoff/pending`. The minutes of each bench in the last run, for each of its runs with
-eight side by side:
+The last whole `.ci/run` (commit cd44f12, 8 cores, clean clone, empty HOME) was green and took 26 minutes, with
+134 minutes of user time and under a minute of system time, against 43 minutes and 261 minutes of user time for
+commit 63179e5 before the noise and stability benches started from one operating point. Its figures are the same as
+those of commit 63179e5. The minutes of each bench in that run, for each of its runs with up to eight side by side:
 
 | Bench | Minutes per run | Runs |
 |---|---|---|
-| noise | 22.4 to 27.1 | 4 |
-| iip3 | 13.7 to 16.4 | 4 |
-| band | 8.1 to 8.5 | 4, and one more for the planted divider fault |
-| gain | 2.4 to 3.4 | 4 corners and 8 mismatch samples |
-| stability | 2.1 to 4.4 | 4 |
-| startup | 0.6 to 0.8 | 4 |
+| iip3 | 10.6 to 11.0 | 4 |
+| band | 6.3 to 7.1 | 4, and one more for the planted divider fault (5.9) |
+| gain | 2.9 to 3.8 | 4 corners and 8 mismatch samples |
+| noise | 0.6 to 1.6 | 4 |
+| stability | 0.3 to 0.6 | 4 |
+| startup | 0.5 to 0.6 | 4 |
 | s11 | 0.1 to 0.4 | 4 |
-| `signoff/core.toml` whole (DRC, LVS, extraction, core_s11 at four corners, layout fault) | 4.5 | 1 |
+| `signoff/core.toml` whole (DRC, LVS, extraction, core_s11 at four corners, layout fault) | 4.4 | 1 |
 
-The spec check of `signoff/tafxc.toml` took 32.6 minutes and its fault check 6.4 minutes. The noise bench on the
-extracted core, with 1247 noise sources, is the longest run.
+The spec check of `signoff/tafxc.toml` took 15.9 minutes and its fault check 5.9 minutes. The two-tone transient of
+the iip3 bench is now the longest run. At 134 minutes of user time, a 2-core machine would need a little over an
+hour.
 
 ## Pins
 
