@@ -3,13 +3,18 @@
 module tafxc_sync (
   input  logic clk,
   input  logic rst_n,
-  output logic release_n
+  output logic held
 );
 
-  // clear at once, release on a rising clock edge
+  logic released;
+
+  // clear at once, set on a rising clock edge
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) release_n <= 1'b0;
-    else        release_n <= 1'b1;
+    if (!rst_n) released <= 1'b0;
+    else        released <= 1'b1;
   end
+
+  // the latch takes the inverted output (Q_N)
+  assign held = ~released;
 
 endmodule
