@@ -19,6 +19,7 @@ let out2q = v(o2qp) - v(o2qn)
 set wr_singlescale
 set wr_vecnames
 wrdata twotone.dat out1i out1q out2i out2q
-echo "twotone_points = $&length(time)"
+let points = length(time)
+echo "twotone_points = $&points"
 .endc
 .end
