@@ -82,7 +82,8 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failur
 The last whole `.ci/run` (commit cd44f12, 8 cores, clean clone, empty HOME) was green and took 26 minutes, with
 134 minutes of user time and under a minute of system time, against 43 minutes and 261 minutes of user time for
 commit 63179e5 before the noise and stability benches started from one operating point. Its figures are the same as
-those of commit 63179e5. The minutes of each bench in that run, for each of its runs with up to eight side by side:
+those of commit 63179e5. The later run of commit 915f22f, which adds only scripts that CI does not run, was green
+in 24 minutes with 118 minutes of user time and the same figures. The minutes of each bench in the run of cd44f12, for each of its runs with up to eight side by side:
 
 | Bench | Minutes per run | Runs |
 |---|---|---|
