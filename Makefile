@@ -12,7 +12,7 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout extracted results blocks test pytest signoff clean
+.PHONY: all netlists layout extracted results blocks test pytest signoff datasheet clean
 
 all: results
 
@@ -64,6 +64,35 @@ build/blocks/%.log: benches/blocks/%.sp $(NETLISTS)
 	@echo "== $* at typical"
 	cd benches/blocks && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/blocks ngspice -b $*.sp > $(CURDIR)/$@.part 2>&1
 	@mv $@.part $@
+
+# datasheet curves, longer than CI allows: make -j8 datasheet
+.DELETE_ON_ERROR:
+CORNERS := typical slow_cold slow_hot fast_cold
+DATASHEET := build/datasheet
+PLOTS := $(PYTHON) doc/plots/datasheet.py --runs $(DATASHEET)
+
+datasheet: doc/plots/gain_nf_lo.png doc/plots/s11.png doc/plots/twotone.png doc/plots/xcorr_averages.png
+
+doc/plots/gain_nf_lo.png: $(CORNERS:%=$(DATASHEET)/lo_%/lo_sweep.log) doc/plots/datasheet.py
+	$(PLOTS) lo
+
+doc/plots/s11.png: $(CORNERS:%=$(DATASHEET)/s11_%/s11_sweep.dat) doc/plots/datasheet.py
+	$(PLOTS) s11
+
+doc/plots/twotone.png: $(DATASHEET)/twotone/twotone.dat doc/plots/datasheet.py
+	$(PLOTS) twotone
+
+doc/plots/xcorr_averages.png: $(DATASHEET)/model/xcorr_averages.csv doc/plots/datasheet.py
+	$(PLOTS) averages
+
+$(DATASHEET)/lo_%/lo_sweep.log: $(NETLISTS) build/extracted/tafxc_core.reduced.spice
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/lo_sweep.py --corner $* --folder $(@D)
+
+$(DATASHEET)/s11_%/s11_sweep.dat: benches/datasheet/s11_sweep.sp $(NETLISTS) build/extracted/tafxc_core.reduced.spice
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/corner_deck.py $< --corner $* --folder $(@D)
+
+$(DATASHEET)/twotone/twotone.dat: benches/datasheet/twotone.sp $(NETLISTS) build/extracted/tafxc_core.reduced.spice
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/corner_deck.py $< --corner typical --folder $(@D)
 
 test: pytest signoff
 
