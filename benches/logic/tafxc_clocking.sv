@@ -81,7 +81,7 @@ module tafxc_window_latch #(
     open_seen = open;
 
     if (open === 1'b1) begin
-      // transparent
+      // follow d
       token = token + 1;
       stored = d;
       s = d;
@@ -100,12 +100,12 @@ module tafxc_window_latch #(
         s = value_now;
       end
     end else if (open === 1'b0 && reset === 1'b1) begin
-      // keeper follows the forced gate
+      // pull to the reset value
       stored = RESET_VALUE;
       token = token + 1;
       s = RESET_VALUE;
     end else if (open === 1'b0 && now - close_time < HOLD_PS && (data_changed || released)) begin
-      // change just after the closing edge
+      // resolve a change just after closing
       value_late = (reset === 1'b0) ? d : RESET_VALUE;
       if (known(value_late) && known(stored) && value_late !== stored) resolve(stored, value_late);
     end else if (open === 1'b0 && reset !== 1'b0 && stored !== RESET_VALUE) begin
@@ -113,7 +113,7 @@ module tafxc_window_latch #(
       token = token + 1;
       s = 1'bx;
     end else if (open !== 1'b0 && open !== 1'b1 && stored !== d) begin
-      // unknown clock
+      // lose the value on an unknown clock
       stored = 1'bx;
       token = token + 1;
       s = 1'bx;
@@ -236,7 +236,7 @@ module tafxc_second_stage #(
   assign #(INVERTER_PS) rst = ~rst_n;
   assign forced = ~rst_n;
 
-  // master, open while CLKP is low; its keeper sets m while rst holds mb low
+  // Master, open while CLKP is low. Its keeper sets m while rst holds mb low, as in the schematic.
   tafxc_window_latch #(
     .OPEN_HIGH(1'b0), .RESET_VALUE(1'b1),
     .SETUP_PS(SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED)
@@ -285,7 +285,7 @@ module tafxc_divider #(
   assign #(INVERTER_PS) rst = ~rstn;
   assign forced = ~rstn;
 
-  // I latch, open while CK is high; RSTN low sets I
+  // I latch, open while CK is high
   tafxc_window_latch #(
     .OPEN_HIGH(1'b1), .RESET_VALUE(1'b0),
     .SETUP_PS(SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED)
@@ -303,7 +303,7 @@ module tafxc_divider #(
   );
   assign #(LATCH_PS) ib = ~(xj | rst);
 
-  // Q latch, open while CKB is high; RSTN low clears Q
+  // Q latch, open while CKB is high
   tafxc_window_latch #(
     .OPEN_HIGH(1'b1), .RESET_VALUE(1'b0),
     .SETUP_PS(SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED + 2)
@@ -322,7 +322,7 @@ module tafxc_divider #(
   );
   assign #(LATCH_PS) qd = ~(xr | rst);
 
-  // decode; a slower rise leaves a gap between phases
+  // decode, with a slower rise for the gap between phases
   assign #(RISE_PS, FALL_PS) p0   = i & qb;
   assign #(RISE_PS, FALL_PS) p90  = i & qd;
   assign #(RISE_PS, FALL_PS) p180 = ib & qd;
@@ -332,6 +332,9 @@ endmodule
 
 
 // Clock receiver, reset synchroniser and both dividers
+//
+// CLOCK_TO_OUT_PS is the typical figure of the schematic's note on Q_N. RELEASE_PS puts RSTS_N in the middle of CK
+// high, 112 ps from either CK edge at 2.2 GHz, which the redesigned second stage has to reach.
 module tafxc_clocking #(
   parameter real    CK_DELAY_PS     = 60.0,
   parameter real    CLOCK_TO_OUT_PS = 157.0,

@@ -58,7 +58,7 @@ module tafxc_reset_tb;
     return text;
   endfunction
 
-  // drive both; the nonblocking writes at time zero reach processes already waiting
+  // Drive both with nonblocking writes at time zero, so that processes already waiting see the first change.
   initial begin
     clkp_still <= 1'b0;
     clkn_still <= 1'b1;

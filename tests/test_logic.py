@@ -1,0 +1,144 @@
+# Logic bench and reset test tests
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = Path("benches/logic/run.sh")
+FAULT = ROOT / "tests/faults/sync_reset_value.patch"
+NO_RESET = ROOT / "tests/cases/sync_without_reset.sv"
+RELEASES = 290
+
+
+def copy_tree(target):
+    """The sources that the script reads, in a tree of their own."""
+    for folder in ("rtl", "benches/logic"):
+        shutil.copytree(ROOT / folder, target / folder)
+    return target
+
+
+def run(tree, work, path=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(work))
+    if path is not None:
+        environment["PATH"] = path
+    return subprocess.run(["bash", str(SCRIPT)], cwd=tree, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+def figures(output):
+    found = {}
+    for name, value in re.findall(r"^(failures|reset_unknowns) = (\d+)$", output, re.M):
+        assert name not in found, f"{name} printed twice"
+        found[name] = int(value)
+    return found
+
+
+def compile_and_run(tree, work, top, *options):
+    work.mkdir(parents=True, exist_ok=True)
+    sources = [tree / "benches/logic/tafxc_clocking.sv", tree / "rtl/tafxc_sync.sv",
+               tree / f"benches/logic/{top}.sv"]
+    subprocess.run(["iverilog", "-g2012", *options, "-o", str(work / f"{top}.vvp"), "-s", top, *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(work / f"{top}.vvp")], check=True,
+                          capture_output=True, text=True).stdout
+
+
+# the design as it stands
+
+def test_design_passes_both(tmp_path):
+    print("logic bench and reset test on the worktree's own sources")
+    result = run(ROOT, tmp_path / "run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout) == {"failures": 0, "reset_unknowns": 0}
+    assert f"{RELEASES} releases" in result.stdout
+    assert "logic: running tafxc_reset_tb" in result.stdout
+
+
+# planted and broken designs
+
+def test_planted_fault_fails_the_bench(tmp_path):
+    print("reset value of the flip-flop set to 1 by the planted patch")
+    tree = copy_tree(tmp_path / "tree")
+    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tree, check=True, capture_output=True)
+    assert "released <= 1'b1;\n    else" in (tree / "rtl/tafxc_sync.sv").read_text()
+    result = run(tree, tmp_path / "run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    print(f"failures = {found['failures']}")
+    assert found["failures"] > RELEASES // 2
+    assert found["reset_unknowns"] == 0
+
+
+def test_flip_flop_without_reset_leaves_two_unknowns(tmp_path):
+    print("flip-flop without its reset, reset test from time zero")
+    tree = copy_tree(tmp_path / "tree")
+    shutil.copy(NO_RESET, tree / "rtl/tafxc_sync.sv")
+    result = run(tree, tmp_path / "run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["reset_unknowns"] == 2
+    assert "no clock edge: tafxc_sync.held held" in result.stdout
+
+
+def test_late_release_fails_every_offset(tmp_path):
+    print("RSTS_N placed on CK's rising edge by a short second stage")
+    output = compile_and_run(ROOT, tmp_path, "tafxc_logic_tb", "-Ptafxc_logic_tb.RELEASE_PS=60")
+    assert figures(output) == {"failures": RELEASES}
+    assert "RSTS_N rose 0.0 ps from a CK edge" in output
+
+
+def test_seed_changes_no_verdict(tmp_path):
+    print("another seed for the window resolutions")
+    output = compile_and_run(ROOT, tmp_path, "tafxc_logic_tb", "-Ptafxc_logic_tb.SEED=7")
+    assert figures(output) == {"failures": 0}
+    assert "the first stage took 67 releases inside its window" in output
+
+
+# inputs that must stop the script
+
+def test_missing_source_fails(tmp_path):
+    print("rtl/tafxc_sync.sv removed")
+    tree = copy_tree(tmp_path / "tree")
+    (tree / "rtl/tafxc_sync.sv").unlink()
+    result = run(tree, tmp_path / "run")
+    assert result.returncode != 0
+    assert figures(result.stdout) == {}
+    assert "tafxc_sync.sv is missing" in result.stderr
+
+
+def test_syntax_error_fails(tmp_path):
+    print("tafxc_sync.sv cut short")
+    tree = copy_tree(tmp_path / "tree")
+    source = tree / "rtl/tafxc_sync.sv"
+    source.write_text(source.read_text().replace("endmodule", ""))
+    result = run(tree, tmp_path / "run")
+    assert result.returncode != 0
+    assert "does not compile" in result.stderr
+
+
+def test_garbled_figure_fails(tmp_path):
+    print("bench prints its figure in another form")
+    tree = copy_tree(tmp_path / "tree")
+    bench = tree / "benches/logic/tafxc_logic_tb.sv"
+    text = bench.read_text()
+    assert '"failures = %0d"' in text
+    bench.write_text(text.replace('"failures = %0d"', '"failures: %0d"'))
+    result = run(tree, tmp_path / "run")
+    assert result.returncode != 0
+    assert "no single 'failures = N' line" in result.stderr
+
+
+def test_missing_iverilog_fails(tmp_path):
+    print("PATH without iverilog")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for name in ("bash", "dirname", "mkdir", "grep", "cat", "vvp"):
+        found = shutil.which(name)
+        if found:
+            (tools / name).symlink_to(found)
+    result = run(ROOT, tmp_path / "run", path=str(tools))
+    assert result.returncode != 0
+    assert "iverilog is missing" in result.stderr
