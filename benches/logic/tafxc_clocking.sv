@@ -7,8 +7,7 @@
 // The stored node follows d while open. While closed, an asserted reset lets the keeper pull the node to
 // RESET_VALUE, as the loop's NAND or NOR gate forces its output. A change of d, or a release of reset, within
 // SETUP_PS before or HOLD_PS after the closing edge resolves to one of the two candidate values, drawn from the
-// instance's own seed, and only after a random part of SETTLE_PS. SETTLE_PS must stay below the time to the next
-// opening edge.
+// instance's own seed, and only after a random part of SETTLE_PS. Opening or reset ends the wait early.
 module tafxc_window_latch #(
   parameter bit     OPEN_HIGH   = 1'b1,
   parameter bit     RESET_VALUE = 1'b0,
