@@ -370,9 +370,9 @@ as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1790 0 0 {name=l165 lab=m}
 C {lab_pin.sym} 340 1850 0 0 {name=l166 lab=q1_n}
-C {lab_pin.sym} 300 1820 0 0 {name=l167 lab=CLKP}
+C {lab_pin.sym} 300 1820 0 0 {name=l167 lab=CLKN}
 C {lab_pin.sym} 340 1820 0 0 {name=l168 lab=VSS}
-T {master open while CLKP high, minimum for a short setup} 260 1870 0 0 0.2 0.2 {}
+T {master open while CLKP low, minimum for a short setup} 260 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1820 0 0 {name=Ptm
 l=0.13u
 w=1.5u
@@ -384,9 +384,9 @@ as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1850 0 0 {name=l171 lab=m}
 C {lab_pin.sym} 660 1790 0 0 {name=l172 lab=q1_n}
-C {lab_pin.sym} 620 1820 0 0 {name=l173 lab=CLKN}
+C {lab_pin.sym} 620 1820 0 0 {name=l173 lab=CLKP}
 C {lab_pin.sym} 660 1820 0 0 {name=l174 lab=VDD}
-T {master open while CLKP high, minimum for a short setup} 580 1870 0 0 0.2 0.2 {}
+T {master open while CLKP low, minimum for a short setup} 580 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1820 0 0 {name=Nrst
 l=0.13u
 w=0.5u
@@ -496,7 +496,7 @@ as=0.153e-12 ad=0.153e-12 ps=1.58u pd=1.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2110 0 0 {name=l219 lab=m}
 C {lab_pin.sym} 660 2050 0 0 {name=l220 lab=t_kmp}
-C {lab_pin.sym} 620 2080 0 0 {name=l221 lab=CLKP}
+C {lab_pin.sym} 620 2080 0 0 {name=l221 lab=CLKN}
 C {lab_pin.sym} 660 2080 0 0 {name=l222 lab=VDD}
 T {keeper, minimum drive} 580 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2080 0 0 {name=Nkmb
@@ -510,7 +510,7 @@ as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 2050 0 0 {name=l225 lab=m}
 C {lab_pin.sym} 980 2110 0 0 {name=l226 lab=t_kmn}
-C {lab_pin.sym} 940 2080 0 0 {name=l227 lab=CLKN}
+C {lab_pin.sym} 940 2080 0 0 {name=l227 lab=CLKP}
 C {lab_pin.sym} 980 2080 0 0 {name=l228 lab=VSS}
 T {keeper, minimum drive} 900 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2080 0 0 {name=Nkma
@@ -538,9 +538,9 @@ as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 2050 0 0 {name=l237 lab=sl}
 C {lab_pin.sym} 1620 2110 0 0 {name=l238 lab=mb}
-C {lab_pin.sym} 1580 2080 0 0 {name=l239 lab=CLKN}
+C {lab_pin.sym} 1580 2080 0 0 {name=l239 lab=CLKP}
 C {lab_pin.sym} 1620 2080 0 0 {name=l240 lab=VSS}
-T {slave open while CLKP low} 1540 2130 0 0 0.2 0.2 {}
+T {slave open while CLKP high} 1540 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2080 0 0 {name=Pts
 l=0.13u
 w=1.5u
@@ -552,9 +552,9 @@ as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1940 2110 0 0 {name=l243 lab=sl}
 C {lab_pin.sym} 1940 2050 0 0 {name=l244 lab=mb}
-C {lab_pin.sym} 1900 2080 0 0 {name=l245 lab=CLKP}
+C {lab_pin.sym} 1900 2080 0 0 {name=l245 lab=CLKN}
 C {lab_pin.sym} 1940 2080 0 0 {name=l246 lab=VDD}
-T {slave open while CLKP low} 1860 2130 0 0 0.2 0.2 {}
+T {slave open while CLKP high} 1860 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2080 0 0 {name=Nasa
 l=0.13u
 w=3u
@@ -636,7 +636,7 @@ as=0.153e-12 ad=0.153e-12 ps=1.58u pd=1.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 2370 0 0 {name=l279 lab=sl}
 C {lab_pin.sym} 1300 2310 0 0 {name=l280 lab=t_ksp}
-C {lab_pin.sym} 1260 2340 0 0 {name=l281 lab=CLKN}
+C {lab_pin.sym} 1260 2340 0 0 {name=l281 lab=CLKP}
 C {lab_pin.sym} 1300 2340 0 0 {name=l282 lab=VDD}
 T {keeper, minimum drive} 1220 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2340 0 0 {name=Nksb
@@ -650,7 +650,7 @@ as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 2310 0 0 {name=l285 lab=sl}
 C {lab_pin.sym} 1620 2370 0 0 {name=l286 lab=t_ksn}
-C {lab_pin.sym} 1580 2340 0 0 {name=l287 lab=CLKP}
+C {lab_pin.sym} 1580 2340 0 0 {name=l287 lab=CLKN}
 C {lab_pin.sym} 1620 2340 0 0 {name=l288 lab=VSS}
 T {keeper, minimum drive} 1540 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2340 0 0 {name=Nksa
@@ -678,7 +678,7 @@ as=2.04e-12 ad=1.14e-12 ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 2310 0 0 {name=l297 lab=RSTS_N}
 C {lab_pin.sym} 2260 2370 0 0 {name=l298 lab=VSS}
-C {lab_pin.sym} 2220 2340 0 0 {name=l299 lab=so}
+C {lab_pin.sym} 2220 2340 0 0 {name=l299 lab=rb}
 C {lab_pin.sym} 2260 2340 0 0 {name=l300 lab=VSS}
 T {drives both dividers and 20 fF, about 80 fF} 2180 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Pb
@@ -692,43 +692,189 @@ as=2.88e-12 ad=2.88e-12 ps=17.44u pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2630 0 0 {name=l303 lab=RSTS_N}
 C {lab_pin.sym} 20 2570 0 0 {name=l304 lab=VDD}
-C {lab_pin.sym} -20 2600 0 0 {name=l305 lab=so}
+C {lab_pin.sym} -20 2600 0 0 {name=l305 lab=rb}
 C {lab_pin.sym} 20 2600 0 0 {name=l306 lab=VDD}
 T {drives both dividers and 20 fF, about 80 fF} -60 2650 0 0 0.2 0.2 {}
-T {Estimated wiring} -60 2860 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3120 0 0 {name=Cwck_1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 3090 0 0 {name=l310 lab=ck_1}
-C {lab_pin.sym} 0 3150 0 0 {name=l311 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 3120 0 0 {name=Cwckb_1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 3090 0 0 {name=l313 lab=ckb_1}
-C {lab_pin.sym} 320 3150 0 0 {name=l314 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 3120 0 0 {name=Cwck_2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 3090 0 0 {name=l316 lab=ck_2}
-C {lab_pin.sym} 640 3150 0 0 {name=l317 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 3120 0 0 {name=Cwckb_2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 3090 0 0 {name=l319 lab=ckb_2}
-C {lab_pin.sym} 960 3150 0 0 {name=l320 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 3120 0 0 {name=Cwck_3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 3090 0 0 {name=l322 lab=ck_3}
-C {lab_pin.sym} 1280 3150 0 0 {name=l323 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 3120 0 0 {name=Cwckb_3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 3090 0 0 {name=l325 lab=ckb_3}
-C {lab_pin.sym} 1600 3150 0 0 {name=l326 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 3120 0 0 {name=Cwq1_n model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1920 3090 0 0 {name=l328 lab=q1_n}
-C {lab_pin.sym} 1920 3150 0 0 {name=l329 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2240 3120 0 0 {name=Cwm model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2240 3090 0 0 {name=l331 lab=m}
-C {lab_pin.sym} 2240 3150 0 0 {name=l332 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 3380 0 0 {name=Cwmb model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 3350 0 0 {name=l334 lab=mb}
-C {lab_pin.sym} 0 3410 0 0 {name=l335 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 3380 0 0 {name=Cwsl model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 3350 0 0 {name=l337 lab=sl}
-C {lab_pin.sym} 320 3410 0 0 {name=l338 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 3380 0 0 {name=Cwso model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 3350 0 0 {name=l340 lab=so}
-C {lab_pin.sym} 640 3410 0 0 {name=l341 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 3380 0 0 {name=Cwrst model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 3350 0 0 {name=l343 lab=rst}
-C {lab_pin.sym} 960 3410 0 0 {name=l344 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2600 0 0 {name=Ndl1
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 2570 0 0 {name=l400 lab=dl1}
+C {lab_pin.sym} 340 2630 0 0 {name=l401 lab=VSS}
+C {lab_pin.sym} 300 2600 0 0 {name=l402 lab=so}
+C {lab_pin.sym} 340 2600 0 0 {name=l403 lab=VSS}
+T {long channel sets the release delay} 260 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2600 0 0 {name=Pdl1
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 2570 0 0 {name=l404 lab=VDD}
+C {lab_pin.sym} 660 2630 0 0 {name=l405 lab=dl1}
+C {lab_pin.sym} 620 2600 0 0 {name=l406 lab=so}
+C {lab_pin.sym} 660 2600 0 0 {name=l407 lab=VDD}
+T {long channel sets the release delay} 580 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2600 0 0 {name=Ndl2
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 2570 0 0 {name=l408 lab=dl2}
+C {lab_pin.sym} 980 2630 0 0 {name=l409 lab=VSS}
+C {lab_pin.sym} 940 2600 0 0 {name=l410 lab=dl1}
+C {lab_pin.sym} 980 2600 0 0 {name=l411 lab=VSS}
+T {long channel sets the release delay} 900 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2600 0 0 {name=Pdl2
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 2570 0 0 {name=l412 lab=VDD}
+C {lab_pin.sym} 1300 2630 0 0 {name=l413 lab=dl2}
+C {lab_pin.sym} 1260 2600 0 0 {name=l414 lab=dl1}
+C {lab_pin.sym} 1300 2600 0 0 {name=l415 lab=VDD}
+T {long channel sets the release delay} 1220 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=Ndl3
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 2570 0 0 {name=l416 lab=dl3}
+C {lab_pin.sym} 1620 2630 0 0 {name=l417 lab=VSS}
+C {lab_pin.sym} 1580 2600 0 0 {name=l418 lab=dl2}
+C {lab_pin.sym} 1620 2600 0 0 {name=l419 lab=VSS}
+T {long channel sets the release delay} 1540 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2600 0 0 {name=Pdl3
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 2570 0 0 {name=l420 lab=VDD}
+C {lab_pin.sym} 1940 2630 0 0 {name=l421 lab=dl3}
+C {lab_pin.sym} 1900 2600 0 0 {name=l422 lab=dl2}
+C {lab_pin.sym} 1940 2600 0 0 {name=l423 lab=VDD}
+T {long channel sets the release delay} 1860 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2600 0 0 {name=Nrba
+l=0.13u
+w=2.0u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 2570 0 0 {name=l424 lab=rb}
+C {lab_pin.sym} 2260 2630 0 0 {name=l425 lab=n_rb}
+C {lab_pin.sym} 2220 2600 0 0 {name=l426 lab=dl3}
+C {lab_pin.sym} 2260 2600 0 0 {name=l427 lab=VSS}
+T {stacked, drives the output buffer} 2180 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=Nrbb
+l=0.13u
+w=2.0u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2830 0 0 {name=l428 lab=n_rb}
+C {lab_pin.sym} 20 2890 0 0 {name=l429 lab=VSS}
+C {lab_pin.sym} -20 2860 0 0 {name=l430 lab=RST_N}
+C {lab_pin.sym} 20 2860 0 0 {name=l431 lab=VSS}
+T {RST_N low clears RSTS_N past the delay} -60 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2860 0 0 {name=Prba
+l=0.13u
+w=2.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 2830 0 0 {name=l432 lab=VDD}
+C {lab_pin.sym} 340 2890 0 0 {name=l433 lab=rb}
+C {lab_pin.sym} 300 2860 0 0 {name=l434 lab=dl3}
+C {lab_pin.sym} 340 2860 0 0 {name=l435 lab=VDD}
+T {drives the output buffer} 260 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=Prbb
+l=0.13u
+w=2.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 2830 0 0 {name=l436 lab=VDD}
+C {lab_pin.sym} 660 2890 0 0 {name=l437 lab=rb}
+C {lab_pin.sym} 620 2860 0 0 {name=l438 lab=RST_N}
+C {lab_pin.sym} 660 2860 0 0 {name=l439 lab=VDD}
+T {RST_N low clears RSTS_N past the delay} 580 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 3900 0 0 {name=Cwdl3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1280 3870 0 0 {name=l440 lab=dl3}
+C {lab_pin.sym} 1280 3930 0 0 {name=l441 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 3900 0 0 {name=Cwrb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 3870 0 0 {name=l442 lab=rb}
+C {lab_pin.sym} 1600 3930 0 0 {name=l443 lab=VSS}
+T {Estimated wiring} -60 3380 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3640 0 0 {name=Cwck_1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 3610 0 0 {name=l310 lab=ck_1}
+C {lab_pin.sym} 0 3670 0 0 {name=l311 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 3640 0 0 {name=Cwckb_1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 320 3610 0 0 {name=l313 lab=ckb_1}
+C {lab_pin.sym} 320 3670 0 0 {name=l314 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 3640 0 0 {name=Cwck_2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 640 3610 0 0 {name=l316 lab=ck_2}
+C {lab_pin.sym} 640 3670 0 0 {name=l317 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 3640 0 0 {name=Cwckb_2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 3610 0 0 {name=l319 lab=ckb_2}
+C {lab_pin.sym} 960 3670 0 0 {name=l320 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1280 3640 0 0 {name=Cwck_3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1280 3610 0 0 {name=l322 lab=ck_3}
+C {lab_pin.sym} 1280 3670 0 0 {name=l323 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 3640 0 0 {name=Cwckb_3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 3610 0 0 {name=l325 lab=ckb_3}
+C {lab_pin.sym} 1600 3670 0 0 {name=l326 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1920 3640 0 0 {name=Cwq1_n model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1920 3610 0 0 {name=l328 lab=q1_n}
+C {lab_pin.sym} 1920 3670 0 0 {name=l329 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2240 3640 0 0 {name=Cwm model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2240 3610 0 0 {name=l331 lab=m}
+C {lab_pin.sym} 2240 3670 0 0 {name=l332 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 3900 0 0 {name=Cwmb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 3870 0 0 {name=l334 lab=mb}
+C {lab_pin.sym} 0 3930 0 0 {name=l335 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 3900 0 0 {name=Cwsl model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 320 3870 0 0 {name=l337 lab=sl}
+C {lab_pin.sym} 320 3930 0 0 {name=l338 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 3900 0 0 {name=Cwso model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 640 3870 0 0 {name=l340 lab=so}
+C {lab_pin.sym} 640 3930 0 0 {name=l341 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 3900 0 0 {name=Cwrst model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 3870 0 0 {name=l343 lab=rst}
+C {lab_pin.sym} 960 3930 0 0 {name=l344 lab=VSS}

@@ -57,7 +57,7 @@ Xlb270 b270 0 cm swload
 
 .control
 set num_threads=1
-save v(ck) v(rst_n) v(rsts_n) v(a0) v(a90) v(a180) v(a270) v(b0) v(b90) v(b180) v(b270) i(vddc)
+save v(ck) v(clkp) v(rst_n) v(rsts_n) v(xclk.q1_n) v(xclk.so) v(a0) v(a90) v(a180) v(a270) v(b0) v(b90) v(b180) v(b270) i(vddc)
 let vh = 0.5*@vddc[dc]
 let tck = 1/(2.2e9)
 
@@ -67,7 +67,9 @@ echo "tafxc_clk: operating point with RST_N low"
 print v(rsts_n) v(a0) v(a90) v(a180) v(a270) v(b0) v(b90) v(b180) v(b270)
 
 * release the reset at eight phases of the clock
-set margin_min = 1e3
+set rise_min = 1e3
+set fall_min = 1e3
+set slack_min = 1e3
 set skew_max = 0
 set lag_max = 0
 foreach k 0 1 2 3 4 5 6 7
@@ -76,11 +78,22 @@ foreach k 0 1 2 3 4 5 6 7
   reset
   tran 2p 10.5n 0 5p
   meas tran trs when v(rsts_n)=vh rise=1
-  meas tran tnext when v(ck)=vh rise=1 td=trs
-  let margin_ps = 1e12*(tnext - trs)
-  if 1e12*(tck - (tnext - trs)) lt margin_ps
-    let margin_ps = 1e12*(tck - (tnext - trs))
+  meas tran tnr when v(ck)=vh rise=1 td=trs
+  meas tran tnf when v(ck)=vh fall=1 td=trs
+  let after_rise_ps = 1e12*(tck - (tnr - trs))
+  let rise_ps = 1e12*(tnr - trs)
+  if after_rise_ps lt rise_ps
+    let rise_ps = after_rise_ps
   end
+  let fall_ps = 1e12*(tnf - trs)
+  if 1e12*(tck - (tnf - trs)) lt fall_ps
+    let fall_ps = 1e12*(tck - (tnf - trs))
+  end
+  meas tran tq when v(xclk.q1_n)=vh fall=1
+  meas tran tso when v(xclk.so)=vh fall=1
+  meas tran tcap when v(clkp)=vh rise=1 td=tq
+  let slack_ps = 1e12*(tcap - tq)
+  let tcq_ps = 1e12*(tck - (tcap - tq))
   meas tran ta when v(a0)=vh rise=3 td=trs
   meas tran tb when v(b0)=vh rise=3 td=trs
   meas tran tc when v(a90)=vh rise=1 td=ta
@@ -91,10 +104,20 @@ foreach k 0 1 2 3 4 5 6 7
   let assert_ps = 1e12*(tassert - tfall)
   meas tran p0_end find v(a0) at=10.45n
   meas tran p90_end find v(b90) at=10.45n
-  echo "release $k: RSTS_N rise, CK margin, LO skew, P90 lag, assert delay"
-  print trs margin_ps skew_ps q_ps assert_ps p0_end p90_end
-  if margin_ps lt $margin_min
-    set margin_min = "$&margin_ps"
+  echo "release $k: RSTS_N rise, phase after CK rise, margins to CK rise and fall, Q_N setup slack"
+  print trs after_rise_ps rise_ps fall_ps tcq_ps slack_ps skew_ps q_ps assert_ps p0_end p90_end
+  if tso lt tcap
+    echo "tafxc_clk: the slave opened before the capture edge"
+    let slack_ps = -1
+  end
+  if rise_ps lt $rise_min
+    set rise_min = "$&rise_ps"
+  end
+  if fall_ps lt $fall_min
+    set fall_min = "$&fall_ps"
+  end
+  if slack_ps lt $slack_min
+    set slack_min = "$&slack_ps"
   end
   if skew_ps gt $skew_max
     set skew_max = "$&skew_ps"
@@ -107,7 +130,9 @@ meas tran iavg avg i(vddc) from=4.5n to=8.5n
 let idd_ma = -1000*iavg
 
 echo "tafxc_clk: results at a 2.2 GHz clock"
-echo "release_margin_ps = $margin_min"
+echo "release_margin_rise_ps = $rise_min"
+echo "release_margin_fall_ps = $fall_min"
+echo "setup_slack_ps = $slack_min"
 echo "lo_skew_ps = $skew_max"
 echo "assert_delay_ps = $lag_max"
 print idd_ma
