@@ -13,7 +13,7 @@ C {opin.sym} -400 200 0 0 {name=pCK lab=CK}
 C {opin.sym} -400 240 0 0 {name=pCKB lab=CKB}
 C {opin.sym} -400 280 0 0 {name=pRSTS_N lab=RSTS_N}
 T {Clock receiver} -60 0 0 0 0.4 0.4 {}
-T {Four stages delay CK about as much as the second stage delays RSTS_N, so RSTS_N rises near the middle of CK low.} -60 260 0 0 0.4 0.4 {}
+T {CK lags CLKP by the four stages. The third latch opens on CLKP's fall, so RSTS_N follows CK's fall by a few gate delays, which track that lag over the corners.} -60 260 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Nrp1
 l=0.13u
 w=1u
@@ -351,7 +351,7 @@ C {lab_pin.sym} 2220 1040 0 0 {name=l152 lab=CKB}
 C {lab_pin.sym} 2260 1040 0 0 {name=l153 lab=VDD}
 T {output cross pair} 2180 1090 0 0 0.2 0.2 {}
 T {Reset synchroniser} -60 1300 0 0 0.4 0.4 {}
-T {Q_N of the kit flip-flop falls 70 ps before CLKP falls at typical and 45 ps after it at slow_hot (2.2 GHz), so the second stage takes it on that edge or one period later, outside its window.} -60 1560 0 0 0.4 0.4 {}
+T {The master takes Q_N on CLKP's rise, a whole period after the flip-flop launched it. The slave passes it on that rise and the third latch on the next fall. The dividers glitch or start a period apart when RSTS_N rises near CK's rise or just after CK's fall, so RSTS_N rises in the clean window between (see the release-edges failure note).} -60 1560 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 100 1820 0 0 {name=xsync1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 10 1800 0 0 {name=l158 lab=CLKP}
 C {lab_pin.sym} 10 1820 0 0 {name=l159 lab=VDD}
@@ -695,64 +695,120 @@ C {lab_pin.sym} 20 2570 0 0 {name=l304 lab=VDD}
 C {lab_pin.sym} -20 2600 0 0 {name=l305 lab=rb}
 C {lab_pin.sym} 20 2600 0 0 {name=l306 lab=VDD}
 T {drives both dividers and 20 fF, about 80 fF} -60 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2600 0 0 {name=Ndl1
-l=0.45u
-w=0.3u
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2600 0 0 {name=Ntt
+l=0.13u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 2570 0 0 {name=l400 lab=dl1}
-C {lab_pin.sym} 340 2630 0 0 {name=l401 lab=VSS}
-C {lab_pin.sym} 300 2600 0 0 {name=l402 lab=so}
+C {lab_pin.sym} 340 2570 0 0 {name=l400 lab=tl}
+C {lab_pin.sym} 340 2630 0 0 {name=l401 lab=so}
+C {lab_pin.sym} 300 2600 0 0 {name=l402 lab=CLKN}
 C {lab_pin.sym} 340 2600 0 0 {name=l403 lab=VSS}
-T {long channel sets the release delay} 260 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2600 0 0 {name=Pdl1
-l=0.45u
-w=0.6u
+T {third latch open while CLKP low, as the master} 260 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2600 0 0 {name=Ptt
+l=0.13u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
+as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 2570 0 0 {name=l404 lab=VDD}
-C {lab_pin.sym} 660 2630 0 0 {name=l405 lab=dl1}
-C {lab_pin.sym} 620 2600 0 0 {name=l406 lab=so}
+C {lab_pin.sym} 660 2570 0 0 {name=l404 lab=so}
+C {lab_pin.sym} 660 2630 0 0 {name=l405 lab=tl}
+C {lab_pin.sym} 620 2600 0 0 {name=l406 lab=CLKP}
 C {lab_pin.sym} 660 2600 0 0 {name=l407 lab=VDD}
-T {long channel sets the release delay} 580 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2600 0 0 {name=Ndl2
-l=0.45u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 2570 0 0 {name=l408 lab=dl2}
-C {lab_pin.sym} 980 2630 0 0 {name=l409 lab=VSS}
-C {lab_pin.sym} 940 2600 0 0 {name=l410 lab=dl1}
-C {lab_pin.sym} 980 2600 0 0 {name=l411 lab=VSS}
-T {long channel sets the release delay} 900 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2600 0 0 {name=Pdl2
-l=0.45u
-w=0.6u
+T {third latch open while CLKP low, as the master} 580 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2600 0 0 {name=Pta
+l=0.13u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
+as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1300 2570 0 0 {name=l412 lab=VDD}
-C {lab_pin.sym} 1300 2630 0 0 {name=l413 lab=dl2}
-C {lab_pin.sym} 1260 2600 0 0 {name=l414 lab=dl1}
+C {lab_pin.sym} 980 2570 0 0 {name=l408 lab=VDD}
+C {lab_pin.sym} 980 2630 0 0 {name=l409 lab=p_to}
+C {lab_pin.sym} 940 2600 0 0 {name=l410 lab=tl}
+C {lab_pin.sym} 980 2600 0 0 {name=l411 lab=VDD}
+T {narrow stack sets the release delay} 900 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2600 0 0 {name=Ptb
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 2570 0 0 {name=l412 lab=p_to}
+C {lab_pin.sym} 1300 2630 0 0 {name=l413 lab=to}
+C {lab_pin.sym} 1260 2600 0 0 {name=l414 lab=rst}
 C {lab_pin.sym} 1300 2600 0 0 {name=l415 lab=VDD}
-T {long channel sets the release delay} 1220 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=Ndl3
-l=0.45u
+T {narrow stack sets the release delay} 1220 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=Nta
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 2570 0 0 {name=l416 lab=to}
+C {lab_pin.sym} 1620 2630 0 0 {name=l417 lab=VSS}
+C {lab_pin.sym} 1580 2600 0 0 {name=l418 lab=tl}
+C {lab_pin.sym} 1620 2600 0 0 {name=l419 lab=VSS}
+T {light load on tl} 1540 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2600 0 0 {name=Ntb
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 2570 0 0 {name=l420 lab=to}
+C {lab_pin.sym} 1940 2630 0 0 {name=l421 lab=VSS}
+C {lab_pin.sym} 1900 2600 0 0 {name=l422 lab=rst}
+C {lab_pin.sym} 1940 2600 0 0 {name=l423 lab=VSS}
+T {rst clears to} 1860 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2600 0 0 {name=Pkta
+l=0.13u
+w=0.45u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.153e-12 ad=0.153e-12 ps=1.58u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 2570 0 0 {name=l424 lab=VDD}
+C {lab_pin.sym} 2260 2630 0 0 {name=l425 lab=t_ktp}
+C {lab_pin.sym} 2220 2600 0 0 {name=l426 lab=to}
+C {lab_pin.sym} 2260 2600 0 0 {name=l427 lab=VDD}
+T {keeper, minimum drive} 2180 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=Pktb
+l=0.13u
+w=0.45u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.153e-12 ad=0.153e-12 ps=1.58u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2830 0 0 {name=l428 lab=t_ktp}
+C {lab_pin.sym} 20 2890 0 0 {name=l429 lab=tl}
+C {lab_pin.sym} -20 2860 0 0 {name=l430 lab=CLKN}
+C {lab_pin.sym} 20 2860 0 0 {name=l431 lab=VDD}
+T {keeper, minimum drive} -60 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2860 0 0 {name=Nktb
+l=0.13u
 w=0.3u
 ng=1
 m=1
@@ -760,26 +816,26 @@ model=sg13_lv_nmos
 spiceprefix=X
 as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 2570 0 0 {name=l416 lab=dl3}
-C {lab_pin.sym} 1620 2630 0 0 {name=l417 lab=VSS}
-C {lab_pin.sym} 1580 2600 0 0 {name=l418 lab=dl2}
-C {lab_pin.sym} 1620 2600 0 0 {name=l419 lab=VSS}
-T {long channel sets the release delay} 1540 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2600 0 0 {name=Pdl3
-l=0.45u
-w=0.6u
+C {lab_pin.sym} 340 2830 0 0 {name=l432 lab=tl}
+C {lab_pin.sym} 340 2890 0 0 {name=l433 lab=t_ktn}
+C {lab_pin.sym} 300 2860 0 0 {name=l434 lab=CLKP}
+C {lab_pin.sym} 340 2860 0 0 {name=l435 lab=VSS}
+T {keeper, minimum drive} 260 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2860 0 0 {name=Nkta
+l=0.13u
+w=0.3u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
-as=0.204e-12 ad=0.204e-12 ps=1.88u pd=1.88u
+as=0.102e-12 ad=0.102e-12 ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1940 2570 0 0 {name=l420 lab=VDD}
-C {lab_pin.sym} 1940 2630 0 0 {name=l421 lab=dl3}
-C {lab_pin.sym} 1900 2600 0 0 {name=l422 lab=dl2}
-C {lab_pin.sym} 1940 2600 0 0 {name=l423 lab=VDD}
-T {long channel sets the release delay} 1860 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2600 0 0 {name=Nrba
+C {lab_pin.sym} 660 2830 0 0 {name=l436 lab=t_ktn}
+C {lab_pin.sym} 660 2890 0 0 {name=l437 lab=VSS}
+C {lab_pin.sym} 620 2860 0 0 {name=l438 lab=to}
+C {lab_pin.sym} 660 2860 0 0 {name=l439 lab=VSS}
+T {keeper, minimum drive} 580 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=Nrba
 l=0.13u
 w=2.0u
 ng=1
@@ -788,12 +844,12 @@ model=sg13_lv_nmos
 spiceprefix=X
 as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2260 2570 0 0 {name=l424 lab=rb}
-C {lab_pin.sym} 2260 2630 0 0 {name=l425 lab=n_rb}
-C {lab_pin.sym} 2220 2600 0 0 {name=l426 lab=dl3}
-C {lab_pin.sym} 2260 2600 0 0 {name=l427 lab=VSS}
-T {stacked, drives the output buffer} 2180 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=Nrbb
+C {lab_pin.sym} 980 2830 0 0 {name=l440 lab=rb}
+C {lab_pin.sym} 980 2890 0 0 {name=l441 lab=n_rb}
+C {lab_pin.sym} 940 2860 0 0 {name=l442 lab=to}
+C {lab_pin.sym} 980 2860 0 0 {name=l443 lab=VSS}
+T {stacked, drives the output buffer} 900 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2860 0 0 {name=Nrbb
 l=0.13u
 w=2.0u
 ng=1
@@ -802,12 +858,12 @@ model=sg13_lv_nmos
 spiceprefix=X
 as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2830 0 0 {name=l428 lab=n_rb}
-C {lab_pin.sym} 20 2890 0 0 {name=l429 lab=VSS}
-C {lab_pin.sym} -20 2860 0 0 {name=l430 lab=RST_N}
-C {lab_pin.sym} 20 2860 0 0 {name=l431 lab=VSS}
-T {RST_N low clears RSTS_N past the delay} -60 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2860 0 0 {name=Prba
+C {lab_pin.sym} 1300 2830 0 0 {name=l444 lab=n_rb}
+C {lab_pin.sym} 1300 2890 0 0 {name=l445 lab=VSS}
+C {lab_pin.sym} 1260 2860 0 0 {name=l446 lab=RST_N}
+C {lab_pin.sym} 1300 2860 0 0 {name=l447 lab=VSS}
+T {RST_N low clears RSTS_N past the delay} 1220 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2860 0 0 {name=Prba
 l=0.13u
 w=2.0u
 ng=1
@@ -816,12 +872,12 @@ model=sg13_lv_pmos
 spiceprefix=X
 as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 2830 0 0 {name=l432 lab=VDD}
-C {lab_pin.sym} 340 2890 0 0 {name=l433 lab=rb}
-C {lab_pin.sym} 300 2860 0 0 {name=l434 lab=dl3}
-C {lab_pin.sym} 340 2860 0 0 {name=l435 lab=VDD}
-T {drives the output buffer} 260 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=Prbb
+C {lab_pin.sym} 1620 2830 0 0 {name=l448 lab=VDD}
+C {lab_pin.sym} 1620 2890 0 0 {name=l449 lab=rb}
+C {lab_pin.sym} 1580 2860 0 0 {name=l450 lab=to}
+C {lab_pin.sym} 1620 2860 0 0 {name=l451 lab=VDD}
+T {drives the output buffer} 1540 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2860 0 0 {name=Prbb
 l=0.13u
 w=2.0u
 ng=1
@@ -830,51 +886,54 @@ model=sg13_lv_pmos
 spiceprefix=X
 as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 2830 0 0 {name=l436 lab=VDD}
-C {lab_pin.sym} 660 2890 0 0 {name=l437 lab=rb}
-C {lab_pin.sym} 620 2860 0 0 {name=l438 lab=RST_N}
-C {lab_pin.sym} 660 2860 0 0 {name=l439 lab=VDD}
-T {RST_N low clears RSTS_N past the delay} 580 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 3900 0 0 {name=Cwdl3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1280 3870 0 0 {name=l440 lab=dl3}
-C {lab_pin.sym} 1280 3930 0 0 {name=l441 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 3900 0 0 {name=Cwrb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 3870 0 0 {name=l442 lab=rb}
-C {lab_pin.sym} 1600 3930 0 0 {name=l443 lab=VSS}
-T {Estimated wiring} -60 3380 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3640 0 0 {name=Cwck_1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 3610 0 0 {name=l310 lab=ck_1}
-C {lab_pin.sym} 0 3670 0 0 {name=l311 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 3640 0 0 {name=Cwckb_1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 3610 0 0 {name=l313 lab=ckb_1}
-C {lab_pin.sym} 320 3670 0 0 {name=l314 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 3640 0 0 {name=Cwck_2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 3610 0 0 {name=l316 lab=ck_2}
-C {lab_pin.sym} 640 3670 0 0 {name=l317 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 3640 0 0 {name=Cwckb_2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 3610 0 0 {name=l319 lab=ckb_2}
-C {lab_pin.sym} 960 3670 0 0 {name=l320 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 3640 0 0 {name=Cwck_3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 3610 0 0 {name=l322 lab=ck_3}
-C {lab_pin.sym} 1280 3670 0 0 {name=l323 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 3640 0 0 {name=Cwckb_3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 3610 0 0 {name=l325 lab=ckb_3}
-C {lab_pin.sym} 1600 3670 0 0 {name=l326 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 3640 0 0 {name=Cwq1_n model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1920 3610 0 0 {name=l328 lab=q1_n}
-C {lab_pin.sym} 1920 3670 0 0 {name=l329 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2240 3640 0 0 {name=Cwm model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2240 3610 0 0 {name=l331 lab=m}
-C {lab_pin.sym} 2240 3670 0 0 {name=l332 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 3900 0 0 {name=Cwmb model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 3870 0 0 {name=l334 lab=mb}
-C {lab_pin.sym} 0 3930 0 0 {name=l335 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 3900 0 0 {name=Cwsl model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 3870 0 0 {name=l337 lab=sl}
-C {lab_pin.sym} 320 3930 0 0 {name=l338 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 3900 0 0 {name=Cwso model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 3870 0 0 {name=l340 lab=so}
-C {lab_pin.sym} 640 3930 0 0 {name=l341 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 3900 0 0 {name=Cwrst model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 3870 0 0 {name=l343 lab=rst}
-C {lab_pin.sym} 960 3930 0 0 {name=l344 lab=VSS}
+C {lab_pin.sym} 1940 2830 0 0 {name=l452 lab=VDD}
+C {lab_pin.sym} 1940 2890 0 0 {name=l453 lab=rb}
+C {lab_pin.sym} 1900 2860 0 0 {name=l454 lab=RST_N}
+C {lab_pin.sym} 1940 2860 0 0 {name=l455 lab=VDD}
+T {RST_N low clears RSTS_N past the delay} 1860 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 4160 0 0 {name=Cwtl model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1280 4130 0 0 {name=l456 lab=tl}
+C {lab_pin.sym} 1280 4190 0 0 {name=l457 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 4160 0 0 {name=Cwto model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 4130 0 0 {name=l458 lab=to}
+C {lab_pin.sym} 1600 4190 0 0 {name=l459 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1920 4160 0 0 {name=Cwrb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1920 4130 0 0 {name=l460 lab=rb}
+C {lab_pin.sym} 1920 4190 0 0 {name=l461 lab=VSS}
+T {Estimated wiring} -60 3640 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3900 0 0 {name=Cwck_1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 3870 0 0 {name=l310 lab=ck_1}
+C {lab_pin.sym} 0 3930 0 0 {name=l311 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 3900 0 0 {name=Cwckb_1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 320 3870 0 0 {name=l313 lab=ckb_1}
+C {lab_pin.sym} 320 3930 0 0 {name=l314 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 3900 0 0 {name=Cwck_2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 640 3870 0 0 {name=l316 lab=ck_2}
+C {lab_pin.sym} 640 3930 0 0 {name=l317 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 3900 0 0 {name=Cwckb_2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 3870 0 0 {name=l319 lab=ckb_2}
+C {lab_pin.sym} 960 3930 0 0 {name=l320 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1280 3900 0 0 {name=Cwck_3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1280 3870 0 0 {name=l322 lab=ck_3}
+C {lab_pin.sym} 1280 3930 0 0 {name=l323 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 3900 0 0 {name=Cwckb_3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 3870 0 0 {name=l325 lab=ckb_3}
+C {lab_pin.sym} 1600 3930 0 0 {name=l326 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1920 3900 0 0 {name=Cwq1_n model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1920 3870 0 0 {name=l328 lab=q1_n}
+C {lab_pin.sym} 1920 3930 0 0 {name=l329 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2240 3900 0 0 {name=Cwm model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2240 3870 0 0 {name=l331 lab=m}
+C {lab_pin.sym} 2240 3930 0 0 {name=l332 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 4160 0 0 {name=Cwmb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 4130 0 0 {name=l334 lab=mb}
+C {lab_pin.sym} 0 4190 0 0 {name=l335 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 4160 0 0 {name=Cwsl model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 320 4130 0 0 {name=l337 lab=sl}
+C {lab_pin.sym} 320 4190 0 0 {name=l338 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 4160 0 0 {name=Cwso model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 640 4130 0 0 {name=l340 lab=so}
+C {lab_pin.sym} 640 4190 0 0 {name=l341 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 4160 0 0 {name=Cwrst model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 4130 0 0 {name=l343 lab=rst}
+C {lab_pin.sym} 960 4190 0 0 {name=l344 lab=VSS}

@@ -128,6 +128,51 @@ foreach k 0 1 2 3 4 5 6 7
 end
 meas tran iavg avg i(vddc) from=4.5n to=8.5n
 let idd_ma = -1000*iavg
+set idd_s = "$&idd_ma"
+
+* shorten the clock period until the master misses Q_N on the first CLKP rise after launch
+* keep the search in shell variables because each run starts a new plot
+let tlo = 0.3*tck
+set tpass = "$&tck"
+set tfail = "$&tlo"
+set setup_found = "-1"
+set fails = 0
+repeat 7
+  let ttry = 0.5*($tpass + $tfail)
+  let ftry = 1e-9/ttry
+  let trelv = 0.2e-9 + 4.75*ttry - 15e-12
+  let tstop = 0.2e-9 + 8*ttry
+  set try_s = "$&ttry"
+  set trel_s = "$&trelv"
+  alterparam fghz = $&ftry
+  alterparam trel = $&trelv
+  reset
+  tran 2p $&tstop 0 5p
+  meas tran tl when v(clkp)=vh rise=1 td=$trel_s
+  meas tran tq when v(xclk.q1_n)=vh fall=1
+  meas tran tso when v(xclk.so)=vh fall=1
+  let taken = 0
+  if tq - tl lt $try_s
+    if tso - tl lt 2*$try_s
+      let taken = 1
+    end
+  end
+  let setup_now = 1e12*(tl + $try_s - tq)
+  echo "setup search: period $try_s s, Q_N $&setup_now ps ahead of the capture edge, taken $&taken"
+  if taken eq 1
+    set tpass = "$try_s"
+    set setup_found = "$&setup_now"
+  else
+    set tfail = "$try_s"
+    set fails = "1"
+  end
+end
+if $fails eq 0
+  echo "tafxc_clk: the master took Q_N at every period tried, the setup time is an upper bound"
+end
+if $setup_found lt 0
+  echo "tafxc_clk: the master missed Q_N at the 2.2 GHz period"
+end
 
 echo "tafxc_clk: results at a 2.2 GHz clock"
 echo "release_margin_rise_ps = $rise_min"
@@ -135,6 +180,7 @@ echo "release_margin_fall_ps = $fall_min"
 echo "setup_slack_ps = $slack_min"
 echo "lo_skew_ps = $skew_max"
 echo "assert_delay_ps = $lag_max"
-print idd_ma
+echo "setup_ps = $setup_found"
+echo "idd_ma = $idd_s"
 .endc
 .end

@@ -44,6 +44,7 @@ def main():
         sys.exit(1)
     print(f"{'k':>4} {'after_rise':>10} {'after_fall':>10} {'start_a':>8} {'start_edge':>10} "
           f"{'late_a0':>8} {'wmin':>6} {'wmax':>6} {'runt':>5} {'a_vs_b':>7}")
+    rows = []
     for k in sorted(runs):
         run = runs[k]
         after_rise = (1e12 * (run["trs"] - run["ckrise"])) % TCK_PS
@@ -56,6 +57,30 @@ def main():
         edge = (1e12 * (a["start_abs"] - run["ckrise"])) % TCK_PS
         print(f"{k:>4} {after_rise:>10.1f} {after_fall:>10.1f} {a['start_ps']:>8.1f} {edge:>10.1f} "
               f"{a['late'][0]:>8d} {a['width_min']:>6.1f} {a['width_max']:>6.1f} {a['runt']:>5.2f} {differ:>7.1f}")
+        rows.append((after_rise, a, differ, k))
+
+    # mark a release as sensitive where a pulse shrinks, a receiver differs or the start period flips
+    widths = sorted(row[1]["width_min"] for row in rows)
+    clean = widths[len(widths) // 2]
+    rows.sort(key=lambda row: row[0])
+    marks = []
+    for index, (after_rise, a, differ, k) in enumerate(rows):
+        # neighbours a whole period apart in release time start a period apart by design
+        neighbours = [rows[j][1]["late"][0] for j in (index - 1, index + 1)
+                      if 0 <= j < len(rows) and abs(rows[j][3] - k) < 0.5 * TCK_PS]
+        flips = any(abs(late - a["late"][0]) > 0.25 * TCK_PS for late in neighbours)
+        marks.append(a["width_min"] < 0.9 * clean or differ > 1.0 or flips)
+    print(f"clean pulse width {clean:.1f} ps; sensitive releases, ps after the CK rise:")
+    start = None
+    for (after_rise, _, _, _), mark in zip(rows, marks):
+        if mark and start is None:
+            start = after_rise
+        if not mark and start is not None:
+            print(f"  {start:.0f} to {last:.0f}")
+            start = None
+        last = after_rise
+    if start is not None:
+        print(f"  {start:.0f} to {last:.0f}")
 
 
 if __name__ == "__main__":
