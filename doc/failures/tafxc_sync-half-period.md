@@ -10,6 +10,5 @@ from every edge (the block bench checks only the rising edge).
 The earlier fix in tafxc_clk-synchroniser-race.md accepted that the latch takes Q_N on that edge or one period later.
 That leaves a window in which the latch can go metastable, and no timing budget covers it.
 
-No fix has landed. The release path of tafxc_clk must be redesigned, for example by giving the flip-flop a whole
-period (a latch on the rising edge) or by clocking it earlier from the clock receiver, and the block bench must check
-the margin against both edges.
+The second stage now takes Q_N on CLKP's rise, a whole period after launch, and the block bench checks the margin
+against both CK edges. The fix and the dividers' sensitive windows are described in tafxc_clk-release-edges.md.
