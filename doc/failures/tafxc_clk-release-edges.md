@@ -38,6 +38,6 @@ and glitches 60 to 90 ps after it at slow_hot.
 ## Verification
 
 You can rerun the sweep with `benches/sweeps/release_sweep.sh typical slow_hot` and the block testbench at the four
-sign-off corners with `benches/blocks/corners.sh tafxc_clk_tb typical slow_cold slow_hot fast_cold`. The testbench
+sign-off corners with `benches/blocks/corners.sh benches/blocks/tafxc_clk_tb.sp typical slow_cold slow_hot fast_cold`. The testbench
 prints the margins of RSTS_N's rise to CK's rising and falling edges, the slack of Q_N to the capturing CLKP rise and
 the master's setup time to CLKP's rise, found by shortening the clock period.
