@@ -5,12 +5,13 @@ current_design tafxc_sync
 set clk_period 0.4545
 create_clock -name clkp -period $clk_period [get_ports clk]
 
-# The output feeds the transistor latch that closes on the falling edge of the
-# same clock, so the path has half a period less the latch's setup.
-set latch_setup 0.060
+# The output feeds the transistor stage that captures on the next rising edge
+# of the same clock, so the path has one period less that stage's setup. The
+# setup is the longest that the block testbench of tafxc_clk found (typical).
+set latch_setup 0.131
 set latch_hold 0.020
-set_output_delay -max $latch_setup -clock clkp -clock_fall [get_ports held]
-set_output_delay -min [expr {-$latch_hold}] -clock clkp -clock_fall [get_ports held]
+set_output_delay -max $latch_setup -clock clkp [get_ports held]
+set_output_delay -min [expr {-$latch_hold}] -clock clkp [get_ports held]
 set_load 0.008 [get_ports held]
 
 # The reset release is asynchronous by design, and this flip-flop resolves it.
