@@ -24,14 +24,14 @@ LO_HZ = 500e6
 IF_HZ = 10e6
 TONES_HZ = (20e6, 30e6)
 GAIN_DBM = -40.0
-BLOCK_DBM = -30.0
+LNTA_DBM = -30.0
+TIA_DBM = -40.0
 FS_HZ = 100e6
 SHORT_SAMPLES = 1500
 AVERAGES = 1000
 PLOT_AVERAGES = (1, 10, 100, 1000)
 SEEDS = {"seed_common": 11, "seed_first": 23, "seed_second": 37}
 MODEL = "model/tafxc_model.sv"
-NUMBER = noise.NUMBER
 
 
 class ModelError(Exception):
@@ -98,42 +98,63 @@ def tia_iip3_amplitude(pin, im3_out, transimpedance, current_gain):
 
 # running mixer
 
-def harmonic_weight(harmonic):
-    """Share c_n^2 / 2 of the 4-phase 25% switching function, whose fundamental share is 4/pi^2.
+# sidebands up to the 15th LO harmonic, as the noise estimate folds
+ORDER = noise.HARMONICS[-1]
 
-    The differential I path is +1, 0, -1, 0 for a quarter period each, so it has odd harmonics only."""
+
+def switching(harmonic):
+    """Complex Fourier coefficient of the differential I path of the 4-phase 25% mixer, +1, 0, -1, 0 by quarter periods."""
     if harmonic % 2 == 0:
         return 0.0
-    return 8 * math.sin(harmonic * math.pi / 4) ** 2 / (harmonic * math.pi) ** 2
+    return 2 * math.sin(harmonic * math.pi / 4) / (harmonic * math.pi)
 
 
-def running_ratio(core, tia_rf, tia_if, core_harmonics=None):
+def mixer_frequencies(lo_hz=LO_HZ, if_hz=IF_HZ, order=ORDER):
+    """The frequencies IF + k LO, k from -order to order, that the running mixer couples."""
+    return [if_hz + k * lo_hz for k in range(-order, order + 1)]
+
+
+def running_ratio(core, tia, lo_hz=LO_HZ, if_hz=IF_HZ, order=ORDER):
     """Gain of the running mixer against the held-phase estimate, as a complex factor.
 
-    core is the impedance looking from the TIA port through the held switch into the LNTA at f_LO + IF, tia_rf and
-    tia_if the TIA's differential input impedance at f_LO + IF and at the IF. core_harmonics maps each odd harmonic
-    n >= 3 to the same core impedance at its folded sideband. Held, the LNTA's Thevenin voltage drives core + tia_rf.
-    Running, each harmonic n puts c_n times the baseband voltage back on the RF side, so the LNTA sees
-    (4/pi^2) tia_if in series, and every higher harmonic draws (c_n^2/2) / core(n) of the baseband current away.
+    core and tia map each frequency |IF + k LO| to a differential impedance: the LNTA's Thevenin impedance seen through
+    the held switch, and the TIA's input. Held, the LNTA drives core + tia at LO + IF. Running, ideal switches multiply
+    the RF current into the I and Q ports and the port voltages back onto the RF side, so every sideband IF + k LO of the
+    RF current and of the port currents is solved at once, up to the given order. Negative frequencies take conjugates.
     """
-    core, tia_rf, tia_if = complex(core), complex(tia_rf), complex(tia_if)
-    if not abs(core) > 0 or not abs(tia_if) > 0:
-        raise ModelError("the mixer's impedances must not vanish")
-    shunt = 0j
-    harmonics = sorted(core_harmonics or {})
-    for n in harmonics:
-        if n < 3 or n % 2 == 0:
-            raise ModelError(f"harmonic {n} is not an odd one above the fundamental")
-        if not abs(core_harmonics[n]) > 0:
-            raise ModelError(f"the core impedance at harmonic {n} vanishes")
-        shunt += harmonic_weight(n) / complex(core_harmonics[n])
-    if harmonics:
-        if harmonics != list(range(3, harmonics[-1] + 1, 2)):
-            raise ModelError(f"harmonics {harmonics} leave odd ones out")
-        # bound the rest by the last one's impedance
-        rest = 4 / math.pi ** 2 * noise.folding_left(harmonics[-1])
-        shunt += rest / complex(core_harmonics[harmonics[-1]])
-    return (core + tia_rf) / (core + harmonic_weight(1) * tia_if + core * tia_if * shunt)
+    def at(table, frequency):
+        key = round(abs(frequency))
+        if key not in table:
+            raise ModelError(f"no impedance at {abs(frequency):g} Hz")
+        value = complex(table[key])
+        return value if frequency > 0 else value.conjugate()
+
+    table_core = {round(frequency): value for frequency, value in core.items()}
+    table_tia = {round(frequency): value for frequency, value in tia.items()}
+    frequencies = mixer_frequencies(lo_hz, if_hz, order)
+    core_k = np.array([at(table_core, frequency) for frequency in frequencies])
+    tia_k = np.array([at(table_tia, frequency) for frequency in frequencies])
+    steps = np.arange(-order, order + 1)
+    offsets = steps[:, None] - steps[None, :]
+    in_phase = np.vectorize(switching)(offsets).astype(complex)
+    quadrature = in_phase * np.exp(-0.5j * np.pi * offsets)
+    system = np.diag(core_k) + in_phase @ np.diag(tia_k) @ in_phase + quadrature @ np.diag(tia_k) @ quadrature
+
+    # a Thevenin source at LO + IF that gives a held current of one ampere
+    fundamental, baseband = order + 1, order
+    source = np.zeros(len(steps), complex)
+    source[fundamental] = core_k[fundamental] + tia_k[fundamental]
+    current = np.linalg.solve(system, source)
+    return complex((in_phase @ current)[baseband] / switching(1))
+
+
+# differential and common-mode halves of a pin pair
+HALVES = np.array([[1, 1], [-1, 1]]) / math.sqrt(2)
+
+
+def differential(matrix):
+    """Differential impedance (voltage across the pins per current through them) of a pin impedance matrix."""
+    return complex(2 * (HALVES.T @ np.asarray(matrix, complex) @ HALVES)[0, 0])
 
 
 # noise
@@ -183,12 +204,10 @@ def model_iip3(record, tones_hz, tone_v, gains):
     low, high = tones_hz
     found = []
     for signal, gain in zip((record.first, record.second), gains):
-        fundamental = abs(phasor(signal, record.fs_hz, low))
+        if not abs(phasor(signal, record.fs_hz, low)) > 0.5 * abs(gain) * tone_v:
+            raise ModelError("the model's tone came out far below its gain")
         product = abs(phasor(signal, record.fs_hz, 2 * low - high))
         found.append(iip3_amplitude(tone_v, abs(gain) * tone_v, product))
-        # the fundamental only shows that the tone came through
-        if not fundamental > 0.5 * abs(gain) * tone_v:
-            raise ModelError("the model's tone came out far below its gain")
     return found
 
 
@@ -202,7 +221,7 @@ def worst_error(model, transistor):
     return max(values)
 
 
-def spectrum_table(spectra, gains, fs_hz):
+def spectrum_table(spectra, gains):
     """CSV lines of the crosscorrelated spectrum referred to the input, in dBm in the RBW, one column per count."""
     scale = abs(gains[0]) * abs(gains[1]) * 2 * SOURCE_OHM * 1e-3
     lines = ["frequency_mhz," + ",".join(f"averages_{spectrum.averages}_dbm" for spectrum in spectra)]
@@ -224,14 +243,16 @@ def sections(text):
             found.setdefault(tag, {})
             continue
         match = re.fullmatch(rf"(\S+)\s*=\s*(\S+)", line)
-        if tag and match:
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise ModelError(f"section {tag!r}: {line!r} is not a number") from None
-            if not math.isfinite(value):
-                raise ModelError(f"section {tag!r}: {line!r} is not finite")
-            found[tag][match[1].lower()] = value
+        if not tag or not match:
+            continue
+        # a value that is no number is left out, so asking for it fails
+        try:
+            value = float(match[2])
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise ModelError(f"section {tag!r}: {line!r} is not finite")
+        found[tag][match[1].lower()] = value
     if "done" not in found:
         raise ModelError("ngspice stopped before the last analysis")
     return found
@@ -289,23 +310,34 @@ def gain_deck(text, includes, root):
 
 
 def impedance_deck(includes, sweeps_hz):
-    """AC runs that split the current injected at each TIA port between the TIA and the core."""
-    lines = ["* tafxc model: mixer port impedances", *[f".include {path}" for path in includes],
-             ".control", "set num_threads=1", "alter @vrf[acmag] = 0"]
+    """AC runs that inject into each pin of each receiver's I port in turn."""
+    lines = ["* tafxc model: mixer port impedances", *[f".include {path}" for path in includes]]
     for receiver in (1, 2):
-        lines.append(f"alter @izt{receiver}[acmag] = 1")
-        for number, (count, low, high) in enumerate(sweeps_hz):
-            lines.append(f"ac lin {count} {low:.9g} {high:.9g}")
-            lines.append(f"echo @@ port {receiver} {number}")
-            for index in range(count):
-                for name, vector in (("d", f"v(d{receiver})"), ("rf", f"v(rf{receiver})")):
-                    # a sweep of one point gives a scalar, which takes no index
-                    point = f"{vector}[{index}]" if count > 1 else vector
-                    lines.append(f"let {name}_re_{index} = real({point})")
-                    lines.append(f"let {name}_im_{index} = imag({point})")
-                    lines.append(f"print {name}_re_{index} {name}_im_{index}")
-            lines.append("destroy all")
-        lines.append(f"alter @izt{receiver}[acmag] = 0")
+        for side in "pn":
+            lines.append(f"iz{side}{receiver} 0 c{receiver}{side} dc 0 ac 0")
+    lines += [".control", "set num_threads=1", "alter @vrf[acmag] = 0"]
+
+    def dump(tag, count, receiver):
+        lines.append(f"echo @@ {tag}")
+        vectors = {"vp": f"v(c{receiver}p)", "vn": f"v(c{receiver}n)", "tp": f"i(vs{receiver}p)", "tn": f"i(vs{receiver}n)"}
+        for index in range(count):
+            for name, vector in vectors.items():
+                # a sweep of one point gives a scalar, which takes no index
+                point = f"{vector}[{index}]" if count > 1 else vector
+                lines.append(f"let {name}_re_{index} = real({point})")
+                lines.append(f"let {name}_im_{index} = imag({point})")
+                lines.append(f"print {name}_re_{index} {name}_im_{index}")
+        lines.append("destroy all")
+
+    # one ampere into each pin in turn
+    for receiver in (1, 2):
+        for side in "pn":
+            lines.append(f"alter @iz{side}{receiver}[acmag] = 1")
+            for number, (count, low, high) in enumerate(sweeps_hz):
+                lines.append(f"ac lin {count} {low:.9g} {high:.9g}")
+                dump(f"port {receiver} {side} {number}", count, receiver)
+            lines.append(f"alter @iz{side}{receiver}[acmag] = 0")
+
     lines += ["echo @@ done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -392,33 +424,33 @@ def tia_deck(includes, current, tones_hz, step, stop, start):
 
 @dataclass
 class Ports:
-    """Differential impedances at one receiver's I port, held phase."""
-    core_rf: complex
-    tia_rf: complex
-    tia_if: complex
-    core_harmonics: dict
+    """Differential impedances at one receiver's I port with P0 held, by frequency."""
+    core: dict
+    tia: dict
 
 
-def read_ports(blocks, sweeps_hz, place, receiver):
-    def point(number, index):
-        tag = f"port {receiver} {number}"
-        voltage = complex(entry(blocks, tag, f"d_re_{index}"), entry(blocks, tag, f"d_im_{index}"))
-        # rf is the P-side current less the N-side one, twice the differential current
-        current = complex(entry(blocks, tag, f"rf_re_{index}"), entry(blocks, tag, f"rf_im_{index}")) / 2
-        if not abs(current) > 0 or not abs(1 - current) > 0:
-            raise ModelError(f"receiver {receiver}'s port takes no current at sweep {number}, point {index}")
-        return voltage / current, voltage / (1 - current)
+def read_ports(blocks, sweeps_hz, receiver):
+    def pair(tag, index, first, second):
+        return [complex(entry(blocks, tag, f"{name}_re_{index}"), entry(blocks, tag, f"{name}_im_{index}")) for name in (first, second)]
 
-    tia_if, _ = point(len(sweeps_hz) - 1, 0)
-    tia_rf, core_rf = point(*place[1])
-    harmonics = {n: point(*where)[1] for n, where in place.items() if n > 1}
-    return Ports(core_rf, tia_rf, tia_if, harmonics)
+    core, tia = {}, {}
+    for number, (count, low, high) in enumerate(sweeps_hz):
+        for index in range(count):
+            frequency = low + index * (high - low) / max(count - 1, 1)
+            voltages = np.array([pair(f"port {receiver} {side} {number}", index, "vp", "vn") for side in "pn"]).T
+            into_tia = np.array([pair(f"port {receiver} {side} {number}", index, "tp", "tn") for side in "pn"]).T
+            into_core = np.eye(2) - into_tia
+            for name, currents in (("TIA", into_tia), ("core", into_core)):
+                if not abs(np.linalg.det(currents)) > 1e-12:
+                    raise ModelError(f"receiver {receiver}'s {name} takes no independent pin currents at {frequency:g} Hz")
+            tia[round(frequency)] = differential(voltages @ np.linalg.inv(into_tia))
+            core[round(frequency)] = differential(voltages @ np.linalg.inv(into_core))
+    return Ports(core, tia)
 
 
-def port_sweeps(lo_hz=LO_HZ):
-    """The noise estimate's harmonic sweeps at one LO, and one point at the IF."""
-    found, place = noise.sweeps((lo_hz,), noise.HARMONICS)
-    return [*found, (1, IF_HZ, IF_HZ)], {n: where for (_, n), where in place.items()}
+def port_sweeps(lo_hz=LO_HZ, if_hz=IF_HZ, order=ORDER):
+    """Two linear sweeps that hold every frequency |IF + k LO| up to the order."""
+    return [(order + 1, if_hz, if_hz + order * lo_hz), (order, lo_hz - if_hz, order * lo_hz - if_hz)]
 
 
 def compile_model(root, folder):
@@ -460,6 +492,10 @@ def model_parameters(gains, iip3s, common, own):
     parameters["common_v2hz"] = common
     parameters.update(SEEDS)
     return parameters
+
+
+def polar(value):
+    return f"{abs(value):.1f} ohm at {math.degrees(cmath.phase(value)):.1f} deg"
 
 
 # command
@@ -548,30 +584,28 @@ def small_signal(options, root, folder, paths, corner):
     print(f"nf_corr_db = {nf_corr:.3f}")
 
     # port impedances of the held mixer
-    sweeps_hz, place = port_sweeps()
+    sweeps_hz = port_sweeps()
     deck = folder / "ports.sp"
     deck.write_text(impedance_deck([*includes, start], sweeps_hz))
     blocks = sections(noise.ngspice(folder, deck, "ports", "model"))
-    held, running = [], []
+    running = []
     for receiver in (1, 2):
-        ports = read_ports(blocks, sweeps_hz, place, receiver)
+        ports = read_ports(blocks, sweeps_hz, receiver)
         current = mode.gains[LO_HZ][receiver - 1]
         zt = mode.transimpedance[receiver - 1]
         gain = CONVERSION * current * 2 * zt
-        ratio = running_ratio(ports.core_rf, ports.tia_rf, ports.tia_if, ports.core_harmonics)
-        fundamental = running_ratio(ports.core_rf, ports.tia_rf, ports.tia_if)
-        held.append(gain)
+        ratio = running_ratio(ports.core, ports.tia)
         running.append(gain * ratio)
-        print(f"model: receiver {receiver}: core {abs(ports.core_rf):.1f} ohm at {math.degrees(cmath.phase(ports.core_rf)):.1f} deg, "
-              f"TIA {abs(ports.tia_rf):.2f} ohm at RF and {abs(ports.tia_if):.2f} ohm at {math.degrees(cmath.phase(ports.tia_if)):.1f} deg at the IF",
-              flush=True)
+        for name, frequency in (("at LO + IF", LO_HZ + IF_HZ), ("at the IF", IF_HZ), ("at 2 LO + IF", 2 * LO_HZ + IF_HZ)):
+            print(f"model: receiver {receiver} {name}: core {polar(ports.core[round(frequency)])}, "
+                  f"TIA {polar(ports.tia[round(frequency)])}", flush=True)
         print(f"gain_held_{receiver}_db = {db(abs(gain)):.3f}")
-        print(f"mixer_fundamental_{receiver}_db = {db(abs(fundamental)):.3f}")
         print(f"mixer_correction_{receiver}_db = {db(abs(ratio)):.3f}")
         print(f"gain_running_{receiver}_db = {db(abs(gain * ratio)):.3f}")
 
-    # LNTA two tones, P0 held, into the TIAs
-    tone_v = amplitude_of(BLOCK_DBM)
+    # LNTA two tones, P0 held, into the TIAs, whose inputs are only their capacitors at RF
+    # The LNTA runs 10 dB above the TIA, so that its product stands well clear of the long transient's numerical floor.
+    tone_v = amplitude_of(LNTA_DBM)
     deck = folder / "lnta.sp"
     bench = lnta_bench(noise.with_includes(paths["noise bench"]), 2 * tone_v, tuple(LO_HZ + tone for tone in TONES_HZ))
     deck.write_text(lnta_deck([*corner, sense, start], bench, tuple(LO_HZ + tone for tone in TONES_HZ), 10e-12, 150e-9, 50e-9))
@@ -579,11 +613,12 @@ def small_signal(options, root, folder, paths, corner):
     lnta = [iip3_amplitude(tone_v, entry(blocks, "lnta", f"tone{receiver}"), entry(blocks, "lnta", f"product{receiver}"))
             for receiver in (1, 2)]
 
-    # one TIA with two tones at the current that the same input level gives
+    # one TIA with two tones at the current that its input level gives
+    # The 10 pF coupling and 3 kohm source settle with about 36 ns, so the window opens after fourteen of them.
     pin_gain = [abs(gain) / abs(zt) for gain, zt in zip(running, mode.transimpedance)]
-    current = max(pin_gain) * tone_v / 2
+    current = max(pin_gain) * amplitude_of(TIA_DBM) / 2
     deck = folder / "tia.sp"
-    deck.write_text(tia_deck(corner[:2], current, TONES_HZ, 0.1e-9, 200e-9, 100e-9))
+    deck.write_text(tia_deck(corner[:2], current, TONES_HZ, 0.1e-9, 600e-9, 500e-9))
     blocks = sections(noise.ngspice(folder, deck, "tia", "model"))
     pin = (entry(blocks, "tia", "pin_low") ** 2 * entry(blocks, "tia", "pin_high")) ** (1 / 3)
     tia = [tia_iip3_amplitude(pin, entry(blocks, "tia", "product"), entry(blocks, "ac", "zt"), each) for each in pin_gain]
@@ -633,7 +668,7 @@ def model_runs(root, folder, figures, transistor):
     record = run_model(binary, folder / "sfdr.txt", **base, samples=AVERAGES * length, tone1_hz=TONES_HZ[0],
                        tone1_v=amplitude_of(level), tone2_hz=TONES_HZ[1], tone2_v=amplitude_of(level))
     spectra = [xcorr.crosscorrelate(record, count) for count in PLOT_AVERAGES]
-    (folder / "model_spectrum.csv").write_text(spectrum_table(spectra, complex_gains, FS_HZ))
+    (folder / "model_spectrum.csv").write_text(spectrum_table(spectra, complex_gains))
     print(f"sfdr_db = {xcorr.sfdr_db(spectra[-1], list(TONES_HZ)):.2f}")
 
 

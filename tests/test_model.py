@@ -101,79 +101,103 @@ def test_tia_with_pin_and_product_swapped_fails_the_answer():
 
 # running mixer
 
-def test_harmonic_weights_sum_to_a_half():
-    print("c_n^2 / 2 of the 25% switching function over the odd harmonics")
-    assert model.harmonic_weight(1) == pytest.approx(4 / math.pi ** 2, rel=1e-12)
-    assert sum(model.harmonic_weight(n) for n in range(1, 20001, 2)) == pytest.approx(0.5, rel=1e-4)
-    assert model.harmonic_weight(2) == pytest.approx(0.0, abs=1e-30)
+def impedances(core, tia, order=model.ORDER):
+    """Tables of core and TIA impedance at every sideband, from functions of frequency."""
+    frequencies = [abs(frequency) for frequency in model.mixer_frequencies(order=order)]
+    return {f: core(f) for f in frequencies}, {f: tia(f) for f in frequencies}
 
 
-def test_fundamental_ratio_of_known_impedances():
-    print("a 1 kohm core, a 100 ohm TIA at RF and at the IF")
-    found = model.running_ratio(1000.0, 100.0, 100.0)
-    assert found == pytest.approx(1100 / (1000 + 400 / math.pi ** 2), rel=1e-12)
+def test_switching_function_of_the_25_percent_mixer():
+    print("Fourier coefficients of +1, 0, -1, 0")
+    assert model.switching(1) == pytest.approx(math.sqrt(2) / math.pi, rel=1e-12)
+    assert model.switching(-1) == pytest.approx(model.switching(1), rel=1e-12)
+    assert model.switching(3) == pytest.approx(model.switching(1) / 3, rel=1e-12)
+    assert model.switching(5) == pytest.approx(-model.switching(1) / 5, rel=1e-12)
+    assert model.switching(2) == 0.0
+    # the path is on half the time, so its coefficients hold a power of one half
+    assert sum(model.switching(n) ** 2 for n in range(-20001, 20002)) == pytest.approx(0.5, rel=1e-4)
 
 
-def test_capacitive_core_and_tia_at_rf():
-    print("a capacitive core and TIA at RF against a resistive TIA at the IF")
-    core, tia_rf, tia_if = 40 - 320j, -35j, 45.0
-    found = model.running_ratio(core, tia_rf, tia_if)
-    expected = (core + tia_rf) / (core + 4 / math.pi ** 2 * tia_if)
-    assert found == pytest.approx(expected, rel=1e-12)
-    assert 20 * math.log10(abs(found)) > 0.5
+def test_tia_seen_at_the_if_only():
+    print("a 1 kohm core everywhere, a 100 ohm TIA at the IF and a short elsewhere")
+    core, tia = impedances(lambda f: 1000.0, lambda f: 100.0 if f < 100e6 else 0.0)
+    # every harmonic puts the IF voltage back on the core, half the TIA in all
+    assert model.running_ratio(core, tia) == pytest.approx(1000 / 1050, rel=2e-3)
+    core, tia = impedances(lambda f: 1000.0, lambda f: 100.0 if f < 100e6 else 0.0, order=101)
+    assert abs(model.running_ratio(core, tia, order=101)) == pytest.approx(1000 / 1050, rel=2e-4)
 
 
-def test_flat_harmonics_give_half_the_tia():
-    print("every harmonic seeing the same core")
-    core = 1000.0
-    harmonics = {n: core for n in range(3, 16, 2)}
-    found = model.running_ratio(core, 100.0, 100.0, harmonics)
-    assert found == pytest.approx(1100 / (1000 + 50), rel=1e-9)
+def test_fundamental_alone_folds_four_over_pi_squared():
+    print("a core open at every sideband but LO + IF")
+    core, tia = impedances(lambda f: 1000.0 if abs(f - 510e6) < 1 else 1e12, lambda f: 100.0 if f < 100e6 else 0.0)
+    assert model.running_ratio(core, tia) == pytest.approx(1000 / (1000 + 400 / math.pi ** 2), rel=1e-6)
 
 
-def test_low_harmonic_impedance_lowers_the_gain():
-    print("harmonics into a tenth of the core impedance")
-    core = 1000.0
-    high = model.running_ratio(core, 100.0, 100.0, {n: core for n in range(3, 16, 2)})
-    low = model.running_ratio(core, 100.0, 100.0, {n: core / 10 for n in range(3, 16, 2)})
-    assert abs(low) < abs(high)
+def test_tia_at_rf_is_what_the_held_phase_adds():
+    print("a TIA of 40 ohm at LO + IF and a short elsewhere")
+    core, tia = impedances(lambda f: 300.0, lambda f: 40.0 if abs(f - 510e6) < 1 else 0.0)
+    found = model.running_ratio(core, tia)
+    # the running mixer never sees the TIA at LO + IF through the fundamental, only through the image sidebands
+    assert abs(found) == pytest.approx(340 / 300, rel=0.02)
+    assert abs(found) > 1
 
 
-@pytest.mark.parametrize("harmonics", [{3: 100.0, 7: 100.0}, {4: 100.0}, {3: 0.0}])
-def test_bad_harmonics_fail(harmonics):
-    print(f"harmonics {sorted(harmonics)}")
+def test_capacitive_tia_at_rf_raises_the_running_gain():
+    print("a capacitive core and TIA above the IF against a resistive TIA at the IF")
+    core, tia = impedances(lambda f: 40 - 320j * 510e6 / f,
+                           lambda f: 45.0 if f < 100e6 else -37j * 510e6 / f)
+    low = model.running_ratio(core, tia)
+    core, tia = impedances(lambda f: 40 - 320j * 510e6 / f,
+                           lambda f: 90.0 if f < 100e6 else -37j * 510e6 / f)
+    high = model.running_ratio(core, tia)
+    assert 0 < 20 * math.log10(abs(low)) < 1.5
+    assert abs(high) < abs(low)
+
+
+def test_missing_sideband_fails():
+    print("a table that lacks 2 LO - IF")
+    core, tia = impedances(lambda f: 1000.0, lambda f: 100.0)
+    del core[990e6]
     with pytest.raises(ModelError):
-        model.running_ratio(1000.0, 100.0, 100.0, harmonics)
+        model.running_ratio(core, tia)
+
+
+def test_differential_impedance_of_a_pin_matrix():
+    print("pins of 20 ohm each, 2 ohm between them")
+    assert model.differential([[20, 2], [2, 20]]) == pytest.approx(36.0)
 
 
 def test_ports_are_split_between_tia_and_core():
-    print("one volt across a 40 ohm TIA beside a 360 ohm core")
-    sweeps, place = model.port_sweeps()
-    tia, core = 40.0, 360.0
+    print("one ampere into each pin, shared by a 20 ohm TIA pin and a 180 ohm core pin")
+    sweeps = model.port_sweeps()
+    tia, core = 20.0, 180.0
     both = tia * core / (tia + core)
     blocks = {}
     for number, (count, _, _) in enumerate(sweeps):
-        section = {}
-        for index in range(count):
-            # one ampere in, shared by the TIA and the core; rf counts twice the differential current
-            section.update({f"d_re_{index}": both, f"d_im_{index}": 0.0, f"rf_re_{index}": 2 * both / tia,
-                            f"rf_im_{index}": 0.0})
-        blocks[f"port 1 {number}"] = section
-    ports = model.read_ports(blocks, sweeps, place, 1)
-    assert ports.tia_rf == pytest.approx(tia)
-    assert ports.tia_if == pytest.approx(tia)
-    assert ports.core_rf == pytest.approx(core)
-    assert sorted(ports.core_harmonics) == list(range(3, 16, 2))
+        for side in "pn":
+            section = {}
+            for index in range(count):
+                into = 1.0 if side == "p" else 0.0
+                section.update({f"vp_re_{index}": both * into, f"vn_re_{index}": both * (1 - into),
+                                f"tp_re_{index}": core / (tia + core) * into, f"tn_re_{index}": core / (tia + core) * (1 - into)})
+                section.update({f"{name}_im_{index}": 0.0 for name in ("vp", "vn", "tp", "tn")})
+            blocks[f"port 1 {side} {number}"] = section
+    ports = model.read_ports(blocks, sweeps, 1)
+    frequencies = sorted(abs(frequency) for frequency in model.mixer_frequencies())
+    assert sorted(ports.tia) == pytest.approx(frequencies)
+    assert ports.tia[510e6] == pytest.approx(2 * tia)
+    assert ports.core[10e6] == pytest.approx(2 * core)
+    del blocks["port 1 n 1"]
+    with pytest.raises(ModelError):
+        model.read_ports(blocks, sweeps, 1)
 
 
-def test_port_sweep_places_each_harmonic():
-    print("harmonic sidebands of a 500 MHz LO")
-    sweeps, place = model.port_sweeps()
-    for n, (number, index) in place.items():
-        count, low, high = sweeps[number]
-        frequency = low + index * (high - low) / max(count - 1, 1)
-        assert frequency == pytest.approx(n * 500e6 + (10e6 if n % 4 == 1 else -10e6))
-    assert sweeps[-1] == (1, 10e6, 10e6)
+def test_port_sweeps_hold_every_sideband():
+    print("sidebands of a 500 MHz LO up to the 15th harmonic")
+    points = set()
+    for count, low, high in model.port_sweeps():
+        points |= {round(low + index * (high - low) / max(count - 1, 1)) for index in range(count)}
+    assert points == {round(abs(frequency)) for frequency in model.mixer_frequencies()}
 
 
 # noise
@@ -251,13 +275,14 @@ def test_sections_are_read():
     assert model.entry(blocks, "lnta", "tone1") == pytest.approx(4.233176e-4)
 
 
-@pytest.mark.parametrize("case", ["cut short", "garbled", "not finite", "missing value"])
+@pytest.mark.parametrize("case", ["cut short", "garbled", "not finite", "missing value", "missing section"])
 def test_bad_log_fails(case):
     print(f"a log that is {case}")
     text = {"cut short": LOG.replace("@@ done\n", ""), "garbled": LOG.replace("4.794151e-07", "4.79e-0x7"),
-            "not finite": LOG.replace("4.794151e-07", "nan"), "missing value": LOG.replace("tone1", "tone9")}[case]
+            "not finite": LOG.replace("4.794151e-07", "nan"), "missing value": LOG.replace("product1", "product9"),
+            "missing section": LOG.replace("@@ lnta", "@@ tia")}[case]
     with pytest.raises(ModelError):
-        model.entry(model.sections(text), "lnta", "tone1")
+        model.entry(model.sections(text), "lnta", "product1")
 
 
 def test_printed_gains_are_counted():
