@@ -24,7 +24,7 @@ LO_HZ = 500e6
 IF_HZ = 10e6
 TONES_HZ = (20e6, 30e6)
 GAIN_DBM = -40.0
-LNTA_DBM = -30.0
+LNTA_DBM = -36.0
 TIA_DBM = -40.0
 FS_HZ = 100e6
 SHORT_SAMPLES = 1500
@@ -604,7 +604,7 @@ def small_signal(options, root, folder, paths, corner):
         print(f"gain_running_{receiver}_db = {db(abs(gain * ratio)):.3f}")
 
     # LNTA two tones, P0 held, into the TIAs, whose inputs are only their capacitors at RF
-    # The LNTA runs 10 dB above the TIA, so that its product stands well clear of the long transient's numerical floor.
+    # The LNTA runs 4 dB above the TIA, where its product still falls by 17 dB for 6 dB at typical, clear of the floor.
     tone_v = amplitude_of(LNTA_DBM)
     deck = folder / "lnta.sp"
     bench = lnta_bench(noise.with_includes(paths["noise bench"]), 2 * tone_v, tuple(LO_HZ + tone for tone in TONES_HZ))
