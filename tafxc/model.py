@@ -98,7 +98,8 @@ def tia_iip3_amplitude(pin, im3_out, transimpedance, current_gain):
 
 # running mixer
 
-# sidebands up to the 15th LO harmonic, as the noise estimate folds
+# Sidebands stop at the 15th LO harmonic, as the noise estimate's folding does. Ideal switches would keep every
+# harmonic, while the real LO edges roll the high ones off.
 ORDER = noise.HARMONICS[-1]
 
 
