@@ -82,7 +82,7 @@ doc/plots/s11.png: $(CORNERS:%=$(DATASHEET)/s11_%/s11_sweep.dat) doc/plots/datas
 doc/plots/twotone.png: $(DATASHEET)/twotone/twotone.dat doc/plots/datasheet.py
 	$(PLOTS) twotone
 
-doc/plots/xcorr_averages.png: $(DATASHEET)/model/xcorr_averages.csv doc/plots/datasheet.py
+doc/plots/xcorr_averages.png: $(DATASHEET)/model/model_spectrum.csv doc/plots/datasheet.py
 	$(PLOTS) averages
 
 $(DATASHEET)/lo_%/lo_sweep.log: $(NETLISTS) build/extracted/tafxc_core.reduced.spice
@@ -90,6 +90,11 @@ $(DATASHEET)/lo_%/lo_sweep.log: $(NETLISTS) build/extracted/tafxc_core.reduced.s
 
 $(DATASHEET)/s11_%/s11_sweep.dat: benches/datasheet/s11_sweep.sp $(NETLISTS) build/extracted/tafxc_core.reduced.spice
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/corner_deck.py $< --corner $* --folder $(@D)
+
+$(DATASHEET)/model/model_spectrum.csv: $(NETLISTS) build/extracted/tafxc_core.reduced.spice tafxc/model.py model/tafxc_model.sv
+	@mkdir -p $(@D)
+	signoff sim signoff/tafxc.toml model --corner typical -j 1 --out $(@D)/signoff | tee $(@D)/model.log
+	cp $(@D)/signoff/spec/model/typical/model_spectrum.csv $@
 
 $(DATASHEET)/twotone/twotone.dat: benches/datasheet/twotone.sp $(NETLISTS) build/extracted/tafxc_core.reduced.spice
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/corner_deck.py $< --corner typical --folder $(@D)

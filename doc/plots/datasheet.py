@@ -115,29 +115,33 @@ def plot_twotone(runs, settle=150e-9):
     spectrum = np.fft.fftshift(np.fft.fft(output * window)) / window.sum()
     frequency = np.fft.fftshift(np.fft.fftfreq(len(grid), step))
     band = np.abs(frequency) <= 80e6
-    figure, axes = plt.subplots(figsize=(5, 3.4))
-    axes.plot(frequency[band] / 1e6, 20 * np.log10(np.abs(spectrum[band]) + 1e-12), "k-", linewidth=0.8)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.plot(frequency[band] / 1e6, 20 * np.log10(np.abs(spectrum[band]) + 1e-12), "k.-", linewidth=0.6, markersize=3)
     axes.set(xlabel="output frequency (MHz)", ylabel="OUT1 I + jQ (dBV)",
-             title="Two tones at +20 and +30 MHz, -40 dBm each, typical")
+             title="Two-tone output, -40 dBm at LO + 20 and + 30 MHz, typical", ylim=(-160, -10))
     axes.grid(True, alpha=0.3)
     save(figure, "twotone.png", "the two-tone transient")
 
 
 def plot_averages(runs):
-    path = runs / "model" / "xcorr_averages.csv"
+    path = runs / "model" / "model_spectrum.csv"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
-    if not rows or "frequency_hz" not in rows[0]:
-        raise DatasheetError(f"{path} has no frequency_hz column")
-    columns = [name for name in rows[0] if name != "frequency_hz"]
-    frequency = np.array([float(row["frequency_hz"]) for row in rows])
-    figure, axes = plt.subplots(figsize=(5, 3.4))
+    if not rows or "frequency_mhz" not in rows[0]:
+        raise DatasheetError(f"{path} has no frequency_mhz column")
+    columns = [name for name in rows[0] if name != "frequency_mhz"]
+    if not columns:
+        raise DatasheetError(f"{path} has no spectrum")
+    order = np.argsort([float(row["frequency_mhz"]) for row in rows])
+    frequency = np.array([float(rows[index]["frequency_mhz"]) for index in order])
+    figure, axes = plt.subplots(figsize=(6, 3.6))
     for name in columns:
-        axes.plot(frequency / 1e6, [float(row[name]) for row in rows], linewidth=0.8, label=name.replace("_", " "))
-    axes.set(xlabel="output frequency (MHz)", ylabel="crosscorrelated power (dB)",
-             title="Model, two tones, 1 MHz RBW, typical")
+        count = name.split("_")[1]
+        axes.plot(frequency, [float(rows[index][name]) for index in order], linewidth=0.7, label=f"{count} averages")
+    axes.set(xlabel="output frequency (MHz)", ylabel="input-referred power in 1 MHz (dBm)",
+             title="Crosscorrelated spectrum of the model, typical")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     save(figure, "xcorr_averages.png", "the model bench")
