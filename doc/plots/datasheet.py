@@ -139,7 +139,7 @@ def plot_averages(runs):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for name in columns:
         count = name.split("_")[1]
-        axes.plot(frequency, [float(rows[index][name]) for index in order], linewidth=0.7, label=f"{count} averages")
+        axes.plot(frequency, [float(rows[index][name]) for index in order], linewidth=0.7, label=f"{count} average" if count == "1" else f"{count} averages")
     axes.set(xlabel="output frequency (MHz)", ylabel="input-referred power in 1 MHz (dBm)",
              title="Crosscorrelated spectrum of the model, typical")
     axes.grid(True, alpha=0.3)

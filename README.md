@@ -64,7 +64,8 @@ and the TIA's Rf and input pair at 0.35 and 0.30 each.
 ## Getting started
 
 You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI, xschem, Magic, netgen, KLayout,
-Python 3 with pytest, and `signoff`, the sign-off command that the project is judged by. Only a `signoff run` whose
+Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with pytest and NumPy
+(and Matplotlib for the datasheet's plots), and `signoff`, the sign-off command that the project is judged by. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in
 `signoff/pending`.
 
@@ -74,8 +75,9 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failur
 | `make test` | Runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make blocks` | Runs the block testbenches of `benches/blocks/` at the typical corner, with logs in `build/blocks/` |
 | `make doc/tafxc_core.png` | Redraws the picture of the core |
+| `make -j8 datasheet` | Runs the datasheet's sweeps and long transients, outside CI, into `build/datasheet/`, and redraws the plots of `doc/plots/` |
 
-`.ci/run` installs what it needs, builds everything from source and calls `make test`.
+`.ci/run` installs what it needs, builds everything from source and calls `make test`. The datasheet is `doc/datasheet.md`.
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
@@ -130,12 +132,13 @@ generators, the clock block and the bias.
 | tafxc_mixer | receiver | Eight NMOS switches of 144 µm at minimum length |
 | tafxc_tia | 2 per receiver | Two-stage Miller TIA with a 1200/0.4 µm PMOS input pair, 14.7 pF of baseband capacitance from each input to VSS, Rf of 1.3 kΩ with 3.1 pF for a 40 MHz pole, a push-pull output stage, output common mode at 0.5 V from a filtered reference |
 | tafxc_lo | receiver | Static divide-by-2 reset to I = 1, Q = 0, NOR gating and tapered drivers |
-| tafxc_clk | shared | Clock receiver, and the reset synchroniser: the kit flip-flop `sg13g2_dfrbp_1`, then a transistor flip-flop that releases on the falling clock edge |
+| tafxc_clk | shared | Clock receiver, and the reset synchroniser: the kit flip-flop `sg13g2_dfrbp_1` (`rtl/tafxc_sync.sv`) on CLKP's rise, a transistor master-slave stage that takes its Q_N on the next rise, and a latch that passes the release on CLKP's fall |
 | tafxc_bias | shared | Constant-gm loop against an rppd for the LNTA currents, mirrors from IBIAS for the TIAs and error amplifiers |
 
-The reset release is timed against the falling edge of the divider clock because the rising edge decides the
-divider phase. A release near the falling edge gives the same divider state on either side of the edge, so both
-receivers always leave reset in the same LO phase.
+The kit flip-flop resolves the asynchronous release of RST_N, and the second stage gets a whole clock period to
+take it. The third stage then places RSTS_N's rise between the dividers' sensitive windows, which a release sweep
+of both dividers found at 2.2 GHz (`doc/failures/tafxc_clk-release-edges.md`). Both receivers share RSTS_N, so they
+leave reset on the same CK edge and in the same LO phase.
 
 ### The drawn core
 
@@ -191,6 +194,33 @@ At typical, run alone, the old session's matched mode took 8.7 minutes, and the 
 stability bench went from 2.2 minutes to 0.5. Every printed figure stayed the same to the last digit (typical runs
 of this change against the CI run of commit 63179e5).
 
+## Model
+
+`model/tafxc_model.sv` is a real-number SystemVerilog model of both receivers at complex baseband, with a complex
+conversion gain, a third-order term, and noise of each receiver's own and noise common to both from seeded
+generators. The model bench takes every parameter from the transistors at the same corner: the gain from the noise
+estimate's held-phase transfers corrected to the running mixer, the two noise densities from the correlated and
+single-receiver estimates, and the third-order term from short two-tone runs of the LNTA and of one TIA. It then
+compares the model's gain with one transient of the whole circuit and computes the SFDR from a long record with the
+crosscorrelator of `tafxc/xcorr.py`. `doc/model.md` gives the equations, the parameters and the mixer correction.
+
+Note that the model puts a tone at LO + f at +f in I + jQ, where the circuit's I + jQ puts it at −f. The figures
+that the bench prints do not depend on that sign.
+
+## Logic and flow
+
+`rtl/tafxc_sync.sv` is the synchroniser's first stage, which `flow/run.sh` takes through the kit's stock OpenROAD
+flow at 2.2 GHz, with the slow and fast Liberty corners and a 5% derate (`flow/config.mk`, `flow/tafxc_sync.sdc`).
+The output constraint is the setup of the transistor stage that takes Q_N one period later. `flow/figures.py` reads
+the slack and the route violations from the flow's own reports.
+
+`benches/logic/run.sh` compiles `rtl/tafxc_sync.sv` with behavioural models of the clock receiver, the later stages
+and both dividers (`benches/logic/tafxc_clocking.sv`), whose delays and windows come from block runs of
+`benches/blocks/tafxc_clk_tb.sp` and the dividers' release sweep at several corners. The testbench releases RST_N
+at offsets across the clock period, in 1 ps steps near every edge, and checks that both receivers start on the same
+CK edge in the same phase, that the phases form a 25% quadrature sequence, that nothing runs in reset, the release
+latency and every capturing element's window. The reset test counts every output that is still unknown after reset.
+
 ## Benches
 
 | Bench | Kind | Figures |
@@ -202,6 +232,9 @@ of this change against the CI run of commit 63179e5).
 | band | transient, 1 GHz LO, tone at +10 MHz | irr_db of each receiver, idd_ma |
 | stability | command, `python3 -m tafxc.stability`, AC with RST_N low | pm_min_deg |
 | startup | transient, supply ramp from 0 V with RST_N low and no clock | error_pct |
+| model | command, `python3 -m tafxc.model`, AC, noise, two short block transients and one gain transient, then the model in Icarus | gain_error_db, sfdr_db, model_iip3_dbm |
+| logic | command, `benches/logic/run.sh`, Icarus, no corners | failures, reset_unknowns |
+| flow | command, `bash flow/run.sh`, the stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, route_violations |
 
 The transients hold RST_N low through the operating point and release it at 10 ns. The gain bench and the one-tone
 part of the iip3 bench run 140 ns with a 10 ps step and measure from 40 ns, the band bench runs 190 ns with a 5 ps
