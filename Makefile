@@ -71,7 +71,7 @@ CORNERS := typical slow_cold slow_hot fast_cold
 DATASHEET := build/datasheet
 PLOTS := $(PYTHON) doc/plots/datasheet.py --runs $(DATASHEET)
 
-datasheet: doc/plots/gain_nf_lo.png doc/plots/s11.png doc/plots/twotone.png doc/plots/xcorr_averages.png
+datasheet: doc/plots/twotone.png doc/plots/xcorr_averages.png doc/plots/gain_nf_lo.png doc/plots/s11.png
 
 doc/plots/gain_nf_lo.png: $(CORNERS:%=$(DATASHEET)/lo_%/lo_sweep.log) doc/plots/datasheet.py
 	$(PLOTS) lo
@@ -93,6 +93,7 @@ $(DATASHEET)/s11_%/s11_sweep.dat: benches/datasheet/s11_sweep.sp $(NETLISTS) bui
 
 $(DATASHEET)/model/model_spectrum.csv: $(NETLISTS) build/extracted/tafxc_core.reduced.spice tafxc/model.py model/tafxc_model.sv
 	@mkdir -p $(@D)
+	git describe --always --dirty --abbrev=7 > $(@D)/commit
 	signoff sim signoff/tafxc.toml model --corner typical -j 1 --out $(@D)/signoff | tee $(@D)/model.log
 	cp $(@D)/signoff/spec/model/typical/model_spectrum.csv $@
 

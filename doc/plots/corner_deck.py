@@ -12,10 +12,19 @@ from tafxc.noise import EstimateError, with_includes
 ROOT = Path(__file__).resolve().parents[2]
 
 
+def record_commit(folder):
+    """Write the commit that a run is made from, with -dirty for uncommitted changes, into its folder."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit("corner_deck: git describe failed")
+    (Path(folder) / "commit").write_text(done.stdout.strip() + "\n")
+
+
 def corner_setup(corner, folder):
     """Let signoff write the corner's header and netlist through its s11 bench; return both and the init folder."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    record_commit(folder)
     print(f"corner_deck: signoff sim s11 at {corner}", flush=True)
     signoff = folder / "signoff"
     with open(folder / "signoff.log", "w") as log:

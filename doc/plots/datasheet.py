@@ -6,7 +6,6 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,18 +25,22 @@ class DatasheetError(Exception):
     pass
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise DatasheetError("git rev-parse failed")
-    return done.stdout.strip()
+def commits(folders):
+    """The commits that the runs in these folders were made from."""
+    found = set()
+    for folder in folders:
+        path = Path(folder) / "commit"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing, so the run's commit is unknown")
+        found.add(path.read_text().strip())
+    return ", ".join(sorted(found))
 
 
-def save(figure, name, source):
+def save(figure, name, source, folders):
     path = ROOT / "doc/plots" / name
     figure.tight_layout()
     figure.savefig(path, dpi=90, metadata={"Software": "doc/plots/datasheet.py",
-                                           "Description": f"generated from {source} of commit {commit()}"})
+                                           "Description": f"generated from {source} of commit {commits(folders)}"})
     plt.close(figure)
     print(f"datasheet: wrote {path.relative_to(ROOT)}", flush=True)
 
@@ -88,7 +91,7 @@ def plot_lo(runs):
     gain.grid(True, alpha=0.3)
     noise.grid(True, alpha=0.3)
     gain.legend(fontsize=7)
-    save(figure, "gain_nf_lo.png", "the noise estimate's LO sweeps")
+    save(figure, "gain_nf_lo.png", "the noise estimate's LO sweeps", [runs / f"lo_{corner}" for corner in CORNERS])
 
 
 def plot_s11(runs):
@@ -101,7 +104,7 @@ def plot_s11(runs):
     axes.set(xlabel="frequency (MHz)", ylabel="S11 (dB)", title="S11, extracted core, P0 held")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
-    save(figure, "s11.png", "the S11 sweeps")
+    save(figure, "s11.png", "the S11 sweeps", [runs / f"s11_{corner}" for corner in CORNERS])
 
 
 def plot_twotone(runs, settle=150e-9):
@@ -120,7 +123,7 @@ def plot_twotone(runs, settle=150e-9):
     axes.set(xlabel="output frequency (MHz)", ylabel="OUT1 I + jQ (dBV)",
              title="Two-tone output, -40 dBm at LO + 20 and + 30 MHz, typical", ylim=(-160, -10))
     axes.grid(True, alpha=0.3)
-    save(figure, "twotone.png", "the two-tone transient")
+    save(figure, "twotone.png", "the two-tone transient", [runs / "twotone"])
 
 
 def plot_averages(runs):
@@ -144,7 +147,7 @@ def plot_averages(runs):
              title="Crosscorrelated spectrum of the model, typical")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
-    save(figure, "xcorr_averages.png", "the model bench")
+    save(figure, "xcorr_averages.png", "the model bench", [runs / "model"])
 
 
 def main():
