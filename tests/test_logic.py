@@ -83,18 +83,19 @@ def test_flip_flop_without_reset_leaves_two_unknowns(tmp_path):
     assert "no clock edge: tafxc_sync.held held" in result.stdout
 
 
-def test_late_release_fails_every_offset(tmp_path):
-    print("RSTS_N placed on CK's rising edge by a short second stage")
-    output = compile_and_run(ROOT, tmp_path, "tafxc_logic_tb", "-Ptafxc_logic_tb.RELEASE_PS=60")
+def test_release_in_divider_window_fails_every_offset(tmp_path):
+    print("RSTS_N moved onto CK's fall, inside the dividers' typical window")
+    output = compile_and_run(ROOT, tmp_path, "tafxc_logic_tb", "-Ptafxc_logic_tb.RELEASE_SHIFT_PS=-80")
     assert figures(output) == {"failures": RELEASES}
-    assert "RSTS_N rose 0.0 ps from a CK edge" in output
+    assert "RSTS_N rose 231.1 to 231.1 ps after CK's rise" in output
+    assert f"dividers {RELEASES} and {RELEASES}" in output
 
 
 def test_seed_changes_no_verdict(tmp_path):
     print("another seed for the window resolutions")
     output = compile_and_run(ROOT, tmp_path, "tafxc_logic_tb", "-Ptafxc_logic_tb.SEED=7")
     assert figures(output) == {"failures": 0}
-    assert "the first stage took 67 releases inside its window" in output
+    assert "the first stage took 73 releases inside its window, 42 of them a period late" in output
 
 
 # inputs that must stop the script

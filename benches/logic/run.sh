@@ -18,19 +18,22 @@ for file in "$models" "$sync" "$here/tafxc_logic_tb.sv" "$here/tafxc_reset_tb.sv
 done
 mkdir -p "$work"
 
-# compile and run one testbench, then pass on its progress and its figure
+# compile and run one testbench, then pass on its progress and keep its figure
 run() {
-  local top=$1 figure=$2
-  local log=$work/$top.log
-  echo "logic: compiling $top"
-  if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/$top.vvp" -s "$top" "$models" "$sync" "$here/$top.sv" \
-      > "$work/$top.compile.log" 2>&1; then
-    cat "$work/$top.compile.log" >&2
+  local top=$1 figure=$2 corner=${3:-}
+  local name=$top${corner:+.$corner}
+  local log=$work/$name.log
+  local options=()
+  [ -n "$corner" ] && options=("-P$top.CORNER=\"$corner\"")
+  echo "logic: compiling $name"
+  if ! iverilog -g2012 -Wall -Wno-timescale "${options[@]}" -o "$work/$name.vvp" -s "$top" "$models" "$sync" \
+      "$here/$top.sv" > "$work/$name.compile.log" 2>&1; then
+    cat "$work/$name.compile.log" >&2
     echo "logic: $top does not compile" >&2
     exit 1
   fi
-  echo "logic: running $top"
-  if ! vvp -n "$work/$top.vvp" > "$log" 2>&1; then
+  echo "logic: running $name"
+  if ! vvp -n "$work/$name.vvp" > "$log" 2>&1; then
     cat "$log" >&2
     echo "logic: $top stopped with an error" >&2
     exit 1
@@ -40,8 +43,17 @@ run() {
     echo "logic: $top printed no single '$figure = N' line" >&2
     exit 1
   fi
-  grep "^$figure = " "$log"
+  value=$(sed -n "s/^$figure = \([0-9][0-9]*\)\$/\1/p" "$log")
+  echo "logic: $name gives $figure $value"
 }
 
-run tafxc_logic_tb failures
+# sweep the releases at each corner's measured timing
+total=0
+for corner in typical slow_hot fast_cold; do
+  run tafxc_logic_tb failures "$corner"
+  total=$((total + value))
+done
+echo "failures = $total"
+
 run tafxc_reset_tb reset_unknowns
+echo "reset_unknowns = $value"

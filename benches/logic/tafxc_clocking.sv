@@ -124,7 +124,8 @@ endmodule
 
 // Clock receiver, CLKP to CK through four inverters
 module tafxc_clock_receiver #(
-  parameter real DELAY_PS = 60.0
+  parameter real RISE_PS = 160.0,
+  parameter real FALL_PS = 163.0
 ) (
   input  logic clkp,
   input  logic clkn,
@@ -132,8 +133,8 @@ module tafxc_clock_receiver #(
   output logic ckb
 );
 
-  always @(clkp) ck <= #(DELAY_PS) clkp;
-  always @(clkn) ckb <= #(DELAY_PS) clkn;
+  always @(clkp) ck <= #(clkp === 1'b1 ? RISE_PS : FALL_PS) clkp;
+  always @(clkn) ckb <= #(clkn === 1'b1 ? FALL_PS : RISE_PS) clkn;
 
 endmodule
 
@@ -163,6 +164,7 @@ module tafxc_first_stage #(
   integer  violations = 0;
   realtime last_rise, release_time, edge_time;
   real     extra_ps = 0.0;
+  logic    deferred = 1'b0;
 
   tafxc_sync sync (
     .clk   (clk_late),
@@ -188,6 +190,7 @@ module tafxc_first_stage #(
   always @(rst_n) begin
     if (rst_n === 1'b1) begin
       release_time = $realtime;
+      deferred = 1'b0;
       #(RECOVERY_PS);
       if (last_rise > release_time || release_time - last_rise < REMOVAL_PS) begin
         edge_time = last_rise;
@@ -197,6 +200,7 @@ module tafxc_first_stage #(
           extra_ps = SETTLE_PS * (($random(seed) >>> 8) & 1023) / 1023.0;
           rst_late <= #(edge_time + LEAD_PS - STEP_PS - $realtime) 1'b1;
         end else begin
+          deferred = 1'b1;
           rst_late <= #(edge_time + LEAD_PS + STEP_PS - $realtime) 1'b1;
         end
       end else begin
@@ -213,16 +217,23 @@ module tafxc_first_stage #(
 endmodule
 
 
-// Second stage, transistor master and slave that take Q_N on CLKP's rising edge
+// Second stage and third latch
+//
+// The master is open while CLKP is low and takes Q_N on CLKP's rise. The slave, open while CLKP is high, passes it
+// through the NAND to so, and the third latch, open while CLKP is low, passes so on CLKP's next fall to the NOR with
+// the narrow stack, the output NAND and the buffer. RST_N low sets so and clears RSTS_N at once.
 module tafxc_second_stage #(
-  parameter real    INVERTER_PS = 15.0,
-  parameter real    GATE_PS     = 25.0,
-  parameter real    RELEASE_PS  = 175.0,
-  parameter real    ASSERT_PS   = 40.0,
-  parameter real    SETUP_PS    = 20.0,
-  parameter real    HOLD_PS     = 10.0,
-  parameter real    SETTLE_PS   = 40.0,
-  parameter integer SEED        = 21
+  parameter real    INVERTER_PS     = 15.0,
+  parameter real    GATE_PS         = 25.0,
+  parameter real    SLAVE_PS        = 92.7,
+  parameter real    RELEASE_PS      = 243.5,
+  parameter real    OUTPUT_PS       = 40.0,
+  parameter real    ASSERT_PS       = 150.0,
+  parameter real    MASTER_SETUP_PS = 131.0,
+  parameter real    SETUP_PS        = 20.0,
+  parameter real    HOLD_PS         = 10.0,
+  parameter real    SETTLE_PS       = 40.0,
+  parameter integer SEED            = 21
 ) (
   input  logic clkp,
   input  logic rst_n,
@@ -230,7 +241,10 @@ module tafxc_second_stage #(
   output logic rsts_n
 );
 
-  logic rst, forced, m, mb, sl;
+  logic rst, forced, m, mb, sl, so, tl, to;
+
+  initial if (RELEASE_PS <= OUTPUT_PS)
+    $fatal(1, "tafxc_second_stage: RELEASE_PS must exceed OUTPUT_PS");
 
   assign #(INVERTER_PS) rst = ~rst_n;
   assign forced = ~rst_n;
@@ -238,7 +252,7 @@ module tafxc_second_stage #(
   // Master, open while CLKP is low. Its keeper sets m while rst holds mb low, as in the schematic.
   tafxc_window_latch #(
     .OPEN_HIGH(1'b0), .RESET_VALUE(1'b1),
-    .SETUP_PS(SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED)
+    .SETUP_PS(MASTER_SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED)
   ) master (
     .enable(clkp), .d(held), .reset(rst), .s(m)
   );
@@ -253,21 +267,36 @@ module tafxc_second_stage #(
     .enable(clkp), .d(mb), .reset(forced), .s(sl)
   );
 
-  // output NAND and buffer
-  assign #(RELEASE_PS, ASSERT_PS) rsts_n = sl & rst_n;
+  // slave NAND, the transmission gate's delay included
+  assign #(GATE_PS, SLAVE_PS) so = ~(sl & rst_n);
+
+  // third latch, open while CLKP is low, its keeper sets tl while rst holds to low
+  tafxc_window_latch #(
+    .OPEN_HIGH(1'b0), .RESET_VALUE(1'b1),
+    .SETUP_PS(SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED + 2)
+  ) third (
+    .enable(clkp), .d(so), .reset(rst), .s(tl)
+  );
+
+  // NOR with the narrow stack, then the output NAND and buffer
+  assign #(RELEASE_PS - OUTPUT_PS, GATE_PS) to = ~(tl | rst);
+  assign #(OUTPUT_PS, ASSERT_PS) rsts_n = to & rst_n;
 
 endmodule
 
 
 // Divider by two with four 25% phases
+//
+// The phases step on every CK and CKB rise, starting with the first CK rise after the release. A release that falls
+// into one of the sensitive windows found by the release sweep on transistors counts as a violation and, drawn from
+// the instance's own seed, starts cleanly, starts a CK period later or gives a short first pulse. The windows are
+// given in ps after CK's rise. The sweep stepped the release by 5 ps, so each window is widened by half a step.
 module tafxc_divider #(
-  parameter real    LATCH_PS    = 30.0,
-  parameter real    INVERTER_PS = 15.0,
+  parameter         CORNER      = "typical",
   parameter real    RISE_PS     = 70.0,
   parameter real    FALL_PS     = 60.0,
-  parameter real    SETUP_PS    = 15.0,
-  parameter real    HOLD_PS     = 15.0,
-  parameter real    SETTLE_PS   = 40.0,
+  parameter real    SHORTEST_PS = 25.0,
+  parameter real    STEP_PS     = 5.0,
   parameter integer SEED        = 31
 ) (
   input  logic ck,
@@ -279,68 +308,128 @@ module tafxc_divider #(
   output logic p270
 );
 
-  logic rst, forced, xi, xj, xq, xr, i, ib, qb, q, qd;
+  integer     seed = SEED;
+  integer     violations = 0;
+  integer     outcome;
+  integer     skipped_rises = 0;
+  integer     step = 0;
+  integer     token = 0;
+  logic       armed = 1'b0;
+  logic       running = 1'b0;
+  logic       short_first = 1'b0;
+  logic [3:0] shown;
+  realtime    last_rise, period, offset;
+  real        late_ps;
 
-  assign #(INVERTER_PS) rst = ~rstn;
-  assign forced = ~rstn;
+  initial begin
+    last_rise = -1.0e9;
+    period = 1.0e12 / 2.2e9;
+  end
 
-  // I latch, open while CK is high
-  tafxc_window_latch #(
-    .OPEN_HIGH(1'b1), .RESET_VALUE(1'b0),
-    .SETUP_PS(SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED)
-  ) latch_i (
-    .enable(ck), .d(q), .reset(forced), .s(xi)
-  );
-  assign #(LATCH_PS) i = ~(xi & rstn);
+  function automatic logic in_window(input real value, input real opening, input real closing);
+    return value >= opening - STEP_PS / 2.0 && value <= closing + STEP_PS / 2.0;
+  endfunction
 
-  // complement rail of I
-  tafxc_window_latch #(
-    .OPEN_HIGH(1'b1), .RESET_VALUE(1'b1),
-    .SETUP_PS(SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED + 1)
-  ) latch_ib (
-    .enable(ck), .d(qb), .reset(rst), .s(xj)
-  );
-  assign #(LATCH_PS) ib = ~(xj | rst);
+  // measured sensitive releases
+  function automatic logic sensitive(input real after_rise);
+    if (CORNER == "slow_hot")
+      return in_window(after_rise, 41.0, 66.0) || in_window(after_rise, 286.0, 316.0)
+          || in_window(after_rise, 401.0, 406.0) || in_window(after_rise, 426.0, 426.0);
+    return in_window(after_rise, 3.0, 118.0) || in_window(after_rise, 218.0, 248.0)
+        || in_window(after_rise, 442.0, 452.0);
+  endfunction
 
-  // Q latch, open while CKB is high
-  tafxc_window_latch #(
-    .OPEN_HIGH(1'b1), .RESET_VALUE(1'b0),
-    .SETUP_PS(SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED + 2)
-  ) latch_q (
-    .enable(ckb), .d(i), .reset(forced), .s(xq)
-  );
-  assign #(LATCH_PS) qb = ~(xq & rstn);
-  assign #(INVERTER_PS) q = ~qb;
+  // show a phase late unless the divider has moved on
+  task automatic show(input integer index, input real wait_ps, input integer ticket);
+    #(wait_ps);
+    if (ticket == token && running) shown[index] = 1'b1;
+  endtask
 
-  // complement rail of Q
-  tafxc_window_latch #(
-    .OPEN_HIGH(1'b1), .RESET_VALUE(1'b1),
-    .SETUP_PS(SETUP_PS), .HOLD_PS(HOLD_PS), .SETTLE_PS(SETTLE_PS), .SEED(SEED + 3)
-  ) latch_qd (
-    .enable(ckb), .d(ib), .reset(rst), .s(xr)
-  );
-  assign #(LATCH_PS) qd = ~(xr | rst);
+  // step to the next phase
+  task advance;
+    step = (step + 1) % 4;
+    token = token + 1;
+    shown = 4'b0000;
+    if (short_first) begin
+      short_first = 1'b0;
+      late_ps = 0.1 * period / 2.0 + (($random(seed) >>> 8) & 1023) / 1023.0 * (0.9 * period / 2.0 - SHORTEST_PS);
+      fork
+        show(step, late_ps, token);
+      join_none
+    end else begin
+      shown[step] = 1'b1;
+    end
+  endtask
+
+  always @(posedge ck) begin
+    if (last_rise > 0.0) period = $realtime - last_rise;
+    last_rise = $realtime;
+    if (armed && skipped_rises > 0) begin
+      skipped_rises = skipped_rises - 1;
+    end else if (armed) begin
+      armed = 1'b0;
+      running = 1'b1;
+      advance;
+    end else if (running) begin
+      advance;
+    end
+  end
+
+  always @(posedge ckb) if (running) advance;
+
+  // hold, release or lose the phases
+  always @(rstn) begin
+    token = token + 1;
+    armed = 1'b0;
+    running = 1'b0;
+    short_first = 1'b0;
+    skipped_rises = 0;
+    if (rstn === 1'b0) begin
+      step = 0;
+      shown = 4'b0001;
+    end else if (rstn === 1'b1) begin
+      armed = 1'b1;
+      offset = $realtime - last_rise;
+      while (offset >= period) offset = offset - period;
+      if (sensitive(offset)) begin
+        violations = violations + 1;
+        outcome = (($random(seed) >>> 16) & 32767) % 3;
+        if (outcome == 1) skipped_rises = 1;
+        if (outcome == 2) short_first = 1'b1;
+      end
+    end else begin
+      shown = 4'bxxxx;
+    end
+  end
 
   // decode, with a slower rise for the gap between phases
-  assign #(RISE_PS, FALL_PS) p0   = i & qb;
-  assign #(RISE_PS, FALL_PS) p90  = i & qd;
-  assign #(RISE_PS, FALL_PS) p180 = ib & qd;
-  assign #(RISE_PS, FALL_PS) p270 = ib & qb;
+  assign #(RISE_PS, FALL_PS) p0   = shown[0];
+  assign #(RISE_PS, FALL_PS) p90  = shown[1];
+  assign #(RISE_PS, FALL_PS) p180 = shown[2];
+  assign #(RISE_PS, FALL_PS) p270 = shown[3];
 
 endmodule
 
 
 // Clock receiver, reset synchroniser and both dividers
 //
-// CLOCK_TO_OUT_PS is the typical figure of the schematic's note on Q_N. RELEASE_PS puts RSTS_N in the middle of CK
-// high, 112 ps from either CK edge at 2.2 GHz, which the redesigned second stage has to reach.
+// The delays come from the block testbench tafxc_clk_tb at 2.2 GHz. SLAVE_PS runs from CLKP's rise to so and
+// RELEASE_PS from CLKP's fall to RSTS_N, which puts RSTS_N 311 ps (typical), 362 ps (slow_hot) and 284 ps (fast_cold)
+// after CK's rise. The master's setup at slow_hot is a lower bound, because the block testbench found none there and
+// the master missed a Q_N that led the capturing edge by 174 ps. The dividers have not been swept at fast_cold, so
+// fast_cold uses the typical windows. RELEASE_SHIFT_PS moves RSTS_N for a negative test of the bench.
 module tafxc_clocking #(
-  parameter real    CK_DELAY_PS     = 60.0,
-  parameter real    CLOCK_TO_OUT_PS = 157.0,
+  parameter         CORNER          = "typical",
+  parameter real    CK_RISE_PS      = CORNER == "slow_hot" ? 248.7 : CORNER == "fast_cold" ? 109.2 : 159.7,
+  parameter real    CK_FALL_PS      = CORNER == "slow_hot" ? 246.7 : CORNER == "fast_cold" ? 110.5 : 162.9,
+  parameter real    CLOCK_TO_OUT_PS = CORNER == "slow_hot" ? 329.5 : CORNER == "fast_cold" ? 107.5 : 160.5,
+  parameter real    MASTER_SETUP_PS = CORNER == "slow_hot" ? 175.0 : CORNER == "fast_cold" ?  77.0 : 131.0,
+  parameter real    SLAVE_PS        = CORNER == "slow_hot" ? 149.4 : CORNER == "fast_cold" ?  61.5 :  92.7,
+  parameter real    RELEASE_PS      = CORNER == "slow_hot" ? 383.4 : CORNER == "fast_cold" ? 165.4 : 243.5,
+  parameter real    ASSERT_PS       = CORNER == "slow_hot" ? 229.0 : CORNER == "fast_cold" ? 101.0 : 150.0,
   parameter real    RECOVERY_PS     = 40.0,
   parameter real    REMOVAL_PS      = 30.0,
-  parameter real    RELEASE_PS      = 175.0,
-  parameter real    ASSERT_PS       = 40.0,
+  parameter real    RELEASE_SHIFT_PS = 0.0,
   parameter integer SEED            = 1
 ) (
   input  logic       clkp,
@@ -354,7 +443,10 @@ module tafxc_clocking #(
   output logic [3:0] phase2
 );
 
-  tafxc_clock_receiver #(.DELAY_PS(CK_DELAY_PS)) receiver (
+  initial if (CORNER != "typical" && CORNER != "slow_hot" && CORNER != "fast_cold")
+    $fatal(1, "tafxc_clocking: no measured timing for corner %0s", CORNER);
+
+  tafxc_clock_receiver #(.RISE_PS(CK_RISE_PS), .FALL_PS(CK_FALL_PS)) receiver (
     .clkp(clkp), .clkn(clkn), .ck(ck), .ckb(ckb)
   );
 
@@ -365,17 +457,18 @@ module tafxc_clocking #(
   );
 
   tafxc_second_stage #(
-    .RELEASE_PS(RELEASE_PS), .ASSERT_PS(ASSERT_PS), .SEED(SEED + 20)
+    .SLAVE_PS(SLAVE_PS), .RELEASE_PS(RELEASE_PS + RELEASE_SHIFT_PS), .ASSERT_PS(ASSERT_PS),
+    .MASTER_SETUP_PS(MASTER_SETUP_PS), .SEED(SEED + 20)
   ) second (
     .clkp(clkp), .rst_n(rst_n), .held(held), .rsts_n(rsts_n)
   );
 
-  tafxc_divider #(.SEED(SEED + 30)) lo1 (
+  tafxc_divider #(.CORNER(CORNER), .SEED(SEED + 30)) lo1 (
     .ck(ck), .ckb(ckb), .rstn(rsts_n),
     .p0(phase1[0]), .p90(phase1[1]), .p180(phase1[2]), .p270(phase1[3])
   );
 
-  tafxc_divider #(.SEED(SEED + 40)) lo2 (
+  tafxc_divider #(.CORNER(CORNER), .SEED(SEED + 40)) lo2 (
     .ck(ck), .ckb(ckb), .rstn(rsts_n),
     .p0(phase2[0]), .p90(phase2[1]), .p180(phase2[2]), .p270(phase2[3])
   );

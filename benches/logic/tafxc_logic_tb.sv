@@ -3,17 +3,17 @@
 `timescale 1ps/1fs
 
 module tafxc_logic_tb #(
-  parameter real    CK_DELAY_PS     = 60.0,
-  parameter real    CLOCK_TO_OUT_PS = 157.0,
-  parameter real    REMOVAL_PS      = 30.0,
-  parameter real    RELEASE_PS      = 175.0,
-  parameter integer SEED            = 1
+  parameter         CORNER           = "typical",
+  parameter real    RELEASE_SHIFT_PS = 0.0,
+  parameter integer SEED             = 1
 );
 
   localparam real    PERIOD_PS       = 1.0e12 / 2.2e9;
   localparam real    HALF_PS         = PERIOD_PS / 2.0;
-  localparam real    MARGIN_PS       = 100.0;
   localparam real    SAMPLE_PS       = 0.85 * HALF_PS;
+  localparam real    LAUNCH_SLACK_PS = 60.0;
+  localparam real    PULSE_LOW       = 0.9;
+  localparam real    PULSE_HIGH      = 1.1;
   localparam integer DENSE_PS        = 30;
   localparam integer COARSE_PS       = 10;
   localparam integer MAX_RELEASES    = 400;
@@ -22,6 +22,7 @@ module tafxc_logic_tb #(
   localparam integer SETTLE_SAMPLES  = 3;
   localparam integer START_SAMPLES   = 10;
   localparam integer SHOWN_FAILURES  = 12;
+  localparam integer DESIGNED_RISES  = 2;
 
   typedef enum {ASSERTING, HELD, WAITING, RUNNING} state_t;
 
@@ -29,10 +30,7 @@ module tafxc_logic_tb #(
   logic       ck, ckb, held, rsts_n;
   logic [3:0] phase1, phase2;
 
-  tafxc_clocking #(
-    .CK_DELAY_PS(CK_DELAY_PS), .CLOCK_TO_OUT_PS(CLOCK_TO_OUT_PS), .REMOVAL_PS(REMOVAL_PS),
-    .RELEASE_PS(RELEASE_PS), .SEED(SEED)
-  ) dut (
+  tafxc_clocking #(.CORNER(CORNER), .RELEASE_SHIFT_PS(RELEASE_SHIFT_PS), .SEED(SEED)) dut (
     .clkp(clkp), .clkn(clkn), .rst_n(rst_n),
     .ck(ck), .ckb(ckb), .held(held), .rsts_n(rsts_n),
     .phase1(phase1), .phase2(phase2)
@@ -47,14 +45,21 @@ module tafxc_logic_tb #(
   integer     samples_in_state = 0;
   integer     rsts_rises = 0;
   integer     edges_since_release = 0;
-  integer     latency = 0;
+  integer     falls = 0;
+  integer     fall_rises [0:3];
+  integer     latency, expected;
   integer     first_stage_windows = 0;
+  integer     deferred_releases = 0;
   integer     windows_at_start = 0;
+  integer     receiver_starts [1:2];
   logic       failed = 1'b0;
   logic [3:0] previous = 4'bx;
   logic [3:0] reset_pattern = 4'bx;
-  realtime    release_time, last_rise, last_ck_edge, rsts_time;
-  real        margin, smallest_margin = 1.0e9;
+  realtime    fall_times [0:3];
+  realtime    rise_times [1:2][0:3];
+  realtime    release_time, last_rise, last_ck_rise, rsts_time, launch;
+  real        after_ck, earliest_after_ck = 1.0e9, latest_after_ck = -1.0e9;
+  real        release_ps;
 
   // clock at 2.2 GHz
   initial begin
@@ -72,7 +77,7 @@ module tafxc_logic_tb #(
     if (!failed) begin
       failed = 1'b1;
       if (shown < SHOWN_FAILURES)
-        $display("FAIL release %0d at %.1f ps after CLKP rises: %s (at %t)",
+        $display("FAIL %0s release %0d at %.1f ps after CLKP rises: %s (at %t)", CORNER,
                  release_index, release_index >= 0 ? offsets[release_index] : 0.0, what, $realtime);
       shown = shown + 1;
     end
@@ -88,11 +93,8 @@ module tafxc_logic_tb #(
 
   // window violations that the design must never make
   function automatic integer design_windows();
-    return dut.second.master.violations + dut.second.slave.violations
-         + dut.lo1.latch_i.violations + dut.lo1.latch_ib.violations
-         + dut.lo1.latch_q.violations + dut.lo1.latch_qd.violations
-         + dut.lo2.latch_i.violations + dut.lo2.latch_ib.violations
-         + dut.lo2.latch_q.violations + dut.lo2.latch_qd.violations;
+    return dut.second.master.violations + dut.second.slave.violations + dut.second.third.violations
+         + dut.lo1.violations + dut.lo2.violations;
   endfunction
 
   // add one release time, folded into one period
@@ -108,7 +110,7 @@ module tafxc_logic_tb #(
   // sample the phases late in every half period of CK
   always @(ck) begin
     if (ck === 1'b0 || ck === 1'b1) begin
-      last_ck_edge = $realtime;
+      if (ck === 1'b1) last_ck_rise = $realtime;
       #(SAMPLE_PS);
       samples_in_state = samples_in_state + 1;
       if (phase1 !== phase2) fail($sformatf("receivers differ, %b and %b", phase1, phase2));
@@ -148,25 +150,66 @@ module tafxc_logic_tb #(
       fail($sformatf("overlapping phases %b and %b", phase1, phase2));
   end
 
+  // Check every pulse of a running divider for width and spacing. Pulses that began before the release or end in
+  // reset are left out, because reset holds or cuts them by design.
+  task automatic watch_phase(input integer receiver, input integer index, input logic value);
+    realtime now, width, spacing;
+    now = $realtime;
+    if (value === 1'b1) begin
+      if (state == WAITING || state == RUNNING) begin
+        if (receiver_starts[receiver] < 0) receiver_starts[receiver] = falls;
+        spacing = now - rise_times[receiver][index];
+        if (rise_times[receiver][index] > release_time
+            && (spacing < 2.0 * PERIOD_PS - 1.0 || spacing > 2.0 * PERIOD_PS + 1.0))
+          fail($sformatf("phase %0d of receiver %0d repeats after %.1f ps", index, receiver, spacing));
+      end
+      rise_times[receiver][index] = now;
+    end else if (value === 1'b0 && rst_n === 1'b1 && state != ASSERTING
+                 && rise_times[receiver][index] > release_time) begin
+      width = now - rise_times[receiver][index];
+      if (width < PULSE_LOW * HALF_PS || width > PULSE_HIGH * HALF_PS)
+        fail($sformatf("phase %0d of receiver %0d high for %.1f ps", index, receiver, width));
+    end
+  endtask
+
+  for (genvar index = 0; index < 4; index++) begin : pulses
+    always @(phase1[index]) watch_phase(1, index, phase1[index]);
+    always @(phase2[index]) watch_phase(2, index, phase2[index]);
+  end
+
   // count the CLKP edges up to RSTS_N
   always @(posedge clkp) begin
     last_rise = $realtime;
     edges_since_release = edges_since_release + 1;
   end
 
-  // RSTS_N rises once, two or three edges after the release and far from both CK edges
+  always @(negedge clkp) begin
+    fall_times[falls % 4] = $realtime;
+    fall_rises[falls % 4] = edges_since_release;
+    falls = falls + 1;
+  end
+
+  // RSTS_N rises once, on the designed CLKP fall, and drops at once with RST_N
   always @(rsts_n) begin
     if (rsts_n === 1'b1) begin
       rsts_time = $realtime;
       rsts_rises = rsts_rises + 1;
-      latency = edges_since_release;
       if (state != WAITING && state != RUNNING) fail("RSTS_N rose in reset");
-      if (latency < 2 || latency > 3) fail($sformatf("RSTS_N rose %0d CLKP edges after the release", latency));
-      margin = rsts_time - last_ck_edge;
-      @(ck);
-      if ($realtime - rsts_time < margin) margin = $realtime - rsts_time;
-      if (margin < smallest_margin) smallest_margin = margin;
-      if (margin < MARGIN_PS) fail($sformatf("RSTS_N rose %.1f ps from a CK edge", margin));
+
+      // find the CLKP fall that launched it
+      launch = rsts_time - release_ps;
+      latency = -1;
+      for (int k = 1; k <= 4 && k <= falls; k++) begin
+        if (latency < 0 && fall_times[(falls - k) % 4] <= launch + LAUNCH_SLACK_PS)
+          latency = fall_rises[(falls - k) % 4];
+      end
+      expected = DESIGNED_RISES + (dut.first.deferred ? 1 : 0);
+      if (latency != expected)
+        fail($sformatf("RSTS_N launched %0d CLKP rises after the release, %0d designed", latency, expected));
+
+      after_ck = rsts_time - last_ck_rise;
+      if (after_ck < earliest_after_ck) earliest_after_ck = after_ck;
+      if (after_ck > latest_after_ck) latest_after_ck = after_ck;
     end else if (rsts_n === 1'b0 && (state == WAITING || state == RUNNING) && rst_n === 1'b1) begin
       fail("RSTS_N fell while released");
     end
@@ -175,17 +218,26 @@ module tafxc_logic_tb #(
   initial begin
     $timeformat(-12, 1, " ps", 10);
     rst_n <= 1'b0;
+    receiver_starts[1] = -1;
+    receiver_starts[2] = -1;
+    release_time = 0.0;
+    for (int k = 0; k < 4; k++) begin
+      rise_times[1][k] = -1.0e9;
+      rise_times[2][k] = -1.0e9;
+    end
+    #0;
+    release_ps = dut.second.RELEASE_PS;
 
     // densely around both edges of CLKP and of CK, coarsely elsewhere
     for (int k = -DENSE_PS; k <= DENSE_PS; k++) begin
       add_offset(0.0 + k);
       add_offset(HALF_PS + k);
-      add_offset(CK_DELAY_PS + k);
-      add_offset(CK_DELAY_PS + HALF_PS + k);
+      add_offset(dut.CK_RISE_PS + k);
+      add_offset(dut.CK_FALL_PS + HALF_PS + k);
     end
     for (int k = 0; k * COARSE_PS < PERIOD_PS; k++) add_offset(1.0 * k * COARSE_PS);
     if (count > MAX_RELEASES) $fatal(1, "tafxc_logic_tb: %0d releases, room for %0d", count, MAX_RELEASES);
-    $display("tafxc_logic_tb: %0d releases over a %.3f ps period", count, PERIOD_PS);
+    $display("tafxc_logic_tb: %0s, %0d releases over a %.3f ps period", CORNER, count, PERIOD_PS);
 
     repeat (RESET_PERIODS) @(posedge clkp);
     if (state != HELD || $isunknown(reset_pattern)) $fatal(1, "tafxc_logic_tb: the phases never settled in reset");
@@ -198,9 +250,11 @@ module tafxc_logic_tb #(
       release_index = n;
       failed = 1'b0;
       rsts_rises = 0;
+      receiver_starts[1] = -1;
+      receiver_starts[2] = -1;
       windows_at_start = design_windows();
       release_time = $realtime;
-      edges_since_release = (release_time - last_rise < REMOVAL_PS) ? 1 : 0;
+      edges_since_release = (release_time - last_rise < dut.REMOVAL_PS) ? 1 : 0;
       state = WAITING;
       samples_in_state = 0;
       rst_n = 1'b1;
@@ -209,22 +263,31 @@ module tafxc_logic_tb #(
       repeat (RUN_PERIODS) @(posedge clkp);
       #(offsets[n]);
       if (state != RUNNING) fail("phases not running before the reset");
+      if (receiver_starts[1] != receiver_starts[2])
+        fail($sformatf("receivers started %0d CLKP periods apart", receiver_starts[1] - receiver_starts[2]));
+      if (dut.first.deferred) deferred_releases = deferred_releases + 1;
       rst_n = 1'b0;
       state = ASSERTING;
       samples_in_state = 0;
+      #(PERIOD_PS);
+      if (rsts_n !== 1'b0) fail("RSTS_N still high a CLKP period after RST_N fell");
       repeat (RESET_PERIODS) @(posedge clkp);
 
       // judge this release
       if (rsts_rises != 1) fail($sformatf("RSTS_N rose %0d times", rsts_rises));
       if (design_windows() != windows_at_start)
-        fail($sformatf("%0d window violations in the second stage or the dividers",
+        fail($sformatf("%0d window violations in the second stage, the third latch or the dividers",
                        design_windows() - windows_at_start));
       if (failed) failures = failures + 1;
     end
 
     first_stage_windows = dut.first.violations;
-    $display("tafxc_logic_tb: the first stage took %0d releases inside its window", first_stage_windows);
-    $display("tafxc_logic_tb: RSTS_N rose at least %.1f ps from every CK edge", smallest_margin);
+    $display("tafxc_logic_tb: the first stage took %0d releases inside its window, %0d of them a period late",
+             first_stage_windows, deferred_releases);
+    $display("tafxc_logic_tb: window violations, master %0d, slave %0d, third latch %0d, dividers %0d and %0d",
+             dut.second.master.violations, dut.second.slave.violations, dut.second.third.violations,
+             dut.lo1.violations, dut.lo2.violations);
+    $display("tafxc_logic_tb: RSTS_N rose %.1f to %.1f ps after CK's rise", earliest_after_ck, latest_after_ck);
     if (shown > SHOWN_FAILURES) $display("tafxc_logic_tb: %0d more failed releases not shown", shown - SHOWN_FAILURES);
     $display("failures = %0d", failures);
     $finish;
