@@ -351,42 +351,42 @@ C {lab_pin.sym} 2220 1040 0 0 {name=l152 lab=CKB}
 C {lab_pin.sym} 2260 1040 0 0 {name=l153 lab=VDD}
 T {output cross pair} 2180 1090 0 0 0.2 0.2 {}
 T {Reset synchroniser} -60 1300 0 0 0.4 0.4 {}
-T {The master takes Q_N on CLKP's rise, a whole period after the flip-flop launched it. The slave passes it on that rise and the third latch on the next fall. The dividers glitch or start a period apart when RSTS_N rises near CK's rise or just after CK's fall, so RSTS_N rises in the clean window between (see the release-edges failure note).} -60 1560 0 0 0.4 0.4 {}
+T {The master takes held, Q of the flip-flop inverted, on CLKP's rise, a whole period after the flip-flop launched it. At the slow corners the kit cell's Q_N stalls at mid-rail until the next clock edge, so Q drives the master through its own inverter. The slave passes it on that rise and the third latch on the next fall. The dividers glitch or start a period apart when RSTS_N rises near CK's rise or just after CK's fall, so RSTS_N rises in the clean window between (see the release-edges failure note).} -60 1560 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 100 1820 0 0 {name=xsync1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 10 1800 0 0 {name=l158 lab=CLKP}
 C {lab_pin.sym} 10 1820 0 0 {name=l159 lab=VDD}
 C {lab_pin.sym} 10 1840 0 0 {name=l160 lab=RST_N}
 C {lab_pin.sym} 190 1800 0 0 {name=l161 lab=q1}
 C {lab_pin.sym} 190 1820 0 0 {name=l162 lab=q1_n}
-T {first stage, D tied high} 40 1870 0 0 0.2 0.2 {}
+T {first stage, D tied high, Q is its sharper output} 40 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1820 0 0 {name=Ntm
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1790 0 0 {name=l165 lab=m}
-C {lab_pin.sym} 340 1850 0 0 {name=l166 lab=q1_n}
+C {lab_pin.sym} 340 1850 0 0 {name=l166 lab=held}
 C {lab_pin.sym} 300 1820 0 0 {name=l167 lab=CLKN}
 C {lab_pin.sym} 340 1820 0 0 {name=l168 lab=VSS}
-T {master open while CLKP low, minimum for a short setup} 260 1870 0 0 0.2 0.2 {}
+T {master, passes the fall of held, 2u to pull m down within the setup} 260 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1820 0 0 {name=Ptm
 l=0.13u
-w=1.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1850 0 0 {name=l171 lab=m}
-C {lab_pin.sym} 660 1790 0 0 {name=l172 lab=q1_n}
+C {lab_pin.sym} 660 1790 0 0 {name=l172 lab=held}
 C {lab_pin.sym} 620 1820 0 0 {name=l173 lab=CLKP}
 C {lab_pin.sym} 660 1820 0 0 {name=l174 lab=VDD}
-T {master open while CLKP low, minimum for a short setup} 580 1870 0 0 0.2 0.2 {}
+T {master, only restores m high in reset, 1u for little load on held} 580 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1820 0 0 {name=Nrst
 l=0.13u
 w=0.5u
@@ -417,60 +417,46 @@ C {lab_pin.sym} 1300 1820 0 0 {name=l186 lab=VDD}
 T {active-high clear} 1220 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=Poma
 l=0.13u
-w=3u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=0.85e-12 ad=0.85e-12 ps=5.68u pd=5.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1850 0 0 {name=l189 lab=mb}
-C {lab_pin.sym} 1620 1790 0 0 {name=l190 lab=p_om}
+C {lab_pin.sym} 1620 1790 0 0 {name=l190 lab=VDD}
 C {lab_pin.sym} 1580 1820 0 0 {name=l191 lab=m}
 C {lab_pin.sym} 1620 1820 0 0 {name=l192 lab=VDD}
-T {rst holds mb at its reset value} 1540 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1820 0 0 {name=Pomb
-l=0.13u
-w=3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1940 1850 0 0 {name=l195 lab=p_om}
-C {lab_pin.sym} 1940 1790 0 0 {name=l196 lab=VDD}
-C {lab_pin.sym} 1900 1820 0 0 {name=l197 lab=rst}
-C {lab_pin.sym} 1940 1820 0 0 {name=l198 lab=VDD}
-T {rst holds mb at its reset value} 1860 1870 0 0 0.2 0.2 {}
+T {mb inverter, wide PMOS raises the trip so a falling m flips mb early} 1540 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1820 0 0 {name=Noma
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 1790 0 0 {name=l201 lab=mb}
 C {lab_pin.sym} 2260 1850 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 2220 1820 0 0 {name=l203 lab=m}
 C {lab_pin.sym} 2260 1820 0 0 {name=l204 lab=VSS}
-T {rst holds mb at its reset value} 2180 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=Nomb
+T {mb inverter, narrow NMOS for the high trip} 2180 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=Prm
 l=0.13u
 w=1u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2050 0 0 {name=l207 lab=mb}
-C {lab_pin.sym} 20 2110 0 0 {name=l208 lab=VSS}
-C {lab_pin.sym} -20 2080 0 0 {name=l209 lab=rst}
-C {lab_pin.sym} 20 2080 0 0 {name=l210 lab=VSS}
-T {rst holds mb at its reset value} -60 2130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2050 0 0 {name=l207 lab=VDD}
+C {lab_pin.sym} 20 2110 0 0 {name=l208 lab=m}
+C {lab_pin.sym} -20 2080 0 0 {name=l209 lab=RST_N}
+C {lab_pin.sym} 20 2080 0 0 {name=l210 lab=VDD}
+T {RST_N low sets m and so mb low, wins over the 0.3u keeper} -60 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 2080 0 0 {name=Pkma
 l=0.13u
 w=0.45u
@@ -557,18 +543,18 @@ C {lab_pin.sym} 1940 2080 0 0 {name=l246 lab=VDD}
 T {slave open while CLKP high} 1860 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2080 0 0 {name=Nasa
 l=0.13u
-w=3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 2050 0 0 {name=l249 lab=so}
 C {lab_pin.sym} 2260 2110 0 0 {name=l250 lab=n_as}
 C {lab_pin.sym} 2220 2080 0 0 {name=l251 lab=sl}
 C {lab_pin.sym} 2260 2080 0 0 {name=l252 lab=VSS}
-T {RST_N low sets so at once} 2180 2130 0 0 0.2 0.2 {}
+T {slave NAND, 1u keeps the load that the slave puts on mb small} 2180 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=Nasb
 l=0.13u
 w=3u
@@ -585,18 +571,18 @@ C {lab_pin.sym} 20 2340 0 0 {name=l258 lab=VSS}
 T {RST_N low sets so at once} -60 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 2340 0 0 {name=Pasa
 l=0.13u
-w=3u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 2370 0 0 {name=l261 lab=so}
 C {lab_pin.sym} 340 2310 0 0 {name=l262 lab=VDD}
 C {lab_pin.sym} 300 2340 0 0 {name=l263 lab=sl}
 C {lab_pin.sym} 340 2340 0 0 {name=l264 lab=VDD}
-T {RST_N low sets so at once} 260 2390 0 0 0.2 0.2 {}
+T {slave NAND, 1.5u keeps the load that the slave puts on mb small} 260 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 2340 0 0 {name=Pasb
 l=0.13u
 w=3u
@@ -919,8 +905,8 @@ C {lab_pin.sym} 1280 3930 0 0 {name=l323 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 3900 0 0 {name=Cwckb_3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 3870 0 0 {name=l325 lab=ckb_3}
 C {lab_pin.sym} 1600 3930 0 0 {name=l326 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 3900 0 0 {name=Cwq1_n model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1920 3870 0 0 {name=l328 lab=q1_n}
+C {sg13g2_pr/cap_cpara.sym} 1920 3900 0 0 {name=Cwheld model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1920 3870 0 0 {name=l328 lab=held}
 C {lab_pin.sym} 1920 3930 0 0 {name=l329 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2240 3900 0 0 {name=Cwm model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2240 3870 0 0 {name=l331 lab=m}
@@ -937,3 +923,31 @@ C {lab_pin.sym} 640 4190 0 0 {name=l341 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 960 4160 0 0 {name=Cwrst model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 4130 0 0 {name=l343 lab=rst}
 C {lab_pin.sym} 960 4190 0 0 {name=l344 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4420 0 0 {name=Nh
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 4390 0 0 {name=l901 lab=held}
+C {lab_pin.sym} 20 4450 0 0 {name=l902 lab=VSS}
+C {lab_pin.sym} -20 4420 0 0 {name=l903 lab=q1}
+C {lab_pin.sym} 20 4420 0 0 {name=l904 lab=VSS}
+T {Q to held, 2u NMOS trips early on Q and drives the master} -60 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 4420 0 0 {name=Ph
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 4390 0 0 {name=l905 lab=VDD}
+C {lab_pin.sym} 340 4450 0 0 {name=l906 lab=held}
+C {lab_pin.sym} 300 4420 0 0 {name=l907 lab=q1}
+C {lab_pin.sym} 340 4420 0 0 {name=l908 lab=VDD}
+T {Q to held, 0.5u PMOS keeps the load on the kit cell light} 260 4470 0 0 0.2 0.2 {}
