@@ -543,18 +543,18 @@ C {lab_pin.sym} 1940 2080 0 0 {name=l246 lab=VDD}
 T {slave open while CLKP high} 1860 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2080 0 0 {name=Nasa
 l=0.13u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 2050 0 0 {name=l249 lab=so}
 C {lab_pin.sym} 2260 2110 0 0 {name=l250 lab=n_as}
 C {lab_pin.sym} 2220 2080 0 0 {name=l251 lab=sl}
 C {lab_pin.sym} 2260 2080 0 0 {name=l252 lab=VSS}
-T {slave NAND, 1u keeps the load that the slave puts on mb small} 2180 2130 0 0 0.2 0.2 {}
+T {slave NAND, 3u pulls so and through the third latch tl down, so it sets when RSTS_N rises} 2180 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=Nasb
 l=0.13u
 w=3u
@@ -582,7 +582,7 @@ C {lab_pin.sym} 340 2370 0 0 {name=l261 lab=so}
 C {lab_pin.sym} 340 2310 0 0 {name=l262 lab=VDD}
 C {lab_pin.sym} 300 2340 0 0 {name=l263 lab=sl}
 C {lab_pin.sym} 340 2340 0 0 {name=l264 lab=VDD}
-T {slave NAND, 1.5u keeps the load that the slave puts on mb small} 260 2390 0 0 0.2 0.2 {}
+T {slave NAND, only the reset edge rises, 1.5u keeps the load on mb small} 260 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 2340 0 0 {name=Pasb
 l=0.13u
 w=3u
