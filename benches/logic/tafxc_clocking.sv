@@ -143,7 +143,7 @@ endmodule
 //
 // tafxc_sync sees its clock and reset LEAD_PS late, so a release can be placed on either side of a clock edge once
 // the edge is known. A release within RECOVERY_PS before or REMOVAL_PS after a rising edge is taken on that edge or
-// on the next one at random. When it is taken, Q_N settles up to SETTLE_PS late.
+// on the next one at random. When it is taken, held settles up to SETTLE_PS late.
 module tafxc_first_stage #(
   parameter real    CLOCK_TO_OUT_PS = 157.0,
   parameter real    RECOVERY_PS     = 40.0,
@@ -219,7 +219,7 @@ endmodule
 
 // Second stage and third latch
 //
-// The master is open while CLKP is low and takes Q_N on CLKP's rise. The slave, open while CLKP is high, passes it
+// The master is open while CLKP is low and takes held (Q of the flip-flop through an inverter) on CLKP's rise. The slave, open while CLKP is high, passes it
 // through the NAND to so, and the third latch, open while CLKP is low, passes so on CLKP's next fall to the NOR with
 // the narrow stack, the output NAND and the buffer. RST_N low sets so and clears RSTS_N at once.
 module tafxc_second_stage #(
@@ -414,19 +414,19 @@ endmodule
 // Clock receiver, reset synchroniser and both dividers
 //
 // The delays come from the block testbench tafxc_clk_tb at 2.2 GHz. SLAVE_PS runs from CLKP's rise to so and
-// RELEASE_PS from CLKP's fall to RSTS_N, which puts RSTS_N 311 ps (typical), 362 ps (slow_hot) and 284 ps (fast_cold)
-// after CK's rise. The master's setup at slow_hot is a lower bound, because the block testbench found none there and
-// the master missed a Q_N that led the capturing edge by 174 ps. The dividers have not been swept at fast_cold, so
-// fast_cold uses the typical windows. RELEASE_SHIFT_PS moves RSTS_N for a negative test of the bench.
+// RELEASE_PS from CLKP's fall to RSTS_N, which puts RSTS_N 311 ps (typical), 359 ps (slow_hot) and 284 ps (fast_cold)
+// after CK's rise. CLOCK_TO_OUT_PS runs from CLKP's rise to the fall of held and is the latest of the testbench's eight
+// releases. MASTER_SETUP_PS is the latest arrival of held that the master still takes, found by moving the capture
+// edge. The dividers have not been swept at fast_cold, so fast_cold uses the typical windows. RELEASE_SHIFT_PS moves RSTS_N for a negative test of the bench.
 module tafxc_clocking #(
   parameter         CORNER          = "typical",
   parameter real    CK_RISE_PS      = CORNER == "slow_hot" ? 248.7 : CORNER == "fast_cold" ? 109.2 : 159.7,
   parameter real    CK_FALL_PS      = CORNER == "slow_hot" ? 246.7 : CORNER == "fast_cold" ? 110.5 : 162.9,
-  parameter real    CLOCK_TO_OUT_PS = CORNER == "slow_hot" ? 329.5 : CORNER == "fast_cold" ? 107.5 : 160.5,
-  parameter real    MASTER_SETUP_PS = CORNER == "slow_hot" ? 175.0 : CORNER == "fast_cold" ?  77.0 : 131.0,
-  parameter real    SLAVE_PS        = CORNER == "slow_hot" ? 149.4 : CORNER == "fast_cold" ?  61.5 :  92.7,
-  parameter real    RELEASE_PS      = CORNER == "slow_hot" ? 383.4 : CORNER == "fast_cold" ? 165.4 : 243.5,
-  parameter real    ASSERT_PS       = CORNER == "slow_hot" ? 229.0 : CORNER == "fast_cold" ? 101.0 : 150.0,
+  parameter real    CLOCK_TO_OUT_PS = CORNER == "slow_hot" ? 380.9 : CORNER == "fast_cold" ? 145.3 : 216.3,
+  parameter real    MASTER_SETUP_PS = CORNER == "slow_hot" ?  54.7 : CORNER == "fast_cold" ?  23.2 :  31.5,
+  parameter real    SLAVE_PS        = CORNER == "slow_hot" ? 122.8 : CORNER == "fast_cold" ?  47.2 :  69.7,
+  parameter real    RELEASE_PS      = CORNER == "slow_hot" ? 380.8 : CORNER == "fast_cold" ? 165.7 : 243.5,
+  parameter real    ASSERT_PS       = CORNER == "slow_hot" ? 225.1 : CORNER == "fast_cold" ?  99.6 : 147.0,
   parameter real    RECOVERY_PS     = 40.0,
   parameter real    REMOVAL_PS      = 30.0,
   parameter real    RELEASE_SHIFT_PS = 0.0,
