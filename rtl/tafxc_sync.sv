@@ -14,7 +14,7 @@ module tafxc_sync (
     else        released <= 1'b1;
   end
 
-  // the latch takes the inverted output (Q_N)
+  // the latch takes the inverted output (Q through an inverter)
   assign held = ~released;
 
 endmodule

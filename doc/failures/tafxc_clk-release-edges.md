@@ -23,8 +23,8 @@ only mismatch could make them differ inside a sensitive window.
 
 ## Fix
 
-The master of the second stage is open while CLKP is low, so it takes Q_N on CLKP's rise a whole period after the
-flip-flop launched it. The slave is open while CLKP is high. A third latch, open while CLKP is low, passes the
+The master of the second stage is open while CLKP is low, so it takes the flip-flop's output on CLKP's rise a whole
+period after the flip-flop launched it (see tafxc_clk-master-setup.md for why it takes Q through an inverter). The slave is open while CLKP is high. A third latch, open while CLKP is low, passes the
 release on the next fall of CLKP, so RSTS_N follows CK's fall by the latch, a NOR, a NAND and the output buffer. These
 gates track the four receiver stages over the corners, which a delay line of long-channel inverters did not (it moved
 RSTS_N by 300 ps between typical and slow_hot). The NOR's PMOS stack (1.5 µm) sets the delay. RST_N still clears RSTS_N
@@ -39,5 +39,5 @@ and glitches 60 to 90 ps after it at slow_hot.
 
 You can rerun the sweep with `benches/sweeps/release_sweep.sh typical slow_hot` and the block testbench at the four
 sign-off corners with `benches/blocks/corners.sh benches/blocks/tafxc_clk_tb.sp typical slow_cold slow_hot fast_cold`. The testbench
-prints the margins of RSTS_N's rise to CK's rising and falling edges, the slack of Q_N to the capturing CLKP rise and
-the master's setup time to CLKP's rise, found by shortening the clock period.
+prints the margins of RSTS_N's rise to CK's rising and falling edges, the lead of the master's input over the
+capturing CLKP rise, the count of missed captures and the master's setup time, found by moving the capture edge.
