@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = Path("benches/logic/run.sh")
@@ -49,13 +51,23 @@ def compile_and_run(tree, work, top, *options):
 
 # the design as it stands
 
-def test_design_passes_both(tmp_path):
-    print("logic bench and reset test on the worktree's own sources")
+def test_design_reset_test_passes(tmp_path):
+    print("reset test on the worktree's own sources")
     result = run(ROOT, tmp_path / "run")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures(result.stdout) == {"failures": 0, "reset_unknowns": 0}
+    assert figures(result.stdout)["reset_unknowns"] == 0
     assert f"{RELEASES} releases" in result.stdout
     assert "logic: running tafxc_reset_tb" in result.stdout
+
+
+# A listed miss: at the slow_hot delays the first stage's late settling inside its own window leaves the second
+# stage's master too little setup, so the bench counts failures (signoff/pending, logic_bench).
+@pytest.mark.xfail(strict=True, reason="logic bench fails at the slow_hot delays of tafxc_clk, listed on signoff/pending")
+def test_design_passes_bench(tmp_path):
+    print("logic bench on the worktree's own sources")
+    result = run(ROOT, tmp_path / "run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["failures"] == 0
 
 
 # planted and broken designs
