@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = Path("benches/logic/run.sh")
 FAULT = ROOT / "tests/faults/sync_reset_value.patch"
+RESET_FAULT = ROOT / "tests/faults/sync_reset_dropped.patch"
 NO_RESET = ROOT / "tests/cases/sync_without_reset.sv"
 RELEASES = 290
 
@@ -101,6 +102,16 @@ def test_release_in_divider_window_fails_every_offset(tmp_path):
     assert figures(output) == {"failures": RELEASES}
     assert "RSTS_N rose 231.1 to 231.1 ps after CK's rise" in output
     assert f"dividers {RELEASES} and {RELEASES}" in output
+
+
+def test_planted_reset_fault_leaves_unknowns(tmp_path):
+    print("asynchronous clear of the flip-flop dropped by the planted patch")
+    tree = copy_tree(tmp_path / "tree")
+    subprocess.run(["patch", "-p1", "-i", str(RESET_FAULT)], cwd=tree, check=True, capture_output=True)
+    assert "always_ff @(posedge clk) begin" in (tree / "rtl/tafxc_sync.sv").read_text()
+    result = run(tree, tmp_path / "run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["reset_unknowns"] > 0
 
 
 def test_seed_changes_no_verdict(tmp_path):
