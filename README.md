@@ -20,28 +20,39 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-The figures below come from the CI run of commit cd44f12 on 2026-12-22 (`.ci/run` on a clean clone, whole
-`signoff run` of both configurations), which gave the same figures as the runs of commits 63179e5 and 6d3f9e2
-before it. Every bench simulated the drawn core as extracted (`build/extracted/`, see The drawn core) with every other block as its schematic, which is why signoff labels them "schematic". The last
-line of `signoff run signoff/tafxc.toml` read SIGNOFF OPEN, because the rows on `signoff/pending` are still open, and
-`signoff run signoff/core.toml` read SIGNOFF PASS.
+The figures below come from the CI run of commit 3579a92 on 2026-12-22 (`.ci/run` on a clean clone, whole
+`signoff run` of both configurations). Every bench simulated the drawn core as extracted (`build/extracted/`, see
+The drawn core) with every other block as its schematic, which is why signoff labels them "schematic". The model
+rows come from the model with its parameters from those netlists, and the logic and flow rows from Icarus and the
+routed logic. `signoff run signoff/core.toml` read SIGNOFF PASS. `signoff run signoff/tafxc.toml` read SIGNOFF FAIL
+in that run, because the model row at slow_hot failed and two planted faults could not be shown, and those three
+items are now on `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.76 | 1.55 | 1.70 | 1.57 | met |
+| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.75 | 1.55 | 1.70 | 1.57 | met |
 | Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.01 | 6.44 | 8.08 | 6.16 | open, on `signoff/pending` |
 | S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.34 | −10.10 | −9.15 | −10.73 | met |
-| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.94 | 26.37 | 25.94 | 28.99 | met |
-| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.19 | | | | met |
-| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.82 | −6.92 | −7.73 | −7.85 | met |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.93 | 26.36 | 25.01 | 29.00 | met |
+| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.16 | | | | met |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.73 | −8.14 | −8.67 | −4.73 | met |
 | Supply current, 1 GHz LO | ≤ 45 mA | 33.98 | | | | met |
-| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.89 | 34.55 | 31.76 | 37.97 | met |
+| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.94 | 34.54 | 32.18 | 37.93 | met |
 | Least phase margin of every loop | ≥ 45° | 59.69 | 56.92 | 61.30 | 46.16 | met |
-| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0001 | 0.0003 | met |
+| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0009 | 0.0003 | met |
 | Phase between the receivers' I outputs (own row) | ±10° | 0.00 | 0.00 | 0.00 | 0.00 | met |
 | Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.75 | 0.84 | 0.65 | met |
+| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.24 | 1.22 | 0.15 | open at slow_hot, on `signoff/pending` |
+| SFDR, 1 MHz RBW, 1000 averages (stretch, model) | ≥ 65 dB | 70.60 | 70.11 | 71.01 | 70.51 | met |
+| Logic bench failures (Icarus) | 0 | 41 | | | | open, on `signoff/pending` |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
+| Setup and hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.083, 0.094 | | | | met |
+| Route violations | 0 | 0 | | | | met |
 | S11 of the drawn core alone, Magic's whole extraction (`signoff/core.toml`) | ≤ −8 dB | −10.11 | −9.83 | −8.92 | −10.46 | met |
-| Model agreement, SFDR, logic bench and flow | | | | | | not built, on `signoff/pending` |
+
+With the clock block of commit a978ca4 the same gain deck gave 25.94 to 26.05 dB at slow_hot, so the redesigned
+release path costs 0.9 dB there, settled over windows from 40 to 240 ns. The cause is not found yet. The model, whose
+gain comes from held-phase transfers, does not see it, which is why its row fails only at slow_hot.
 
 The gain, IIP3 and image rejection columns give the worse receiver and path. Every NF figure is an estimate (see
 Noise estimate) and gives the worst of the 100 MHz, 500 MHz and 1 GHz LO.
@@ -51,12 +62,12 @@ bench's transient figure at a 500 MHz LO it reads:
 
 | Corner | Gain bench, transient, 500 MHz LO | Estimate, 100 MHz LO | Estimate, 500 MHz LO | Estimate, 1 GHz LO |
 |---|---|---|---|---|
-| typical | 27.94 to 28.04 dB | 28.01 dB | 27.47 dB | 27.17 dB |
-| slow_cold | 26.37 to 26.48 dB | 26.51 dB | 26.05 dB | 25.66 dB |
-| slow_hot | 25.94 to 26.05 dB | 25.97 dB | 25.78 dB | 25.30 dB |
-| fast_cold | 28.99 to 29.11 dB | 29.09 dB | 28.34 dB | 28.09 dB |
+| typical | 27.93 to 28.03 dB | 28.01 dB | 27.47 dB | 27.17 dB |
+| slow_cold | 26.36 to 26.48 dB | 26.51 dB | 26.05 dB | 25.66 dB |
+| slow_hot | 25.01 to 25.12 dB | 25.97 dB | 25.78 dB | 25.30 dB |
+| fast_cold | 29.00 to 29.09 dB | 29.09 dB | 28.34 dB | 28.09 dB |
 
-Over the eight mismatch samples the gain difference between the receivers ranges from 0.03 to 0.19 dB. The single
+Over the eight mismatch samples the gain difference between the receivers ranges from 0.05 to 0.16 dB. The single
 row is held back by the receivers' own TIAs and CS stages (`doc/attempts/nf_single-*.md`). At slow_hot and a 1 GHz LO
 the ten largest shares of its noise factor of 6.43 are printed in the noise bench's log, with the CS NMOS at 1.20
 and the TIA's Rf and input pair at 0.35 and 0.30 each.
