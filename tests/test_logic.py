@@ -73,14 +73,19 @@ def test_design_passes_bench(tmp_path):
 
 # planted and broken designs
 
-def test_planted_fault_fails_the_bench(tmp_path):
-    print("reset value of the flip-flop set to 1 by the planted patch")
+def patched_figures(tmp_path, patch, expected):
+    """Figures of the script on a copy with a planted patch, whose changed line must be in the source."""
     tree = copy_tree(tmp_path / "tree")
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tree, check=True, capture_output=True)
-    assert "released <= 1'b1;\n    else" in (tree / "rtl/tafxc_sync.sv").read_text()
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tree, check=True, capture_output=True)
+    assert expected in (tree / "rtl/tafxc_sync.sv").read_text()
     result = run(tree, tmp_path / "run")
     assert result.returncode == 0, result.stdout + result.stderr
-    found = figures(result.stdout)
+    return figures(result.stdout)
+
+
+def test_planted_fault_fails_the_bench(tmp_path):
+    print("reset value of the flip-flop set to 1 by the planted patch")
+    found = patched_figures(tmp_path, FAULT, "released <= 1'b1;\n    else")
     print(f"failures = {found['failures']}")
     assert found["failures"] > RELEASES // 2
     assert found["reset_unknowns"] == 0
@@ -106,12 +111,7 @@ def test_release_in_divider_window_fails_every_offset(tmp_path):
 
 def test_planted_reset_fault_leaves_unknowns(tmp_path):
     print("asynchronous clear of the flip-flop dropped by the planted patch")
-    tree = copy_tree(tmp_path / "tree")
-    subprocess.run(["patch", "-p1", "-i", str(RESET_FAULT)], cwd=tree, check=True, capture_output=True)
-    assert "always_ff @(posedge clk) begin" in (tree / "rtl/tafxc_sync.sv").read_text()
-    result = run(tree, tmp_path / "run")
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert figures(result.stdout)["reset_unknowns"] > 0
+    assert patched_figures(tmp_path, RESET_FAULT, "always_ff @(posedge clk) begin")["reset_unknowns"] > 0
 
 
 def test_seed_changes_no_verdict(tmp_path):
