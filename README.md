@@ -26,7 +26,7 @@ The drawn core) with every other block as its schematic, which is why signoff la
 rows come from the model with its parameters from those netlists, and the logic and flow rows from Icarus and the
 routed logic. `signoff run signoff/core.toml` read SIGNOFF PASS. `signoff run signoff/tafxc.toml` read SIGNOFF FAIL
 in that run, because the model row at slow_hot failed and two planted faults could not be shown, and those three
-items are now on `signoff/pending`.
+items are now on `signoff/pending`. The later green run of commit aa4647a gave the same figures to the last digit.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
@@ -92,26 +92,26 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failur
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
-The last whole `.ci/run` (commit cd44f12, 8 cores, clean clone, empty HOME) was green and took 26 minutes, with
-134 minutes of user time and under a minute of system time, against 43 minutes and 261 minutes of user time for
-commit 63179e5 before the noise and stability benches started from one operating point. Its figures are the same as
-those of commit 63179e5. The later run of commit 915f22f, which adds only scripts that CI does not run, was green
-in 24 minutes with 118 minutes of user time and the same figures. The minutes of each bench in the run of cd44f12, for each of its runs with up to eight side by side:
+The last whole `.ci/run` (commit aa4647a, 8 cores, clean clone, empty HOME) was green and took 38 minutes, with
+222 minutes of user time and under a minute of system time. Its last lines read SIGNOFF PASS for `signoff/core.toml`
+and SIGNOFF OPEN for `signoff/tafxc.toml`, where only the items on `signoff/pending` failed, with the figures of the
+Results table. The minutes of each bench in that run, with up to eight runs side by side:
 
 | Bench | Minutes per run | Runs |
 |---|---|---|
-| iip3 | 10.6 to 11.0 | 4 |
-| band | 6.3 to 7.1 | 4, and one more for the planted divider fault (5.9) |
-| gain | 2.9 to 3.8 | 4 corners and 8 mismatch samples |
-| noise | 0.6 to 1.6 | 4 |
-| stability | 0.3 to 0.6 | 4 |
-| startup | 0.5 to 0.6 | 4 |
+| iip3 | 13.8 to 15.3 | 4 |
+| band | 7.7 to 9.4 | 4 |
+| model | 4.2 to 4.7 | 4, and 4 more for the planted model fault |
+| gain | 3.2 to 4.0 | 4 corners and 8 mismatch samples, and 4 more for the planted divider fault |
+| noise | 0.6 to 1.5 | 4 |
+| startup | 0.6 to 0.8 | 4 |
+| stability | 0.4 to 0.5 | 4 |
 | s11 | 0.1 to 0.4 | 4 |
-| `signoff/core.toml` whole (DRC, LVS, extraction, core_s11 at four corners, layout fault) | 4.4 | 1 |
+| flow, logic | about 1 each | 1 |
+| `signoff/core.toml` whole (DRC, LVS, extraction, core_s11 at four corners, layout fault) | 4.3 | 1 |
 
-The spec check of `signoff/tafxc.toml` took 15.9 minutes and its fault check 5.9 minutes. The two-tone transient of
-the iip3 bench is now the longest run. At 134 minutes of user time, a 2-core machine would need a little over an
-hour.
+The spec check of `signoff/tafxc.toml` took 23.9 minutes and its fault check 10.2 minutes. At 222 minutes of user
+time, a 2-core machine would need close to two hours, so the iip3 and band transients are the first to shorten.
 
 ## Pins
 

@@ -55,7 +55,7 @@ once, at the typical corner. The S11 of the drawn core alone (`signoff/core.toml
 Three rows are not met and stand on `signoff/pending`: the single-receiver NF, the logic bench (41 failures, all at
 the slow_hot delays of the clock block) and the model's agreement at slow_hot, where the transistors' gain fell by
 0.9 dB with the redesigned clock block while the model's did not. That run ended SIGNOFF FAIL, because the two
-planted faults on those rows could not be shown.
+planted faults on those rows could not be shown. The green CI run of commit aa4647a gave the same figures to the last digit, and ended SIGNOFF OPEN.
 
 ## Curves
 
