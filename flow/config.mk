@@ -4,7 +4,7 @@ export DESIGN_NICKNAME = tafxc_sync
 export PLATFORM = ihp-sg13g2
 
 # map to the flip-flop that tafxc_clk places, whose Q_N drives the output
-export DONT_USE_CELLS = sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
+export DONT_USE_CELLS += sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
 
 export VERILOG_FILES = $(TAFXC_ROOT)/rtl/tafxc_sync.sv
 export SDC_FILE = $(TAFXC_ROOT)/flow/tafxc_sync.sdc

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tafxc.noise import EstimateError, with_includes
+from tafxc.noise import EstimateError, ngspice, with_includes
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -58,13 +58,11 @@ def run_deck(deck, corner, folder):
         sys.exit(f"corner_deck: {error}")
     text = [body[0] + f" ({corner})", ".include header.spice", ".include cells.spice", *body[1:]]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
-    print(f"corner_deck: ngspice on {deck.name} at {corner} in {folder}", flush=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error\b|simulation interrupted|no such vector", text, re.I):
-        sys.exit(f"corner_deck: ngspice failed on {deck.name} at {corner}, see {folder / 'run.log'}")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    try:
+        text = ngspice(folder, folder / "run.sp", "run", "corner_deck")
+    except EstimateError as error:
+        sys.exit(f"corner_deck: {deck.name} at {corner}: {error}")
 
     # refuse a small-signal sweep whose P0 phase was not held
     held = re.findall(r"(?m)^held\s*=\s*(\S+)", text)
