@@ -3,6 +3,7 @@
 .include ../spice/tafxc_core.spice
 .include ../spice/tafxc_top.spice
 .include adc.cir
+.include operating_point.cir
 
 * supply, bias and mode
 vdd vdd 0 {vdd}
@@ -26,12 +27,12 @@ xadc1i o1ip o1in 0 tafxc_adc
 xadc1q o1qp o1qn 0 tafxc_adc
 xadc2i o2ip o2in 0 tafxc_adc
 xadc2q o2qp o2qn 0 tafxc_adc
+.save v(vdd) v(xdut.p0_1) v(xdut.p90_1) v(xdut.p180_1) v(xdut.p270_1) v(xdut.p0_2) v(xdut.p90_2) v(xdut.p180_2) v(xdut.p270_2)
 
 .control
 set num_threads=1
-op
 
-* check the held phase
+* check the held phase at the operating point
 let supply = v(vdd)
 let g0_1 = v(xdut.p0_1)
 let g90_1 = v(xdut.p90_1)
@@ -62,10 +63,10 @@ ac lin 91 100e6 1e9
 let s11 = 2 * v(rfblk) - 1
 let s11_mag_db = db(s11)
 meas ac s11_worst max s11_mag_db from=100e6 to=1e9
-if $held_flag
+if $held_flag and $op_ok
   echo "s11_db = $&s11_worst"
 else
-  echo "no s11 figure: P0 is not held on alone in both receivers"
+  echo "no s11 figure: P0 is not held on alone in both receivers, or the operating point check failed"
 end
 .endc
 .end

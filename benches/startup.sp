@@ -3,6 +3,7 @@
 .include ../spice/tafxc_core.spice
 .include ../spice/tafxc_top.spice
 .include adc.cir
+.include operating_point.cir
 
 * supply ramp from 0 V, bias current following the supply
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -33,8 +34,7 @@ xadc2q o2qp o2qn 0 tafxc_adc
 .control
 set num_threads=1
 
-* operating point at full supply
-op
+* checked operating point at full supply
 let op_0 = v(xdut.xbias.vr)
 set op_0 = "$&op_0"
 let op_1 = v(xdut.xcore.xlnta1_rfp)
@@ -123,6 +123,10 @@ echo "receiver 2 Q output common mode: $op_8 V at the operating point, $&end_8 V
 if error_8 gt worst
   let worst = error_8
 end
-echo "error_pct = $&worst"
+if $op_ok
+  echo "error_pct = $&worst"
+else
+  echo "startup: no figure, the operating point check failed"
+end
 .endc
 .end

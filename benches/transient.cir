@@ -1,6 +1,7 @@
 * transient testbench around tafxc_top
 
 .include adc.cir
+.include operating_point.cir
 
 * supply, bias and mode
 vdd vdd 0 {vdd}
@@ -40,3 +41,28 @@ bi2c i2c 0 v = (v(o2ip) - v(o2in)) * cos(2 * pi * fif * time)
 bi2s i2s 0 v = (v(o2ip) - v(o2in)) * sin(2 * pi * fif * time)
 bq2c q2c 0 v = (v(o2qp) - v(o2qn)) * cos(2 * pi * fif * time)
 bq2s q2s 0 v = (v(o2qp) - v(o2qn)) * sin(2 * pi * fif * time)
+
+.save v(rfsrc)
+
+.control
+* hold the start of the transient to the operating point
+* A transient recomputes its own operating point, and an initial condition or a fallback can move it, so a
+* step of 2 ps reads where it starts and the benches run only from a start within 20 mV of the DC solution.
+set op_checked = $op_ok
+set op_ok = 0
+tran 1p 2p
+let start_block = 1e6 * (v(rfblk)[0] - v(rfsrc)[0]) / 50
+let start_rf1p = 1000 * (v(xdut.xcore.xlnta1_rfp)[0] - $op_rf1p)
+let start_rf1n = 1000 * (v(xdut.xcore.xlnta1_rfn)[0] - $op_rf1n)
+let start_rf2p = 1000 * (v(xdut.xcore.xlnta2_rfp)[0] - $op_rf2p)
+let start_rf2n = 1000 * (v(xdut.xcore.xlnta2_rfn)[0] - $op_rf2n)
+echo "start_block_ua = $&start_block"
+echo "start_rf1p_from_op_mv = $&start_rf1p"
+echo "start_rf1n_from_op_mv = $&start_rf1n"
+echo "start_rf2p_from_op_mv = $&start_rf2p"
+echo "start_rf2n_from_op_mv = $&start_rf2n"
+let start_near = (abs(start_rf1p) lt 20) and (abs(start_rf1n) lt 20) and (abs(start_rf2p) lt 20) and (abs(start_rf2n) lt 20)
+let start_pass = $op_checked and (abs(start_block) lt 1) and start_near
+set op_ok = "$&start_pass"
+echo "start_ok = $op_ok"
+.endc

@@ -257,3 +257,104 @@ Review of the revised plan
        about 7% chance.
      - σ ≤ 1.0% for Rf and the LO high time, ≤ 1.2% for each current.
      - gain_match row, 8 samples.
+
+Review of the built specification
+---------------------------------
+
+The landed design was run whole on a clean clone and its solver messages were read for every run. Five more faults
+were then found in the plan as revised by these cases, by hand calculation only (F1 to F5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - blocker
+     - At slow_hot the DC solution of the gain, band and iip3 decks failed in all three of ngspice's methods,
+       and ngspice took the end of a 10 µs supply ramp as the operating point without an error. That state
+       carried 0.6 mA through the DC block and held RF+ at 0.48 V, and cost 0.9 dB of gain.
+     - Nodesets on the levels that the design fixes, the ramp fallback turned off so that a failed DC solution
+       stops the bench, and a check of the DC block current, both receivers' RF+ and RF- and the CG headroom
+       at the operating point and at the start of every transient
+       (``doc/failures/benches-operating-point.md``).
+     - ``benches/operating_point.cir`` in every bench that takes an operating point;
+       ``tests/test_operating_point.py`` (a gain bench started 50 mV off prints no figure); the solver
+       messages of every run of the last whole CI.
+   * - E2
+     - major
+     - The synchroniser's kit flip-flop on CLKP takes 412 to 448 ps from clock to output at slow_cold, against
+       a 454.5 ps period at 2.2 GHz.
+     - The kit flip-flops run on a divided clock and each divider retimes the release itself.
+     - Not covered yet. Listed in ``signoff/pending`` (sync-timing, release-bench).
+   * - E3
+     - major
+     - The logic bench never ran the delays of slow_cold, where the flip-flop is slowest.
+     - The logic bench runs the measured delays of all four corners.
+     - Not covered yet. Listed in ``signoff/pending`` (logic_bench).
+   * - E4
+     - major
+     - The whole CI took 222 minutes of user time, about two hours on a 2-core machine.
+     - Faults aimed at rows judged at one corner where the row allows, and the largest transient step and
+       shortest settling that a comparison at typical and slow_hot shows to move no figure by more than
+       0.05 dB (``doc/attempts/transient-length.md``).
+     - The README keeps the minutes of every bench and the user time of the last whole run.
+   * - E5
+     - minor
+     - With PYTHON_EXE unset the Magic script stopped after writing the GDS, magic still exited 0, and the
+       build went on without the LVS netlist.
+     - ``.ci/run`` checks that PYTHON_EXE runs and imports klayout, and the layout target fails on any error
+       in Magic's log or a missing output.
+     - A clean clone built with PYTHON_EXE unset stops at the layout step with the reason.
+   * - E6
+     - minor
+     - tafxc_clk, tafxc_lo and tafxc_mixer are still grids of devices joined by labels.
+     - Each is redrawn with wires, signal from left to right, when it is next reworked.
+     - Not covered yet. Listed in ``signoff/pending`` (sheets-with-wires).
+   * - E7
+     - minor
+     - The real-number model has no ports, and the logic bench runs around separate clocking models, so two
+       models of one chip can disagree on the LO phase after reset.
+     - The receiver model takes each receiver's LO phase from the clocking model with tafxc_sync inside it.
+     - Not covered yet. Listed in ``signoff/pending`` (model-clocking).
+   * - E8
+     - major
+     - ``make`` stopped on a fresh clone after the noise bench, because the missed nf_single row made
+       ``signoff sim`` exit non-zero.
+     - ``make`` runs every bench at typical and ends with one table of figures and rows, failing only where
+       a bench could not run.
+     - ``make`` on a clean clone.
+   * - F1
+     - major
+     - A fixed CMOS delay from a CK edge cannot keep 30 ps inside the divider's clean window over the
+       corners, because the window's two ends move in opposite directions.
+     - Each tafxc_lo retimes RSTS_N with one stage of its own latch type on its own clock wire.
+     - Not covered yet. Listed in ``signoff/pending`` (release-bench).
+   * - F2
+     - major
+     - No bench could fail on the release margin, so a release 5 ps from a sensitive region passed CI.
+     - A transistor release bench with release_margin_ps and release_failures as rows at every corner.
+     - Not covered yet. Listed in ``signoff/pending`` (release-bench).
+   * - F3
+     - major
+     - The s11 and stability decks took the same failed operating point at slow_hot, and the switch-gate
+       check passed it.
+     - As E1, every bench that takes an operating point converges on its own or stops.
+     - ``benches/operating_point.cir`` in s11, startup and, through ``operating_point`` of
+       ``tafxc/noise.py``, in the noise, stability and model benches.
+   * - F4
+     - major
+     - A plain deck has no converged run to take nodesets from, and a committed file of node voltages goes
+       stale when a block is resized.
+     - Nodesets only on the levels that the design fixes (the LNTA outputs' references, RFIN, the TIA input
+       common mode), written as expressions of the supply where the level follows it.
+     - ``benches/operating_point.cir``; gain, band and iip3 at slow_hot converge.
+   * - F5
+     - minor
+     - CKS at half the LO puts a tone common to both receivers on every output.
+     - CKS runs only while RSTS_N is low.
+     - Not covered yet. Listed in ``signoff/pending`` (release-bench).

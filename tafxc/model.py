@@ -316,7 +316,7 @@ def impedance_deck(includes, sweeps_hz):
     for receiver in (1, 2):
         for side in "pn":
             lines.append(f"iz{side}{receiver} 0 c{receiver}{side} dc 0 ac 0")
-    lines += [".control", "set num_threads=1", "alter @vrf[acmag] = 0"]
+    lines += [".control", "set num_threads=1", noise.NO_FALLBACK, "alter @vrf[acmag] = 0"]
 
     def dump(tag, count, receiver):
         lines.append(f"echo @@ {tag}")
@@ -363,7 +363,7 @@ def demodulate(lines, vector, name, frequency):
 def lnta_deck(includes, bench, tones_hz, step, stop, start):
     low, high = tones_hz
     lines = ["* tafxc model: LNTA two-tone transient, P0 held", *[f".include {path}" for path in includes], bench,
-             ".options method=gear", ".save v(rf1) v(rf2)", ".control", "set num_threads=1",
+             ".options method=gear", ".save v(rf1) v(rf2)", ".control", "set num_threads=1", noise.NO_FALLBACK,
              f"tran {step:g} {stop:g} 0 {step:g}", "let first = v(rf1)", "let second = v(rf2)",
              "linearize first second", f"let gate = time gt {start + step / 2:g}", "echo @@ lnta"]
     for receiver, vector in ((1, "first"), (2, "second")):
@@ -409,7 +409,7 @@ def tia_deck(includes, current, tones_hz, step, stop, start):
     low, high = tones_hz
     bench = TIA_BENCH.format(current=current, negative=-current, low=low, high=high)
     lines = ["* tafxc model: TIA two-tone transient", *[f".include {path}" for path in includes], bench,
-             ".save v(outp) v(outn) i(vap) i(van)", ".control", "set num_threads=1",
+             ".save v(outp) v(outn) i(vap) i(van)", ".control", "set num_threads=1", noise.NO_FALLBACK,
              f"ac lin 1 {IF_HZ:g} {IF_HZ:g}", "let zt = mag((v(outp) - v(outn)) / (i(vap) - i(van)))", "echo @@ ac",
              "print zt", "destroy all",
              f"tran {step:g} {stop:g} 0 {step:g}", "let out = v(outp) - v(outn)", "let pin = i(vap) - i(van)",

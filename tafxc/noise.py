@@ -26,6 +26,10 @@ GATE_TOLERANCE = 0.05
 MIX = 10.0
 INJECT = {1: ("vs1p", "vs1n"), 2: ("vs2p", "vs2n")}
 CONTRIBUTORS = 10
+CHECK = Path(__file__).resolve().parent.parent / "benches" / "operating_point.cir"
+
+# ngspice falls back to the end of a 10 us ramp where gmin and source stepping fail; a zero step turns that off
+NO_FALLBACK = "optran 1 1 1 0 10u 0"
 
 # noisy kit devices and the name of the element inside each
 KIT_NOISY = {
@@ -396,7 +400,7 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
             f"bmix{receiver}r m{receiver}r 0 v = v(bb{receiver}) + {MIX:g} * v(d{receiver})",
             f"bmix{receiver}i m{receiver}i 0 v = v(bb{receiver}) + {MIX:g} * i(vturn{receiver})",
         ]
-    lines += [".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii"]
+    lines += [".control", "set num_threads=1", NO_FALLBACK, "set numdgt=12", "set filetype=ascii"]
     rf_sweeps, _ = sweeps(lo_hz, harmonics)
     points, first, last, place = transfer_frequencies(lo_hz)
 
@@ -469,6 +473,8 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# a figure of the operating point check
+CHECKED = re.compile(rf"^(op_\w+) = ({NUMBER})\s*$", re.M)
 
 
 @dataclass
@@ -748,8 +754,9 @@ def nodesets(text):
     return "\n".join(found) + "\n"
 
 
-def operating_point(folder, includes, bench="noise", elements=()):
-    """Find the operating point of the included netlist in a run of its own and write it as nodesets; return that file.
+def operating_point(folder, includes, bench="noise", elements=(), check=CHECK):
+    """Find and check the operating point of the included netlist in a run of its own, and write it as nodesets; return
+    that file.
 
     ngspice works out the operating point again for every analysis of a session; started from these node voltages it
     takes a few Newton steps rather than gmin stepping."""
@@ -758,8 +765,14 @@ def operating_point(folder, includes, bench="noise", elements=()):
         old.unlink(missing_ok=True)
     deck = folder / "op.sp"
     deck.write_text("\n".join([f"* tafxc {bench}: operating point", *[f".include {path}" for path in includes],
-                               *elements, ".control", "set num_threads=1", "op", "wrnodev op.ic", ".endc", ".end", ""]))
-    ngspice(folder, deck, "op", bench)
+                               f".include {check}", *elements, ".control", "if $op_ok", "wrnodev op.ic", "end", ".endc",
+                               ".end", ""]))
+    text = ngspice(folder, deck, "op", bench)
+    checked = dict(CHECKED.findall(text))
+    for name, value in checked.items():
+        print(f"{name} = {value}")
+    if checked.get("op_ok") != "1":
+        raise EstimateError(f"the operating point check failed or did not run; see {folder / 'op.log'}")
     if not (folder / "op.ic").is_file():
         raise EstimateError(f"ngspice wrote no operating point to {folder / 'op.ic'}")
     start = folder / "nodeset.spice"
@@ -767,12 +780,12 @@ def operating_point(folder, includes, bench="noise", elements=()):
     return start
 
 
-def simulate(folder, includes, devices, gates=(), modes=(("matched", None),), lo_hz=LO_HZ):
+def simulate(folder, includes, devices, gates=(), modes=(("matched", None),), lo_hz=LO_HZ, check=CHECK):
     """Run the estimate's ngspice session from the operating point and read back what it gave."""
     folder = Path(folder)
     for old in folder.glob("*.raw"):
         old.unlink()
-    start = operating_point(folder, includes)
+    start = operating_point(folder, includes, check=check)
     deck = folder / "noise.sp"
     deck.write_text(deck_text([*includes, start], devices, lo_hz=lo_hz, gates=gates, modes=modes))
     text = ngspice(folder, deck, "noise")

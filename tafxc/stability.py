@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tafxc.noise import EstimateError, check_gates, model_of, operating_point, subcircuit_blocks, with_includes
+from tafxc.noise import NO_FALLBACK, EstimateError, check_gates, model_of, operating_point, subcircuit_blocks, with_includes
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWEEP = "ac dec 20 10 20e9"
@@ -239,7 +239,7 @@ def break_elements(points):
 
 def deck_text(includes, points, gates):
     lines = ["* tafxc loop stability", *[f".include {path}" for path in includes], *break_elements(points)]
-    lines += [".control", "set num_threads=1", "set numdgt=12", "op", "echo @@ gates"]
+    lines += [".control", "set num_threads=1", NO_FALLBACK, "set numdgt=12", "op", "echo @@ gates"]
     lines += [f"print v({gate})" for gate in gates]
     lines.append("destroy all")
     for number, (name, sides) in enumerate(points):

@@ -12,6 +12,7 @@ from tafxc.noise import Device, EstimateError, Point, Spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+CHECK = CASES / "matched_load_check.cir"
 BOLTZMANN = 1.380649e-23
 
 
@@ -482,7 +483,7 @@ def test_matched_load_at_other_lo_frequencies(tmp_path):
     case = CASES / "matched_load.cir"
     text = case.read_text()
     devices = noise.devices_of(noise.top_elements(text), noise.read_subcircuits([text]))
-    results = noise.simulate(tmp_path, [CASES / "header_85c.spice", case], devices, lo_hz=(200e6, 700e6))
+    results = noise.simulate(tmp_path, [CASES / "header_85c.spice", case], devices, lo_hz=(200e6, 700e6), check=CHECK)
     assert sorted(noise.gains_of(results["matched"])) == [200e6, 700e6]
     figures = noise.figures_of(results, devices, 85)
     assert len(figures["nf_single_db"]) == 2
@@ -499,7 +500,7 @@ def test_matched_load_through_ngspice(tmp_path, temp_c, header):
     text = case.read_text()
     devices = noise.devices_of(noise.top_elements(text), noise.read_subcircuits([text]))
     assert set(devices) == {"rsrc", "r.xstage.rload", "rbb"}
-    results = noise.simulate(tmp_path, [CASES / header, case], devices)
+    results = noise.simulate(tmp_path, [CASES / header, case], devices, check=CHECK)
     zt = results["matched"].transimpedance
     assert [abs(value) for value in zt] == pytest.approx([1000.0, 1000.0], rel=1e-6)
     gains = noise.gains_of(results["matched"])
@@ -510,6 +511,26 @@ def test_matched_load_through_ngspice(tmp_path, temp_c, header):
     expected = 10 * math.log10((1 + (temp_c + 273.15) / noise.T0) * math.pi ** 2 / 8)
     for value in figures["nf_single_db"] + figures["nf_corr_db"]:
         assert value == pytest.approx(expected, abs=0.01)
+
+
+def test_failed_operating_point_check_stops_the_estimate(tmp_path):
+    print("an operating point that fails its check gives no noise session")
+    case = CASES / "matched_load.cir"
+    check = tmp_path / "offset_check.cir"
+    check.write_text(CHECK.read_text().replace("abs(level) lt 1e-3", "abs(level - 0.05) lt 1e-3"))
+    with pytest.raises(EstimateError, match="operating point check failed"):
+        noise.operating_point(tmp_path, [CASES / "header_85c.spice", case], check=check)
+    assert not (tmp_path / "nodeset.spice").exists()
+
+
+def test_operating_point_check_figures_are_printed(tmp_path, capsys):
+    print("the check's figures reach the bench's output")
+    case = CASES / "matched_load.cir"
+    start = noise.operating_point(tmp_path, [CASES / "header_85c.spice", case], check=CHECK)
+    assert start.is_file()
+    printed = capsys.readouterr().out
+    assert "op_ok = 1" in printed
+    assert "op_in_v = 0" in printed
 
 
 def test_flat_extracted_core_is_split_by_gate():
