@@ -29,17 +29,28 @@ build:
 	mkdir -p build
 
 # draw the core, then its picture
-layout: build/layout/tafxc_core.gds
+LAYOUT := build/layout/tafxc_core.gds build/layout/tafxc_core.lvs.spice
+MAGIC_LOG := build/tafxc_core.magic.log
 
-build/layout/tafxc_core.gds: layout/tafxc_core.tcl spice/tafxc_core.spice build/tafxc_lnta.spice build/tafxc_mixer.spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tafxc_core.tcl < /dev/null > build/tafxc_core.magic.log 2>&1 \
-	  || { tail -20 build/tafxc_core.magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/tafxc_core.magic.log; echo "magic wrote no GDS"; exit 1; }
+layout: $(LAYOUT)
+
+# Judge the run by Magic's log and outputs, and delete them on any error. Magic exits 0 when the script
+# stops at a Tcl error, and by then it has written the GDS without its EXTBlock fix.
+$(LAYOUT) &: layout/tafxc_core.tcl spice/tafxc_core.spice build/tafxc_lnta.spice build/tafxc_mixer.spice
+	@rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tafxc_core.tcl < /dev/null > $(MAGIC_LOG) 2>&1 \
+	  || { tail -20 $(MAGIC_LOG); rm -f $(LAYOUT); echo "magic exited with an error"; exit 1; }
+	@if grep -n -E 'Error|error:' $(MAGIC_LOG); then \
+	  rm -f $(LAYOUT); echo "magic stopped at the error above (log in $(MAGIC_LOG))"; exit 1; \
+	fi
+	@for file in $(LAYOUT); do \
+	  test -s $$file || { tail -20 $(MAGIC_LOG); rm -f $(LAYOUT); echo "magic wrote no $$file"; exit 1; }; \
+	done
 
 # extract the drawn core, then merge its fingers and ground its smallest couplings for simulation
 extracted: build/extracted/tafxc_core.reduced.spice
 
-build/extracted/tafxc_core.reduced.spice: build/layout/tafxc_core.gds tafxc/extraction.py
+build/extracted/tafxc_core.reduced.spice: $(LAYOUT) tafxc/extraction.py
 	signoff extract signoff/core.toml tafxc_core
 	$(PYTHON) -m tafxc.extraction build/extracted/tafxc_core.spice $@ --schematic build/layout/tafxc_core.lvs.spice
 
