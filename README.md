@@ -76,7 +76,8 @@ and the TIA's Rf and input pair at 0.35 and 0.30 each.
 
 You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI, xschem, Magic, netgen, KLayout,
 Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with pytest and NumPy
-(and Matplotlib for the datasheet's plots), and `signoff`, the sign-off command that the project is judged by. Only a `signoff run` whose
+(and Matplotlib for the datasheet's plots), and `signoff`, the sign-off command that the project is judged by. The
+layout script calls the Python in `$PYTHON_EXE`, which must be able to import `klayout.db`. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in
 `signoff/pending`.
 
