@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tafxc_lnta tafxc_mixer tafxc_tia tafxc_lo tafxc_clk tafxc_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := noise s11 gain iip3 band stability startup
+BENCHES := noise s11 gain iip3 band stability startup model logic flow
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -57,14 +57,40 @@ build/extracted/tafxc_core.reduced.spice: $(LAYOUT) tafxc/extraction.py
 doc/tafxc_core.png: build/layout/tafxc_core.gds layout/tafxc_core_png.py
 	klayout -zz -r layout/tafxc_core_png.py
 
-# typical-corner results of every bench
-results: $(BENCHES:%=build/results/%.log)
+# typical-corner results of every bench, in one signoff call
+CORES ?= $(shell nproc)
+RESULTS := build/results
+BENCH_SOURCES := $(wildcard benches/*.sp benches/*.cir benches/logic/* spice/*.spice tafxc/*.py model/*.sv rtl/*.sv flow/*) \
+  signoff/tafxc.toml signoff/tafxc.limits.toml
 
-build/results/%.log: $(NETLISTS) build/extracted/tafxc_core.reduced.spice
-	@mkdir -p build/results
-	@echo "== $* at typical"
-	signoff sim signoff/tafxc.toml $* --corner typical 2>&1 | tee $@.part
-	@mv $@.part $@
+results: $(RESULTS)/table.md
+
+# Fail only where signoff stopped before its table or marks a row "not measured", which is how it shows
+# a bench that could not run. A missed row also makes signoff sim exit 1, and signoff run judges those.
+$(RESULTS)/table.md: $(NETLISTS) $(LAYOUT) build/extracted/tafxc_core.reduced.spice $(BENCH_SOURCES)
+	@rm -rf $(RESULTS) && mkdir -p $(RESULTS)
+	@echo "== $(BENCHES) at typical on $(CORES) cores, runs in $(RESULTS)/signoff/spec"
+	signoff sim signoff/tafxc.toml $(BENCHES) --corner typical -j $(CORES) --out $(RESULTS)/signoff 2>&1 \
+	  | tee $(RESULTS)/signoff.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  [ $$status -le 1 ] && [ -s $(RESULTS)/signoff/spec/table.md ] \
+	    || { echo "signoff sim stopped with exit $$status before writing its table"; exit 1; }
+
+	@# copy each bench's logs
+	@for bench in $(BENCHES); do \
+	  logs=$$(ls $(RESULTS)/signoff/spec/$$bench/*/run.log $(RESULTS)/signoff/spec/$$bench/*/command.log 2>/dev/null); \
+	  [ -n "$$logs" ] || { echo "no log of bench $$bench"; exit 1; }; \
+	  tail -n +1 $$logs > $(RESULTS)/$$bench.log; \
+	done
+	@cp $(RESULTS)/signoff/spec/values.csv $(RESULTS)/values.csv
+
+	@# print the table, then fail on rows that no bench measured
+	@echo "== rows at typical ($@)"
+	@cat $(RESULTS)/signoff/spec/table.md
+	@if grep -F '| not measured' $(RESULTS)/signoff/spec/table.md > /dev/null; then \
+	  echo "a bench could not run, so its rows above are not measured (see $(RESULTS)/signoff.log)"; exit 1; \
+	fi
+	@cp $(RESULTS)/signoff/spec/table.md $@
 
 # block testbenches at the typical corner, with the kit's own start-up file
 blocks: $(BLOCK_BENCHES:benches/blocks/%.sp=build/blocks/%.log)
