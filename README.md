@@ -83,11 +83,17 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failur
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists every xschem cell, draws and extracts the core, and runs every bench at the typical corner through `signoff sim`, with logs in `build/results/` |
+| `make` | Netlists every xschem cell, draws and extracts the core, runs every bench at the typical corner in one `signoff sim` call, and prints signoff's table of the rows |
 | `make test` | Runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make blocks` | Runs the block testbenches of `benches/blocks/` at the typical corner, with logs in `build/blocks/` |
 | `make doc/tafxc_core.png` | Redraws the picture of the core |
 | `make -j8 datasheet` | Runs the datasheet's sweeps and long transients, outside CI, into `build/datasheet/`, and redraws the plots of `doc/plots/` |
+
+`make` shares every core among the bench runs (`make CORES=2` runs two at a time), and the gain bench also runs its eight
+mismatch samples. It keeps signoff's table in `build/results/table.md`, each bench's own log in
+`build/results/BENCH.log` and the run folders under `build/results/signoff/spec/`. A missed row does not stop it,
+because `signoff run` judges the rows. It fails only when signoff stops before its table or a row reads "not
+measured", which means that its bench could not run.
 
 `.ci/run` installs what it needs, builds everything from source and calls `make test`. The datasheet is `doc/datasheet.md`.
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
