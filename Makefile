@@ -76,17 +76,17 @@ $(RESULTS)/table.md: $(NETLISTS) $(LAYOUT) build/extracted/tafxc_core.reduced.sp
 	  [ $$status -le 1 ] && [ -s $(RESULTS)/signoff/spec/table.md ] \
 	    || { echo "signoff sim stopped with exit $$status before writing its table"; exit 1; }
 
-	@# copy each bench's logs
+	@# print the table, then copy each bench's logs
+	@echo "== rows at typical"
+	@cat $(RESULTS)/signoff/spec/table.md
+	@cp $(RESULTS)/signoff/spec/values.csv $(RESULTS)/values.csv
 	@for bench in $(BENCHES); do \
 	  logs=$$(ls $(RESULTS)/signoff/spec/$$bench/*/run.log $(RESULTS)/signoff/spec/$$bench/*/command.log 2>/dev/null); \
 	  [ -n "$$logs" ] || { echo "no log of bench $$bench"; exit 1; }; \
 	  tail -n +1 $$logs > $(RESULTS)/$$bench.log; \
 	done
-	@cp $(RESULTS)/signoff/spec/values.csv $(RESULTS)/values.csv
 
-	@# print the table, then fail on rows that no bench measured
-	@echo "== rows at typical ($@)"
-	@cat $(RESULTS)/signoff/spec/table.md
+	@# fail on rows that no bench measured
 	@if grep -F '| not measured' $(RESULTS)/signoff/spec/table.md > /dev/null; then \
 	  echo "a bench could not run, so its rows above are not measured (see $(RESULTS)/signoff.log)"; exit 1; \
 	fi
