@@ -69,7 +69,7 @@ results: $(RESULTS)/table.md
 # a bench that could not run. A missed row also makes signoff sim exit 1, and signoff run judges those.
 $(RESULTS)/table.md: $(NETLISTS) $(LAYOUT) build/extracted/tafxc_core.reduced.spice $(BENCH_SOURCES)
 	@rm -rf $(RESULTS) && mkdir -p $(RESULTS)
-	@echo "== $(BENCHES) at typical on $(CORES) cores, runs in $(RESULTS)/signoff/spec"
+	@echo "== $(BENCHES) at typical, up to $(CORES) runs at a time, in $(RESULTS)/signoff/spec"
 	signoff sim signoff/tafxc.toml $(BENCHES) --corner typical -j $(CORES) --out $(RESULTS)/signoff 2>&1 \
 	  | tee $(RESULTS)/signoff.log; \
 	  status=$${PIPESTATUS[0]}; \

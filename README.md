@@ -93,7 +93,8 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failur
 mismatch samples. It keeps signoff's table in `build/results/table.md`, each bench's own log in
 `build/results/BENCH.log` and the run folders under `build/results/signoff/spec/`. A missed row does not stop it,
 because `signoff run` judges the rows. It fails only when signoff stops before its table or a row reads "not
-measured", which means that its bench could not run.
+measured", which means that its bench could not run. The benches run again once a netlist, a deck, a bench script or
+the configuration has changed.
 
 `.ci/run` installs what it needs, builds everything from source and calls `make test`. The datasheet is `doc/datasheet.md`.
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
