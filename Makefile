@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tafxc_lnta tafxc_mixer tafxc_tia tafxc_lo tafxc_clk tafxc_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := noise s11 gain iip3 band stability startup
+BENCHES := noise s11 gain iip3 band stability startup model logic flow
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -29,31 +29,68 @@ build:
 	mkdir -p build
 
 # draw the core, then its picture
-layout: build/layout/tafxc_core.gds
+LAYOUT := build/layout/tafxc_core.gds build/layout/tafxc_core.lvs.spice
+MAGIC_LOG := build/tafxc_core.magic.log
 
-build/layout/tafxc_core.gds: layout/tafxc_core.tcl spice/tafxc_core.spice build/tafxc_lnta.spice build/tafxc_mixer.spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tafxc_core.tcl < /dev/null > build/tafxc_core.magic.log 2>&1 \
-	  || { tail -20 build/tafxc_core.magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/tafxc_core.magic.log; echo "magic wrote no GDS"; exit 1; }
+layout: $(LAYOUT)
+
+# Judge the run by Magic's log and outputs, and delete them on any error. Magic exits 0 when the script
+# stops at a Tcl error, and by then it has written the GDS without its EXTBlock fix.
+$(LAYOUT) &: layout/tafxc_core.tcl spice/tafxc_core.spice build/tafxc_lnta.spice build/tafxc_mixer.spice
+	@rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tafxc_core.tcl < /dev/null > $(MAGIC_LOG) 2>&1 \
+	  || { tail -20 $(MAGIC_LOG); rm -f $(LAYOUT); echo "magic exited with an error"; exit 1; }
+	@if grep -n -E 'Error|error:' $(MAGIC_LOG); then \
+	  rm -f $(LAYOUT); echo "magic stopped at the error above (log in $(MAGIC_LOG))"; exit 1; \
+	fi
+	@for file in $(LAYOUT); do \
+	  test -s $$file || { tail -20 $(MAGIC_LOG); rm -f $(LAYOUT); echo "magic wrote no $$file"; exit 1; }; \
+	done
 
 # extract the drawn core, then merge its fingers and ground its smallest couplings for simulation
 extracted: build/extracted/tafxc_core.reduced.spice
 
-build/extracted/tafxc_core.reduced.spice: build/layout/tafxc_core.gds tafxc/extraction.py
+build/extracted/tafxc_core.reduced.spice: $(LAYOUT) tafxc/extraction.py
 	signoff extract signoff/core.toml tafxc_core
 	$(PYTHON) -m tafxc.extraction build/extracted/tafxc_core.spice $@ --schematic build/layout/tafxc_core.lvs.spice
 
 doc/tafxc_core.png: build/layout/tafxc_core.gds layout/tafxc_core_png.py
 	klayout -zz -r layout/tafxc_core_png.py
 
-# typical-corner results of every bench
-results: $(BENCHES:%=build/results/%.log)
+# typical-corner results of every bench, in one signoff call
+CORES ?= $(shell nproc)
+RESULTS := build/results
+BENCH_SOURCES := $(wildcard benches/*.sp benches/*.cir benches/logic/* spice/*.spice tafxc/*.py model/*.sv rtl/*.sv flow/*) \
+  signoff/tafxc.toml signoff/tafxc.limits.toml
 
-build/results/%.log: $(NETLISTS) build/extracted/tafxc_core.reduced.spice
-	@mkdir -p build/results
-	@echo "== $* at typical"
-	signoff sim signoff/tafxc.toml $* --corner typical 2>&1 | tee $@.part
-	@mv $@.part $@
+results: $(RESULTS)/table.md
+
+# Fail only where signoff stopped before its table or marks a row "not measured", which is how it shows
+# a bench that could not run. A missed row also makes signoff sim exit 1, and signoff run judges those.
+$(RESULTS)/table.md: $(NETLISTS) $(LAYOUT) build/extracted/tafxc_core.reduced.spice $(BENCH_SOURCES)
+	@rm -rf $(RESULTS) && mkdir -p $(RESULTS)
+	@echo "== $(BENCHES) at typical, up to $(CORES) runs at a time, in $(RESULTS)/signoff/spec"
+	signoff sim signoff/tafxc.toml $(BENCHES) --corner typical -j $(CORES) --out $(RESULTS)/signoff 2>&1 \
+	  | tee $(RESULTS)/signoff.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  [ $$status -le 1 ] && [ -s $(RESULTS)/signoff/spec/table.md ] \
+	    || { echo "signoff sim stopped with exit $$status before writing its table"; exit 1; }
+
+	@# print the table, then copy each bench's logs
+	@echo "== rows at typical"
+	@cat $(RESULTS)/signoff/spec/table.md
+	@cp $(RESULTS)/signoff/spec/values.csv $(RESULTS)/values.csv
+	@for bench in $(BENCHES); do \
+	  logs=$$(ls $(RESULTS)/signoff/spec/$$bench/*/run.log $(RESULTS)/signoff/spec/$$bench/*/command.log 2>/dev/null); \
+	  [ -n "$$logs" ] || { echo "no log of bench $$bench"; exit 1; }; \
+	  tail -n +1 $$logs > $(RESULTS)/$$bench.log; \
+	done
+
+	@# fail on rows that no bench measured
+	@if grep -F '| not measured' $(RESULTS)/signoff/spec/table.md > /dev/null; then \
+	  echo "a bench could not run, so its rows above are not measured (see $(RESULTS)/signoff.log)"; exit 1; \
+	fi
+	@cp $(RESULTS)/signoff/spec/table.md $@
 
 # block testbenches at the typical corner, with the kit's own start-up file
 blocks: $(BLOCK_BENCHES:benches/blocks/%.sp=build/blocks/%.log)
