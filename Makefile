@@ -79,6 +79,8 @@ $(RESULTS)/table.md: $(NETLISTS) $(LAYOUT) build/extracted/tafxc_core.reduced.sp
 	@# print the table, then copy each bench's logs
 	@echo "== rows at typical"
 	@cat $(RESULTS)/signoff/spec/table.md
+	@echo "== open rows and parts, with those out of reach (signoff/pending)"
+	@grep -v -e '^#' -e '^$$' signoff/pending
 	@cp $(RESULTS)/signoff/spec/values.csv $(RESULTS)/values.csv
 	@for bench in $(BENCHES); do \
 	  logs=$$(ls $(RESULTS)/signoff/spec/$$bench/*/run.log $(RESULTS)/signoff/spec/$$bench/*/command.log 2>/dev/null); \

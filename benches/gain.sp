@@ -13,18 +13,18 @@ set num_threads=1
 
 * run only from a checked operating point
 if $op_ok
-  tran 10p 140n 0 10p
+  tran 20p 130n 0 20p
 
   * demodulate the last IF period
   let window = 100e-9
-  meas tran i1_c integ v(i1c) from=40n to=140n
-  meas tran i1_s integ v(i1s) from=40n to=140n
-  meas tran q1_c integ v(q1c) from=40n to=140n
-  meas tran q1_s integ v(q1s) from=40n to=140n
-  meas tran i2_c integ v(i2c) from=40n to=140n
-  meas tran i2_s integ v(i2s) from=40n to=140n
-  meas tran q2_c integ v(q2c) from=40n to=140n
-  meas tran q2_s integ v(q2s) from=40n to=140n
+  meas tran i1_c integ v(i1c) from=30n to=130n
+  meas tran i1_s integ v(i1s) from=30n to=130n
+  meas tran q1_c integ v(q1c) from=30n to=130n
+  meas tran q1_s integ v(q1s) from=30n to=130n
+  meas tran i2_c integ v(i2c) from=30n to=130n
+  meas tran i2_s integ v(i2s) from=30n to=130n
+  meas tran q2_c integ v(q2c) from=30n to=130n
+  meas tran q2_s integ v(q2s) from=30n to=130n
   let available = 6.3246e-3 / 2
   let i1 = (2 / window) * (i1_c - j(i1_s))
   let q1 = (2 / window) * (q1_c - j(q1_s))

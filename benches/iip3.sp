@@ -30,13 +30,13 @@ if $op_ok
   * one tone at +10 MHz for the gain there
   alter @vtone1[sin] = [ 0 6.3246e-3 510e6 ]
   alter @vtone2[sin] = [ 0 0 530e6 ]
-  tran 10p 140n 0 10p
+  tran 20p 130n 0 20p
   let window = 100e-9
   let available = 6.3246e-3 / 2
-  meas tran one1_c integ v(i1c) from=40n to=140n
-  meas tran one1_s integ v(i1s) from=40n to=140n
-  meas tran one2_c integ v(i2c) from=40n to=140n
-  meas tran one2_s integ v(i2s) from=40n to=140n
+  meas tran one1_c integ v(i1c) from=30n to=130n
+  meas tran one1_s integ v(i1s) from=30n to=130n
+  meas tran one2_c integ v(i2c) from=30n to=130n
+  meas tran one2_s integ v(i2s) from=30n to=130n
   let gain1 = mag((2 / window) * (one1_c - j(one1_s))) / available
   let gain2 = mag((2 / window) * (one2_c - j(one2_s))) / available
 

@@ -47,10 +47,12 @@ bq2s q2s 0 v = (v(o2qp) - v(o2qn)) * sin(2 * pi * fif * time)
 .control
 * hold the start of the transient to the operating point
 * A transient recomputes its own operating point, and an initial condition or a fallback can move it, so a
-* step of 2 ps reads where it starts and the benches run only from a start within 20 mV of the DC solution.
+* run of 2 ns reads where it starts and the benches run only from a start within 20 mV of the DC solution.
+* ngspice sizes its first step from the run's length, and runs of 20 ps or less stopped with a step too small at
+* the first clock edge, where the benches' own runs, which start with the same 0.5 ps step as this one, did not.
 set op_checked = $op_ok
 set op_ok = 0
-tran 1p 2p
+tran 5p 2n 0 5p
 let start_block = 1e6 * (v(rfblk)[0] - v(rfsrc)[0]) / 50
 let start_rf1p = 1000 * (v(xdut.xcore.xlnta1_rfp)[0] - $op_rf1p)
 let start_rf1n = 1000 * (v(xdut.xcore.xlnta1_rfn)[0] - $op_rf1n)

@@ -255,8 +255,20 @@ latency and every capturing element's window. The reset test counts every output
 | logic | command, `benches/logic/run.sh`, Icarus, no corners | failures, reset_unknowns |
 | flow | command, `bash flow/run.sh`, the stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, route_violations |
 
+Every bench that takes an operating point includes `benches/operating_point.cir`. It places nodesets on the levels
+that the design fixes (each LNTA output at its reference, RFIN at 0.40 V, the TIA inputs at 0.35 V), turns off
+ngspice's fallback to the end of a supply ramp, so that a DC solution that fails in gmin and source stepping stops
+the bench, and prints the DC block's current, RF+ and RF− of both receivers and each CG drain's height above RFIN.
+No figure is printed unless the current is under 1 µA and both CG drains are at least 0.12 V above RFIN. Each
+transient bench also reads its own start in a run of 2 ns and gives no figure unless every LNTA output starts within
+20 mV of the DC solution, so an initial condition or a fallback that moves the start cannot pass
+(`tests/test_operating_point.py` starts the gain bench 50 mV off). The noise, stability and model benches take the
+same check through `operating_point` in `tafxc/noise.py`. Note that the check holds each output to its level in the
+DC solution and not to its error amplifier's reference, because the converged outputs sit up to 68 mV from their
+references (`signoff/pending`, lnta-output-reference).
+
 The transients hold RST_N low through the operating point and release it at 10 ns. The gain bench and the one-tone
-part of the iip3 bench run 140 ns with a 10 ps step and measure from 40 ns, the band bench runs 190 ns with a 5 ps
+part of the iip3 bench run 130 ns with a 20 ps step and measure from 30 ns, the band bench runs 190 ns with a 5 ps
 step and measures from 90 ns, and the two-tone part of the iip3 bench runs 250 ns with a 5 ps step and measures from
 150 ns, each over one IF period (`doc/attempts/transient-length.md`). The band bench prints irr_db only where the
 wanted tone is within 6 dB of 28 dB, P0 pulses once per LO period and the two receivers' I outputs are in phase.
