@@ -302,14 +302,17 @@ were then found in the plan as revised by these cases, by hand calculation only 
      - Faults aimed at rows judged at one corner where the row allows, and the largest transient step and
        shortest settling that a comparison at typical and slow_hot shows to move no figure by more than
        0.05 dB (``doc/attempts/transient-length.md``).
-     - The README keeps the minutes of every bench and the user time of the last whole run.
+     - The README keeps the minutes of every bench and the user time of the last whole run. Not met yet: the
+       run of commit ce7ad7c took 428 minutes of user time, listed in ``signoff/pending`` (ci-user-time).
    * - E5
      - minor
      - With PYTHON_EXE unset the Magic script stopped after writing the GDS, magic still exited 0, and the
        build went on without the LVS netlist.
      - ``.ci/run`` checks that PYTHON_EXE runs and imports klayout, and the layout target fails on any error
        in Magic's log or a missing output.
-     - A clean clone built with PYTHON_EXE unset stops at the layout step with the reason.
+     - A clean clone built with PYTHON_EXE unset (``make netlists layout``) stopped at the layout step with
+       ``can't read "env(PYTHON_EXE)": no such variable`` from Magic's log and make's exit code 2, leaving no GDS
+       and no LVS netlist. The same clone with PYTHON_EXE set built both.
    * - E6
      - minor
      - tafxc_clk, tafxc_lo and tafxc_mixer are still grids of devices joined by labels.

@@ -2,6 +2,7 @@
 
 .include ../../spice/tafxc_top.spice
 .include ../adc.cir
+.include ../operating_point.cir
 
 * supply, bias and mode
 vdd vdd 0 {vdd}
@@ -25,12 +26,12 @@ xadc1i o1ip o1in 0 tafxc_adc
 xadc1q o1qp o1qn 0 tafxc_adc
 xadc2i o2ip o2in 0 tafxc_adc
 xadc2q o2qp o2qn 0 tafxc_adc
+.save v(vdd) v(xdut.p0_1) v(xdut.p90_1) v(xdut.p180_1) v(xdut.p270_1) v(xdut.p0_2) v(xdut.p90_2) v(xdut.p180_2) v(xdut.p270_2)
 
 .control
 set num_threads=1
-op
 
-* check the held phase
+* check the held phase at the operating point
 let supply = v(vdd)
 let on = (abs(v(xdut.p0_1) - supply) lt 0.05) and (abs(v(xdut.p0_2) - supply) lt 0.05)
 let off_1 = (v(xdut.p90_1) lt 0.05) and (v(xdut.p180_1) lt 0.05) and (v(xdut.p270_1) lt 0.05)

@@ -64,6 +64,11 @@ def run_deck(deck, corner, folder):
     except EstimateError as error:
         sys.exit(f"corner_deck: {deck.name} at {corner}: {error}")
 
+    # refuse a run whose operating point or transient start failed its check
+    checks = re.findall(r"(?m)^(op_ok|start_ok)\s*=\s*(\S+)", text)
+    if not checks or any(value != "1" for _, value in checks):
+        sys.exit(f"corner_deck: {deck.name} at {corner} printed {checks or 'no operating point check'}")
+
     # refuse a small-signal sweep whose P0 phase was not held
     held = re.findall(r"(?m)^held\s*=\s*(\S+)", text)
     if "held" in deck.read_text() and held != ["1"]:

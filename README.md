@@ -20,29 +20,30 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-The figures below come from the CI run of commit 3579a92 on 2026-12-22 (`.ci/run` on a clean clone, whole
-`signoff run` of both configurations). Every bench simulated the drawn core as extracted (`build/extracted/`, see
-The drawn core) with every other block as its schematic, which is why signoff labels them "schematic". The model
-rows come from the model with its parameters from those netlists, and the logic and flow rows from Icarus and the
-routed logic. `signoff run signoff/core.toml` read SIGNOFF PASS. `signoff run signoff/tafxc.toml` read SIGNOFF FAIL
-in that run, because the model row at slow_hot failed and two planted faults could not be shown, and those three
-items are now on `signoff/pending`. The later green run of commit aa4647a gave the same figures to the last digit.
+The figures below come from the CI run of commit ce7ad7c on 2026-12-23 (`.ci/run` on a clean clone with an empty
+HOME, whole `signoff run` of both configurations). Every bench simulated the drawn core as extracted
+(`build/extracted/`, see The drawn core) with every other block as its schematic, which is why signoff labels them
+"schematic". The model rows come from the model with its parameters from those netlists, and the logic and flow rows
+from Icarus and the routed logic. Every bench in that run started from a converged operating point that passed its
+check (see Benches), and no DC solution fell back to a ramp: at slow_hot the gain, band and iip3 decks and the model
+bench's gain transient converged through source stepping, and every other run through gmin stepping.
+`signoff run signoff/core.toml` read SIGNOFF PASS, and `signoff run signoff/tafxc.toml` read SIGNOFF OPEN, with only the two rows on `signoff/pending` failing and all three planted faults caught.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.75 | 1.55 | 1.70 | 1.57 | met |
-| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.01 | 6.44 | 8.08 | 6.16 | open, on `signoff/pending` |
+| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.76 | 1.55 | 1.70 | 1.57 | met |
+| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.01 | 6.44 | 8.08 | 6.16 | out of reach, on `signoff/pending` |
 | S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.34 | −10.10 | −9.15 | −10.73 | met |
-| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.93 | 26.36 | 25.01 | 29.00 | met |
-| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.16 | | | | met |
-| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.73 | −8.14 | −8.67 | −4.73 | met |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.94 | 26.35 | 25.93 | 28.98 | met |
+| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.15 | | | | met |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.74 | −8.15 | −8.59 | −4.73 | met |
 | Supply current, 1 GHz LO | ≤ 45 mA | 33.98 | | | | met |
-| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.94 | 34.54 | 32.18 | 37.93 | met |
+| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.94 | 34.54 | 31.75 | 37.93 | met |
 | Least phase margin of every loop | ≥ 45° | 59.69 | 56.92 | 61.30 | 46.16 | met |
-| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0009 | 0.0003 | met |
+| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0001 | 0.0003 | met |
 | Phase between the receivers' I outputs (own row) | ±10° | 0.00 | 0.00 | 0.00 | 0.00 | met |
 | Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.75 | 0.84 | 0.65 | met |
-| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.24 | 1.22 | 0.15 | open at slow_hot, on `signoff/pending` |
+| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.25 | 0.30 | 0.17 | met |
 | SFDR, 1 MHz RBW, 1000 averages (stretch, model) | ≥ 65 dB | 70.60 | 70.11 | 71.01 | 70.51 | met |
 | Logic bench failures (Icarus) | 0 | 41 | | | | open, on `signoff/pending` |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
@@ -50,27 +51,32 @@ items are now on `signoff/pending`. The later green run of commit aa4647a gave t
 | Route violations | 0 | 0 | | | | met |
 | S11 of the drawn core alone, Magic's whole extraction (`signoff/core.toml`) | ≤ −8 dB | −10.11 | −9.83 | −8.92 | −10.46 | met |
 
-With the clock block of commit a978ca4 the same gain deck gave 25.94 to 26.05 dB at slow_hot, so the redesigned
-release path costs 0.9 dB there, settled over windows from 40 to 240 ns. The cause is not found yet. The model, whose
-gain comes from held-phase transfers, does not see it, which is why its row fails only at slow_hot.
-
 The gain, IIP3 and image rejection columns give the worse receiver and path. Every NF figure is an estimate (see
-Noise estimate) and gives the worst of the 100 MHz, 500 MHz and 1 GHz LO.
+Noise estimate) and gives the worst of the 100 MHz, 500 MHz and 1 GHz LO. The IIP3 figures are likely pessimistic by
+several dB, because the bench's IM3 window also takes the drift of the output offset after the release
+(`doc/failures/benches-iip3-drift.md`).
+
+Before the operating point check, the gain, band and iip3 decks ran at slow_hot from a DC solution that had failed
+and fallen back to the end of a supply ramp (`doc/failures/benches-operating-point.md`). The run of commit 3579a92
+read 25.01 dB of gain, −8.67 dBm of IIP3 and 32.18 dB of image rejection there, and model_gain failed at 1.22 dB.
+From the converged state the same benches read 25.93 dB, −8.59 dBm and 31.75 dB, and model_gain 0.30 dB. Every
+other figure moved by 0.02 dB or less, which the shorter gain runs account for (`doc/attempts/transient-length.md`),
+and the start-up error at slow_hot fell from 0.0009 to 0.0001%.
 
 The noise bench also prints the conversion gain that its held-phase transfers imply at each LO. Beside the gain
 bench's transient figure at a 500 MHz LO it reads:
 
 | Corner | Gain bench, transient, 500 MHz LO | Estimate, 100 MHz LO | Estimate, 500 MHz LO | Estimate, 1 GHz LO |
 |---|---|---|---|---|
-| typical | 27.93 to 28.03 dB | 28.01 dB | 27.47 dB | 27.17 dB |
-| slow_cold | 26.36 to 26.48 dB | 26.51 dB | 26.05 dB | 25.66 dB |
-| slow_hot | 25.01 to 25.12 dB | 25.97 dB | 25.78 dB | 25.30 dB |
-| fast_cold | 29.00 to 29.09 dB | 29.09 dB | 28.34 dB | 28.09 dB |
+| typical | 27.94 to 28.01 dB | 28.01 dB | 27.47 dB | 27.17 dB |
+| slow_cold | 26.35 to 26.46 dB | 26.51 dB | 26.05 dB | 25.66 dB |
+| slow_hot | 25.93 to 26.03 dB | 25.97 dB | 25.78 dB | 25.30 dB |
+| fast_cold | 28.98 to 29.09 dB | 29.09 dB | 28.34 dB | 28.09 dB |
 
-Over the eight mismatch samples the gain difference between the receivers ranges from 0.05 to 0.16 dB. The single
-row is held back by the receivers' own TIAs and CS stages (`doc/attempts/nf_single-*.md`). At slow_hot and a 1 GHz LO
-the ten largest shares of its noise factor of 6.43 are printed in the noise bench's log, with the CS NMOS at 1.20
-and the TIA's Rf and input pair at 0.35 and 0.30 each.
+Over the eight mismatch samples the gain difference between the receivers ranges from 0.05 to 0.15 dB. The single
+row is held back by the receivers' own TIAs and CS stages (`doc/attempts/nf_single-*.md`), and the locked limits mark
+it out of reach. At slow_hot and a 1 GHz LO the ten largest shares of its noise factor of 6.43 are printed in the
+noise bench's log, with the CS NMOS at 1.20 and the TIA's Rf and input pair at 0.35 and 0.30 each.
 
 ## Getting started
 
@@ -100,26 +106,31 @@ the configuration has changed.
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
-The last whole `.ci/run` (commit aa4647a, 8 cores, clean clone, empty HOME) was green and took 38 minutes, with
-222 minutes of user time and under a minute of system time. Its last lines read SIGNOFF PASS for `signoff/core.toml`
-and SIGNOFF OPEN for `signoff/tafxc.toml`, where only the items on `signoff/pending` failed, with the figures of the
-Results table. The minutes of each bench in that run, with up to eight runs side by side:
+The last whole `.ci/run` (commit ce7ad7c, 8 cores, clean clone, empty HOME) was green and took 74.9 minutes, with
+427.8 minutes of user time and 1.8 minutes of system time, measured with `time`. Its last lines read SIGNOFF PASS for
+`signoff/core.toml` and SIGNOFF OPEN for `signoff/tafxc.toml`, where only the two rows on `signoff/pending` failed
+(nf_single, out of reach, and logic_bench), all three planted faults of `signoff/tafxc.toml` were caught, and the
+figures were those of the Results table. The minutes of each run in it, with eight to eleven ngspice runs side by
+side:
 
 | Bench | Minutes per run | Runs |
 |---|---|---|
-| iip3 | 13.8 to 15.3 | 4 |
-| band | 7.7 to 9.4 | 4 |
-| model | 4.2 to 4.7 | 4, and 4 more for the planted model fault |
-| gain | 3.2 to 4.0 | 4 corners and 8 mismatch samples, and 4 more for the planted divider fault |
-| noise | 0.6 to 1.5 | 4 |
-| startup | 0.6 to 0.8 | 4 |
-| stability | 0.4 to 0.5 | 4 |
-| s11 | 0.1 to 0.4 | 4 |
-| flow, logic | about 1 each | 1 |
-| `signoff/core.toml` whole (DRC, LVS, extraction, core_s11 at four corners, layout fault) | 4.3 | 1 |
+| iip3 | 30.8 to 34.4 | 4 |
+| band | 17.5 to 21.9 | 4, and 1 at typical for the planted divider fault (13.9) |
+| model | 8.3 to 10.4, with two ngspice runs at once | 4, and 4 more for the planted model fault (4.8 to 6.5) |
+| gain | 3.9 to 7.2 | 4 corners and 8 mismatch samples |
+| noise | 1.0 to 2.4 | 4 |
+| startup | 1.3 to 1.7 | 4 |
+| stability | 0.9 to 1.1 | 4 |
+| s11 | 0.2 to 0.4 | 4 |
+| flow, logic | 1.4 and 0.1 | 1 |
+| `signoff/core.toml` whole (DRC, LVS, extraction, core_s11 at four corners, layout fault) | about 11 | 1 |
 
-The spec check of `signoff/tafxc.toml` took 23.9 minutes and its fault check 10.2 minutes. At 222 minutes of user
-time, a 2-core machine would need close to two hours, so the iip3 and band transients are the first to shorten.
+The spec check of `signoff/tafxc.toml` took 49.4 minutes and its fault check 14.3 minutes. The user time is almost
+twice that of the run of commit aa4647a (222 minutes), and a gain run of that commit's deck took 6.2 minutes here
+against 3.2 to 4.0 minutes in that run, so this machine runs the same decks about 1.7 times slower. At 428 minutes
+of user time a 2-core machine would need well over three hours, so the CI does not yet fit two cores
+(`signoff/pending`, ci-user-time).
 
 ## Pins
 

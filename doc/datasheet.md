@@ -23,39 +23,40 @@ testbenches do.
 
 ## Specification
 
-The figures below come from the whole `signoff run` of `signoff/tafxc.toml` in the CI run of commit 3579a92 on
-2026-12-22 (`.ci/run` on a clean clone). "Schematic, extracted core" means that the drawn core was simulated as
+The figures below come from the whole `signoff run` of `signoff/tafxc.toml` in the CI run of commit ce7ad7c on
+2026-12-23 (`.ci/run` on a clean clone). "Schematic, extracted core" means that the drawn core was simulated as
 extracted and every other block as its schematic. The gain, IIP3 and image-rejection columns give the worse receiver
 and path, the noise figures the worst of the 100 MHz, 500 MHz and 1 GHz LO, and the logic and flow rows are judged
-once, at the typical corner. The S11 of the drawn core alone (`signoff/core.toml`) read −10.11, −9.83, −8.92 and
-−10.46 dB in the same run.
+once, at the typical corner. Every bench started from a converged operating point that passed its check. The S11 of
+the drawn core alone (`signoff/core.toml`) read −10.11, −9.83, −8.92 and −10.46 dB in the same run.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | From |
 |---|---|---|---|---|---|---|
-| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.75 | 1.55 | 1.70 | 1.57 | schematic, extracted core |
+| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.76 | 1.55 | 1.70 | 1.57 | schematic, extracted core |
 | Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.01 | 6.44 | 8.08 | 6.16 | schematic, extracted core |
 | S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.34 | −10.10 | −9.15 | −10.73 | extracted core |
-| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.93 | 26.36 | 25.01 | 29.00 | schematic, extracted core |
-| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.16 |  |  |  | schematic, extracted core |
-| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.73 | −8.14 | −8.67 | −4.73 | schematic, extracted core |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.94 | 26.35 | 25.93 | 28.98 | schematic, extracted core |
+| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.15 |  |  |  | schematic, extracted core |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.74 | −8.15 | −8.59 | −4.73 | schematic, extracted core |
 | Supply current, 1 GHz LO | ≤ 45 mA | 33.98 |  |  |  | schematic, extracted core |
 | Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.75 | 0.84 | 0.65 | schematic, extracted core |
 | SFDR, 1 MHz RBW, 1000 averages (stretch) | ≥ 65 dB | 70.60 | 70.11 | 71.01 | 70.51 | model |
-| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.94 | 34.54 | 32.18 | 37.93 | schematic, extracted core |
+| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.94 | 34.54 | 31.75 | 37.93 | schematic, extracted core |
 | Least phase margin of every loop | ≥ 45° | 59.69 | 56.92 | 61.30 | 46.16 | schematic, extracted core |
-| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0009 | 0.0003 | schematic, extracted core |
-| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.24 | 1.22 | 0.15 | model and schematic |
-| Phase between the receivers' I outputs (own row) | ±10° | 0.0000 | −0.0001 | −0.0001 | 0.0001 | schematic, extracted core |
+| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0001 | 0.0003 | schematic, extracted core |
+| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.25 | 0.30 | 0.17 | model and schematic |
+| Phase between the receivers' I outputs (own row) | ±10° | 0.0000 | −0.0001 | −0.0002 | 0.0001 | schematic, extracted core |
 | Logic bench failures (Icarus) | 0 | 41 |  |  |  | logic model |
 | Outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | RTL |
 | Setup slack, slow and fast, 5% derate | ≥ 0 ns | 0.08 |  |  |  | routed logic |
 | Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.09 |  |  |  | routed logic |
 | Route violations | 0 | 0 |  |  |  | routed logic |
 
-Three rows are not met and stand on `signoff/pending`: the single-receiver NF, the logic bench (41 failures, all at
-the slow_hot delays of the clock block) and the model's agreement at slow_hot, where the transistors' gain fell by
-0.9 dB with the redesigned clock block while the model's did not. That run ended SIGNOFF FAIL, because the two
-planted faults on those rows could not be shown. The green CI run of commit aa4647a gave the same figures to the last digit, and ended SIGNOFF OPEN.
+Two rows are not met and stand on `signoff/pending`. The single-receiver NF is marked out of reach in the locked
+limits after three recorded attempts. The logic bench gives 41 failures, all at the slow_hot delays of the clock
+block, whose release is still to be rebuilt on a divided clock. The IIP3 figures are likely pessimistic by several
+dB, because the bench's IM3 window also takes the drift of the output offset after the release. That run ended
+SIGNOFF OPEN, with every planted fault caught.
 
 ## Curves
 
@@ -88,7 +89,8 @@ LO + 20 and LO + 30 MHz and a 500 MHz LO, and the plot is the Hann-windowed spec
 500 ns. The circuit puts the upper sideband at negative frequencies of I + jQ, so the tones sit at −20 and −30 MHz,
 their images at +20 and +30 MHz, and the third-order products at −10 and −40 MHz. The line at 0 Hz is the output's
 DC offset. In this record the tones read −22.6 dBV and the product at −10 MHz −100.9 dBV, which gives an IIP3 of
-about −0.9 dBm. The iip3 bench measures over one 100 ns period of the IF and reads lower.
+about −0.9 dBm. The iip3 bench measures over one 100 ns period of the IF and reads lower, because its window also
+takes the drift of that DC offset (`doc/failures/benches-iip3-drift.md`).
 
 ### Crosscorrelated spectrum of the model
 
@@ -114,4 +116,6 @@ The drawn core holds both LNTAs and their mixers as a common centroid (see the R
 | Two-tone spectrum | `benches/datasheet/twotone.sp`, typical, 650 ns | 3579a92 |
 | Crosscorrelated spectrum | model bench at typical | 3579a92 |
 
-`make -j8 datasheet` took 33 minutes, most of it the two-tone transient, and every run succeeded.
+`make -j8 datasheet` took 33 minutes, most of it the two-tone transient, and every run succeeded. These runs predate
+the operating point check, so their DC solutions were not checked. The S11 sweep and the two-tone deck now include
+the check, and `doc/plots/corner_deck.py` refuses a run whose check fails. The curves were not drawn again since.
