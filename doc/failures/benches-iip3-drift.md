@@ -28,6 +28,6 @@ output of receiver 1, read offline over one IF period):
 | half the difference, 10 ps (dBV) | −103.4 | −92.3 | −89.3 | −90.0 | −92.3 | −99.5 | −97.6 |
 
 Half the sum, which holds what does not follow the tones, sits at the level of the bench's reading, so the drift
-does dominate it. Half the difference is 6 to 15 dB lower, and the 10 ps step follows the 5 ps step within 2 dB, but
+does dominate it. Half the difference is 7 to 20 dB lower, and the 10 ps step follows the 5 ps step within 2 dB, but
 it still moves by up to 14 dB between windows, so a second contribution that follows the tones is still settling.
 The pair is therefore not yet a shorter or a better bench, and the bench keeps its single run.
