@@ -48,8 +48,9 @@ bq2s q2s 0 v = (v(o2qp) - v(o2qn)) * sin(2 * pi * fif * time)
 * hold the start of the transient to the operating point
 * A transient recomputes its own operating point, and an initial condition or a fallback can move it, so a
 * run of 2 ns reads where it starts and the benches run only from a start within 20 mV of the DC solution.
-* ngspice sizes its first step from the run's length, and runs of 20 ps or less stopped with a step too small at
-* the first clock edge, where the benches' own runs, which start with the same 0.5 ps step as this one, did not.
+* ngspice sizes its first step from the run's length. Runs of 2 and 20 ps stopped with a step too small just after
+* the start on a copy with one divider held in reset, where the bench's own run, which starts with the same 0.5 ps
+* step as this one, did not.
 set op_checked = $op_ok
 set op_ok = 0
 tran 5p 2n 0 5p
