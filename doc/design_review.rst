@@ -330,7 +330,8 @@ were then found in the plan as revised by these cases, by hand calculation only 
        ``signoff sim`` exit non-zero.
      - ``make`` runs every bench at typical and ends with one table of figures and rows, failing only where
        a bench could not run.
-     - ``make`` on a clean clone.
+     - ``make`` on a clean clone of commit 82e5fb5 ran all ten benches at typical in 25.5 minutes, printed the
+       table and the open list, and exited 0 with nf_single and logic_bench missed.
    * - F1
      - major
      - A fixed CMOS delay from a CK edge cannot keep 30 ps inside the divider's clean window over the

@@ -101,6 +101,9 @@ mismatch samples. It keeps signoff's table in `build/results/table.md`, each ben
 because `signoff run` judges the rows. It fails only when signoff stops before its table or a row reads "not
 measured", which means that its bench could not run. The benches run again once a netlist, a deck, a bench script or
 the configuration has changed.
+After the table it prints `signoff/pending`, because `signoff sim` marks no row out of reach. On a clean clone of
+commit 82e5fb5 with an empty HOME, `make` took 25.5 minutes on 8 cores, with 98 minutes of user time, and exited 0
+with nf_single and logic_bench missed.
 
 `.ci/run` installs what it needs, builds everything from source and calls `make test`. The datasheet is `doc/datasheet.md`.
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
