@@ -4,7 +4,9 @@
 .include ../spice/tafxc_top.spice
 .param flo=500e6 fif=10e6 frf1={flo+fif} frf2={flo+3*fif} emf1=6.3246e-3 emf2=0
 .include transient.cir
-.options method=gear klu
+* trapezoidal integration: at a 20 ps step it gives the gain of a 5 ps step within 0.01 dB, where gear was
+* 0.02 dB off with eight times the rejected steps (doc/attempts/transient-length.md)
+.options method=trap klu
 
 .save v(i1c) v(i1s) v(q1c) v(q1s) v(i2c) v(i2s) v(q2c) v(q2s)
 

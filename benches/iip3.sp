@@ -4,7 +4,9 @@
 .include ../spice/tafxc_top.spice
 .param flo=500e6 fif=10e6 frf1={flo+2*fif} frf2={flo+3*fif} emf1=6.3246e-3 emf2=6.3246e-3
 .include transient.cir
-.options method=gear klu
+* trapezoidal integration: its 10 ps step gives the IM3 of gear's 5 ps step within 0.03 dB in 0.57 of the CPU
+* time, and its 20 ps step the one-tone gain within 0.01 dB (doc/attempts/transient-length.md)
+.options method=trap klu
 
 .save v(i1c) v(i1s) v(i2c) v(i2s)
 
@@ -14,7 +16,7 @@ set num_threads=1
 * run only from a checked operating point
 if $op_ok
   * two tones at +20 and +30 MHz, IM3 at +10 MHz
-  tran 5p 250n 0 5p
+  tran 10p 250n 0 10p
   let window = 100e-9
   meas tran im1_c integ v(i1c) from=150n to=250n
   meas tran im1_s integ v(i1s) from=150n to=250n

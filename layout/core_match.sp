@@ -46,6 +46,10 @@ xt6 i2n tiaout vcm tiain
 xt7 q2p tiaout vcm tiain
 xt8 q2n tiaout vcm tiain
 
+* KLU: the full extraction has 8857 equations, which the default solver took 13 CPU minutes to solve at typical,
+* against half a minute with KLU and the same S11 (-10.108 dB)
+.options klu
+
 .control
 set num_threads=1
 op

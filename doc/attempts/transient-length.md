@@ -78,3 +78,52 @@ and +0.17 dB at slow_hot, which is 0.09 dB of the LNTA's IIP3 there, and a windo
 | 10 ps, 150 ns, from 50 ns (reference) | 2.1192e-4 / 6.741e-8 | 1.9387e-4 / 5.063e-8 |
 | 20 ps, 150 ns, from 50 ns | 2.1184e-4 / 6.717e-8 | 1.9380e-4 / 5.165e-8 |
 | 10 ps, 130 ns, from 30 ns | 2.1192e-4 / 5.438e-8 | 1.9387e-4 / 4.123e-8 |
+
+## Integration method
+
+ngspice's gear method took 11083 accepted and 3499 rejected steps for the 130 ns gain run at typical, with a
+20 ps limit that its error control kept it well under (12 ps on average). The trapezoidal method took 8826 and 416
+for the same run. Each run below is one deck of the bench's circuit on the extracted core and the netlists of
+commit 6d16a4c, started from the checked operating point, with the bench's window; the references are 5 ps steps.
+The runs of the figures' table ran eight at a time, and the CPU times' table says where fewer ran side by side.
+
+| Bench, corner | Figure | gear 5 ps | trap 5 ps | trap 10 ps | trap 20 ps | bench until now |
+|---|---|---|---|---|---|---|
+| gain, typical | gain_db, I / Q of receiver 1 | 28.030 / 27.928 | 28.030 / 27.929 | | 28.031 / 27.927 | 28.011 / 27.935 (gear 20 ps) |
+| gain, slow_hot | gain_db, I / Q of receiver 1 | 26.039 / 25.930 | | | 26.032 / 25.938 | |
+| iip3, typical | IM3 at 10 MHz, 150 to 250 ns (dBV) | −86.51 | −86.51 | −86.54 | −85.76 | gear 5 ps |
+| iip3, slow_hot | IM3 at 10 MHz, 150 to 250 ns (dBV) | −86.79 | −86.79 | −86.81 | −86.80 | gear 5 ps |
+| band, typical | irr_db of receiver 1, 90 to 190 ns | 37.943 | 38.082 | 37.815 | 35.508 | gear 5 ps |
+| band, slow_hot | irr_db of receiver 1, 90 to 190 ns | 31.748 | 31.768 | 31.772 | | gear 5 ps |
+| band, typical | idd_ma | 33.981 | 33.980 | 33.988 | 34.015 | gear 5 ps |
+
+| Run | CPU time (s) |
+|---|---|
+| gain, typical: gear 20 ps alone / trap 20 ps, four side by side / gear and trap 5 ps, five side by side | 360 / 197 / 494 / 508 |
+| gain, slow_hot: gear 5 ps / trap 20 ps | 686 / 256 |
+| iip3 two tones, typical: gear 5 ps / trap 10 ps / trap 20 ps | 1194 / 675 / 426 |
+| band, typical: gear 5 ps / trap 5 ps / trap 10 ps / trap 20 ps | 995 / 972 / 598 / 423 |
+
+- The gain bench and the one-tone part of the iip3 bench, which runs the same tone, now integrate with trap at
+  20 ps. That is within 0.01 dB of both 5 ps references at both corners, where gear at 20 ps was 0.019 dB off at
+  typical, and it takes 0.55 of the CPU time.
+- The two-tone part of the iip3 bench now integrates with trap at 10 ps. Its IM3 is within 0.03 dB of gear's 5 ps
+  step at both corners (0.015 dB of IIP3), in 0.57 of the CPU time. At 20 ps the IM3 moved by 0.75 dB at typical.
+- The band bench keeps gear at 5 ps, so it saves nothing. Its image rejection at typical has not converged at 5 ps
+  in either method: trap gives 35.51, 37.82 and 38.08 dB at 20, 10 and 5 ps, whose differences fall by about 9
+  for each halving, which puts the limit near 38.11 dB. gear's 37.94 dB at 5 ps is thus about 0.17 dB low and
+  trap's 5 ps 0.03 dB low, for the same CPU time. The slow_hot figure, the worst corner, agrees within 0.03 dB in
+  all three runs. No step above 5 ps keeps the figure within 0.05 dB, so the bench stays as it was.
+- The model bench's two-tone run of the LNTA (P0 held, no clock edges) keeps gear at 10 ps. With trap at 20 ps its
+  product moved by −0.03 dB at typical and +0.11 dB at slow_hot; trap at 10 ps moved it by less than 0.01 dB but
+  took 0.94 of gear's CPU time (262 against 278 s at typical, 254 against 270 s at slow_hot).
+
+| LNTA run of the model bench | typical, tone / product (A) | slow_hot, tone / product (A) |
+|---|---|---|
+| gear 10 ps (reference) | 2.1192e-4 / 6.7411e-8 | 1.9387e-4 / 5.0630e-8 |
+| trap 10 ps | 2.1192e-4 / 6.7475e-8 | 1.9387e-4 / 5.0629e-8 |
+| trap 20 ps | 2.1185e-4 / 6.7177e-8 | 1.9381e-4 / 5.1290e-8 |
+
+The iip3 and band windows were also read at other starts from the same runs. The image rejection of the trap 5 ps
+run at slow_hot reads 31.99, 32.01, 31.95 and 31.77 dB from 60, 70, 80 and 90 ns, so the window cannot start
+earlier either.
