@@ -20,7 +20,7 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-The figures below come from the CI run of commit ce7ad7c on 2026-12-23 (`.ci/run` on a clean clone with an empty
+The figures below come from the CI run of commit 5b45415 on 2026-12-23 (`.ci/run` on a clean clone with an empty
 HOME, whole `signoff run` of both configurations). Every bench simulated the drawn core as extracted
 (`build/extracted/`, see The drawn core) with every other block as its schematic, which is why signoff labels them
 "schematic". The model rows come from the model with its parameters from those netlists, and the logic and flow rows
@@ -34,16 +34,16 @@ bench's gain transient converged through source stepping, and every other run th
 | Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.76 | 1.55 | 1.70 | 1.57 | met |
 | Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.01 | 6.44 | 8.08 | 6.16 | out of reach, on `signoff/pending` |
 | S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.34 | −10.10 | −9.15 | −10.73 | met |
-| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.94 | 26.35 | 25.93 | 28.98 | met |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.93 | 26.35 | 25.94 | 28.99 | met |
 | Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.15 | | | | met |
-| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.74 | −8.15 | −8.59 | −4.73 | met |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.71 | −8.13 | −8.58 | −4.40 | met |
 | Supply current, 1 GHz LO | ≤ 45 mA | 33.98 | | | | met |
 | Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.94 | 34.54 | 31.75 | 37.93 | met |
 | Least phase margin of every loop | ≥ 45° | 59.69 | 56.92 | 61.30 | 46.16 | met |
 | Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0001 | 0.0003 | met |
 | Phase between the receivers' I outputs (own row) | ±10° | 0.00 | 0.00 | 0.00 | 0.00 | met |
 | Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.75 | 0.84 | 0.65 | met |
-| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.25 | 0.30 | 0.17 | met |
+| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.24 | 0.29 | 0.16 | met |
 | SFDR, 1 MHz RBW, 1000 averages (stretch, model) | ≥ 65 dB | 70.60 | 70.11 | 71.01 | 70.51 | met |
 | Logic bench failures (Icarus) | 0 | 41 | | | | open, on `signoff/pending` |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
@@ -59,19 +59,22 @@ several dB, because the bench's IM3 window also takes the drift of the output of
 Before the operating point check, the gain, band and iip3 decks ran at slow_hot from a DC solution that had failed
 and fallen back to the end of a supply ramp (`doc/failures/benches-operating-point.md`). The run of commit 3579a92
 read 25.01 dB of gain, −8.67 dBm of IIP3 and 32.18 dB of image rejection there, and model_gain failed at 1.22 dB.
-From the converged state the same benches read 25.93 dB, −8.59 dBm and 31.75 dB, and model_gain 0.30 dB. Every
-other figure moved by 0.02 dB or less, which the shorter gain runs account for (`doc/attempts/transient-length.md`),
-and the start-up error at slow_hot fell from 0.0009 to 0.0001%.
+From the converged state the same benches read 25.93 dB, −8.59 dBm and 31.75 dB, and model_gain 0.30 dB (CI run of
+commit ce7ad7c). Every other figure moved by 0.02 dB or less, which the shorter gain runs account for
+(`doc/attempts/transient-length.md`), and the start-up error at slow_hot fell from 0.0009 to 0.0001%. The
+trapezoidal integration of commit 5b45415 then moved the gain by 0.02 dB or less at every corner and the IIP3 by
+0.03 dB or less at typical, slow_cold and slow_hot, where the comparisons were made, but by 0.33 dB at fast_cold
+(−4.73 to −4.40 dBm), a corner 5.6 dB clear of the row that was not compared.
 
 The noise bench also prints the conversion gain that its held-phase transfers imply at each LO. Beside the gain
 bench's transient figure at a 500 MHz LO it reads:
 
 | Corner | Gain bench, transient, 500 MHz LO | Estimate, 100 MHz LO | Estimate, 500 MHz LO | Estimate, 1 GHz LO |
 |---|---|---|---|---|
-| typical | 27.94 to 28.01 dB | 28.01 dB | 27.47 dB | 27.17 dB |
-| slow_cold | 26.35 to 26.46 dB | 26.51 dB | 26.05 dB | 25.66 dB |
-| slow_hot | 25.93 to 26.03 dB | 25.97 dB | 25.78 dB | 25.30 dB |
-| fast_cold | 28.98 to 29.09 dB | 29.09 dB | 28.34 dB | 28.09 dB |
+| typical | 27.93 to 28.03 dB | 28.01 dB | 27.47 dB | 27.17 dB |
+| slow_cold | 26.35 to 26.47 dB | 26.51 dB | 26.05 dB | 25.66 dB |
+| slow_hot | 25.94 to 26.03 dB | 25.97 dB | 25.78 dB | 25.30 dB |
+| fast_cold | 28.99 to 29.09 dB | 29.09 dB | 28.34 dB | 28.09 dB |
 
 Over the eight mismatch samples the gain difference between the receivers ranges from 0.05 to 0.15 dB. The single
 row is held back by the receivers' own TIAs and CS stages (`doc/attempts/nf_single-*.md`), and the locked limits mark
@@ -109,8 +112,8 @@ with nf_single and logic_bench missed.
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
-The last whole `.ci/run` (commit ce7ad7c, 8 cores, clean clone, empty HOME) was green and took 74.9 minutes, with
-427.8 minutes of user time and 1.8 minutes of system time, measured with `time`. Its last lines read SIGNOFF PASS for
+The last whole `.ci/run` (commit 5b45415, 8 cores, clean clone, empty HOME) was green and took 66.3 minutes, with
+350.1 minutes of user time and 2.0 minutes of system time, measured with `time`. Its last lines read SIGNOFF PASS for
 `signoff/core.toml` and SIGNOFF OPEN for `signoff/tafxc.toml`, where only the two rows on `signoff/pending` failed
 (nf_single, out of reach, and logic_bench), all three planted faults of `signoff/tafxc.toml` were caught, and the
 figures were those of the Results table. The minutes of each run in it, with eight to eleven ngspice runs side by
@@ -118,22 +121,23 @@ side:
 
 | Bench | Minutes per run | Runs |
 |---|---|---|
-| iip3 | 30.8 to 34.4 | 4 |
-| band | 17.5 to 21.9 | 4, and 1 at typical for the planted divider fault (13.9) |
-| model | 8.3 to 10.4, with two ngspice runs at once | 4, and 4 more for the planted model fault (4.8 to 6.5) |
-| gain | 3.9 to 7.2 | 4 corners and 8 mismatch samples |
-| noise | 1.0 to 2.4 | 4 |
-| startup | 1.3 to 1.7 | 4 |
-| stability | 0.9 to 1.1 | 4 |
-| s11 | 0.2 to 0.4 | 4 |
-| flow, logic | 1.4 and 0.1 | 1 |
-| `signoff/core.toml` whole (DRC, LVS, extraction, core_s11 at four corners, layout fault) | about 11 | 1 |
+| iip3 | 19.5 to 22.5 | 4 |
+| band | 17.0 to 21.7 | 4, and 1 at typical for the planted divider fault (20.9) |
+| model | 7.0 to 9.2, with two ngspice runs at once | 4, and 4 more for the planted model fault (7.2 to 8.9) |
+| gain | 4.3 to 5.8 | 4 corners and 8 mismatch samples |
+| noise | 1.1 to 2.9 | 4 |
+| startup | 1.7 to 2.2 | 4 |
+| stability | 0.8 to 1.3 | 4 |
+| s11 | 0.2 to 0.5 | 4 |
+| flow, logic | 1.8 and 0.1 | 1 |
+| core_match of `signoff/core.toml` | 0.3 to 0.5 | 4 |
 
-The spec check of `signoff/tafxc.toml` took 49.4 minutes and its fault check 14.3 minutes. The user time is almost
-twice that of the run of commit aa4647a (222 minutes), and a gain run of that commit's deck took 6.2 minutes here
-against 3.2 to 4.0 minutes in that run, so this machine runs the same decks about 1.7 times slower. At 428 minutes
-of user time a 2-core machine would need well over three hours, so the CI does not yet fit two cores
-(`signoff/pending`, ci-user-time).
+The spec check of `signoff/tafxc.toml` took 42.4 minutes and its fault check 21.3 minutes; `signoff/core.toml`
+took 2.3 minutes in all. Against the run of commit ce7ad7c (74.9 minutes, 427.8 minutes of user time), the
+trapezoidal integration of the gain and iip3 runs and KLU in the core's match deck, which had taken 5 to 9 minutes
+per corner, saved 78 minutes of user time. The band bench, still with gear at 5 ps, is now the largest item. At 350
+minutes of user time a 2-core machine would still need close to three hours, so the CI does not yet fit two cores
+(`signoff/pending`, ci-user-time; `doc/attempts/ci-user-time-*.md`).
 
 ## Pins
 
@@ -283,8 +287,10 @@ references (`signoff/pending`, lnta-output-reference).
 
 The transients hold RST_N low through the operating point and release it at 10 ns. The gain bench and the one-tone
 part of the iip3 bench run 130 ns with a 20 ps step and measure from 30 ns, the band bench runs 190 ns with a 5 ps
-step and measures from 90 ns, and the two-tone part of the iip3 bench runs 250 ns with a 5 ps step and measures from
-150 ns, each over one IF period (`doc/attempts/transient-length.md`). The band bench prints irr_db only where the
+step and measures from 90 ns, and the two-tone part of the iip3 bench runs 250 ns with a 10 ps step and measures
+from 150 ns, each over one IF period (`doc/attempts/transient-length.md`). The gain and iip3 benches integrate with
+ngspice's trapezoidal method, which at those steps stays within 0.03 dB of a 5 ps step; the band bench keeps the
+gear method, since no longer step holds its image rejection. The band bench prints irr_db only where the
 wanted tone is within 6 dB of 28 dB, P0 pulses once per LO period and the two receivers' I outputs are in phase.
 
 The stability bench opens every loop in a copy of the netlist, the extracted core included: both loops of each TIA

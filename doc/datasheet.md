@@ -23,7 +23,7 @@ testbenches do.
 
 ## Specification
 
-The figures below come from the whole `signoff run` of `signoff/tafxc.toml` in the CI run of commit ce7ad7c on
+The figures below come from the whole `signoff run` of `signoff/tafxc.toml` in the CI run of commit 5b45415 on
 2026-12-23 (`.ci/run` on a clean clone). "Schematic, extracted core" means that the drawn core was simulated as
 extracted and every other block as its schematic. The gain, IIP3 and image-rejection columns give the worse receiver
 and path, the noise figures the worst of the 100 MHz, 500 MHz and 1 GHz LO, and the logic and flow rows are judged
@@ -35,17 +35,17 @@ the drawn core alone (`signoff/core.toml`) read −10.11, −9.83, −8.92 and �
 | Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.76 | 1.55 | 1.70 | 1.57 | schematic, extracted core |
 | Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.01 | 6.44 | 8.08 | 6.16 | schematic, extracted core |
 | S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.34 | −10.10 | −9.15 | −10.73 | extracted core |
-| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.94 | 26.35 | 25.93 | 28.98 | schematic, extracted core |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.93 | 26.35 | 25.94 | 28.99 | schematic, extracted core |
 | Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.15 |  |  |  | schematic, extracted core |
-| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.74 | −8.15 | −8.59 | −4.73 | schematic, extracted core |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.71 | −8.13 | −8.58 | −4.40 | schematic, extracted core |
 | Supply current, 1 GHz LO | ≤ 45 mA | 33.98 |  |  |  | schematic, extracted core |
 | Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.75 | 0.84 | 0.65 | schematic, extracted core |
 | SFDR, 1 MHz RBW, 1000 averages (stretch) | ≥ 65 dB | 70.60 | 70.11 | 71.01 | 70.51 | model |
 | Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.94 | 34.54 | 31.75 | 37.93 | schematic, extracted core |
 | Least phase margin of every loop | ≥ 45° | 59.69 | 56.92 | 61.30 | 46.16 | schematic, extracted core |
 | Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0001 | 0.0003 | schematic, extracted core |
-| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.25 | 0.30 | 0.17 | model and schematic |
-| Phase between the receivers' I outputs (own row) | ±10° | 0.0000 | −0.0001 | −0.0002 | 0.0001 | schematic, extracted core |
+| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.24 | 0.29 | 0.16 | model and schematic |
+| Phase between the receivers' I outputs (own row) | ±10° | 0.0000 | −0.0001 | −0.0001 | 0.0001 | schematic, extracted core |
 | Logic bench failures (Icarus) | 0 | 41 |  |  |  | logic model |
 | Outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | RTL |
 | Setup slack, slow and fast, 5% derate | ≥ 0 ns | 0.08 |  |  |  | routed logic |

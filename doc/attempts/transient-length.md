@@ -127,3 +127,8 @@ The runs of the figures' table ran eight at a time, and the CPU times' table say
 The iip3 and band windows were also read at other starts from the same runs. The image rejection of the trap 5 ps
 run at slow_hot reads 31.99, 32.01, 31.95 and 31.77 dB from 60, 70, 80 and 90 ns, so the window cannot start
 earlier either.
+
+In the CI run of commit 5b45415, the first with these settings, the gain moved by 0.02 dB or less at every corner
+and iip3_dbm by 0.026, 0.013 and 0.011 dB at typical, slow_cold and slow_hot against the run of commit ce7ad7c. At
+fast_cold, which the comparisons did not cover, iip3_dbm moved by 0.32 dB (−4.73 to −4.40 dBm); the row's worst
+corner is slow_hot.
