@@ -135,9 +135,11 @@ side:
 The spec check of `signoff/tafxc.toml` took 42.4 minutes and its fault check 21.3 minutes; `signoff/core.toml`
 took 2.3 minutes in all. Against the run of commit ce7ad7c (74.9 minutes, 427.8 minutes of user time), the
 trapezoidal integration of the gain and iip3 runs and KLU in the core's match deck, which had taken 5 to 9 minutes
-per corner, saved 78 minutes of user time. The band bench, still with gear at 5 ps, is now the largest item. At 350
-minutes of user time a 2-core machine would still need close to three hours, so the CI does not yet fit two cores
-(`signoff/pending`, ci-user-time; `doc/attempts/ci-user-time-*.md`).
+per corner, saved 78 minutes of user time. The band bench, still with gear at 5 ps, is now the largest item. Eight ngspice runs side by
+side cost 1.56 times the CPU time of two or four on this machine (one gain deck, run 8, 4, 2 and 1 at a time), so
+those 350 minutes would be about 225 at the CPU time of two side by side. Even so a 2-core machine would need close
+to two hours, against the 120 minutes of landing, so the CI does not yet fit two cores (`signoff/pending`,
+ci-user-time; `doc/attempts/ci-user-time-*.md`).
 
 ## Pins
 

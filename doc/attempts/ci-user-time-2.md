@@ -41,6 +41,24 @@ model bench's LNTA runs, the same gear decks with the same runs side by side, al
 295 s in attempt 1, so the machine itself ran about 1.5 times slower during that part of the run. User times on
 this machine therefore carry some tens of percent of its own load.
 
+## Runs side by side
+
+After the CI run, with the machine otherwise idle, the same gain deck (typical, trapezoidal, 20 ps, 130 ns, commit
+5b45415's netlists) ran 8, 4, 2 and 1 at a time. Every run gave the same gain (28.0308 and 27.9269 dB).
+
+| Runs side by side | CPU time of each run (s) | Runs per hour of the machine |
+|---|---|---|
+| 8 | 322 to 337 | 85 |
+| 4 | 212 to 213 | 68 |
+| 2 | 210 to 219 | 33 |
+| 1 | 190 | 19 |
+
+Eight side by side cost 1.56 times the CPU time of four or two, and 1.74 times that of one run alone, while still
+finishing 25% more runs per hour than four. The user time of a whole run with eight side by side therefore
+overstates what a 2-core machine would spend: at the CPU time of two side by side, the 350 minutes of commit 5b45415
+would be about 225, or close to two hours on two cores, against 120 minutes for landing. That is an estimate from
+one deck, not a run on two cores.
+
 ## Outcome
 
 Missed by a factor of 2.3. What is left costs about 300 minutes of user time at this machine's speed and load:
@@ -49,4 +67,4 @@ runs of 190 ns at 5 ps and 8 model runs, 4 of them for the model fault, which mu
 levers that remain are each worth 2 to 10%: start the model bench's LNTA and TIA runs only after its gain check, so
 that a fault run stops early; take the start check from the first point of each bench's own run instead of a
 separate 2 ns run with its own DC solution; release RST_N earlier than 10 ns; and run fewer ngspice side by side,
-since eight side by side cost about 1.36 times the CPU time of four.
+since eight side by side cost 1.56 times the CPU time of four (Runs side by side), at 25% fewer runs per hour.
