@@ -63,8 +63,8 @@ From the converged state the same benches read 25.93 dB, −8.59 dBm and 31.75 d
 commit ce7ad7c). Every other figure moved by 0.02 dB or less, which the shorter gain runs account for
 (`doc/attempts/transient-length.md`), and the start-up error at slow_hot fell from 0.0009 to 0.0001%. The
 trapezoidal integration of commit 5b45415 then moved the gain by 0.02 dB or less at every corner and the IIP3 by
-0.03 dB or less at typical, slow_cold and slow_hot, where the comparisons were made, but by 0.33 dB at fast_cold
-(−4.73 to −4.40 dBm), a corner 5.6 dB clear of the row that was not compared.
+0.03 dB or less at typical, slow_cold and slow_hot, where the comparisons were made, but by 0.32 dB at fast_cold
+(−4.73 to −4.40 dBm), a corner that the comparisons did not cover and that stays 5.6 dB clear of the row.
 
 The noise bench also prints the conversion gain that its held-phase transfers imply at each LO. Beside the gain
 bench's transient figure at a 500 MHz LO it reads:
