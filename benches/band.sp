@@ -4,7 +4,9 @@
 .include ../spice/tafxc_top.spice
 .param flo=1e9 fif=10e6 frf1={flo+fif} frf2={flo+3*fif} emf1=6.3246e-3 emf2=0
 .include transient.cir
-.options method=gear klu
+* trapezoidal integration: its 7 ps step gives the image rejection of a 5 ps trap step within 0.05 dB, where gear
+* at 5 ps reads 0.14 dB lower (doc/attempts/transient-length.md)
+.options method=trap klu
 
 .save v(i1c) v(i1s) v(q1c) v(q1s) v(i2c) v(i2s) v(q2c) v(q2s) v(xdut.p0_1) v(xdut.p0_2) i(vdd)
 
@@ -13,7 +15,7 @@ set num_threads=1
 
 * run only from a checked operating point
 if $op_ok
-  tran 5p 190n 0 5p
+  tran 7p 190n 0 7p
   let window = 100e-9
   let available = 6.3246e-3 / 2
 

@@ -197,13 +197,19 @@ def return_ratio(voltage_run, current_run):
 
 
 def margin(frequencies, ratios):
-    """Phase margin in degrees at the last unity crossing of |T|, or None where |T| stays below one."""
+    """Phase margin in degrees at the last unity crossing of |T|, negative for an unstable loop, or None where |T|
+    stays below one."""
     if len(frequencies) != len(ratios) or len(frequencies) < 2:
         raise StabilityError("too few points for a margin")
     for value in ratios:
         if not (math.isfinite(value.real) and math.isfinite(value.imag)):
             raise StabilityError(f"loop gain {value} is not a number")
     magnitudes = [abs(value) for value in ratios]
+    if magnitudes[0] >= 1 and abs(cmath.phase(ratios[0])) > math.pi / 2:
+        raise StabilityError(f"positive feedback with a loop gain of {magnitudes[0]:.3g} at {frequencies[0]:g} Hz")
+
+    # unwrap the phase from the lowest frequency
+    # A margin taken modulo 360 degrees would read a loop whose phase passes -180 degrees above unity as stable.
     phases, last = [], None
     for value in ratios:
         phase = math.degrees(cmath.phase(value))
@@ -222,7 +228,7 @@ def margin(frequencies, ratios):
     first, second = magnitudes[crossing], magnitudes[crossing + 1]
     share = math.log(first) / (math.log(first) - math.log(second))
     phase = phases[crossing] + share * (phases[crossing + 1] - phases[crossing])
-    return 180 + (phase + 180) % 360 - 180
+    return 180 + phase
 
 
 # deck

@@ -90,6 +90,36 @@ def test_margin_of_a_two_pole_loop(gain, second):
     assert found == pytest.approx(analytic_margin(gain, 1e6, second), abs=0.5)
 
 
+def three_pole(frequency, gain=1000.0, first=1e3, second=1e5):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second) ** 2)
+
+
+def test_margin_of_an_unstable_loop_is_negative():
+    print("three-pole loop whose phase passes -180 degrees above unity")
+    frequencies = sweep()
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(three_pole(middle)) > 1 else (low, middle)
+    expected = 180 - math.degrees(math.atan(low / 1e3) + 2 * math.atan(low / 1e5))
+    print(f"crossing at {low:.4g} Hz, margin {expected:.2f} degrees")
+    assert expected < -30
+    assert stability.margin(frequencies, [three_pole(f) for f in frequencies]) == pytest.approx(expected, abs=0.5)
+
+
+def test_positive_feedback_above_unity_fails():
+    print("a loop gain of -10 at the lowest frequency")
+    frequencies = sweep()
+    with pytest.raises(StabilityError, match="positive feedback"):
+        stability.margin(frequencies, [-10 / (1 + 1j * f / 1e3) for f in frequencies])
+
+
+def test_positive_feedback_below_unity_has_no_margin():
+    print("a loop gain of -0.5, as in the constant-gm loop")
+    frequencies = sweep()
+    assert stability.margin(frequencies, [-0.5 / (1 + 1j * f / 1e6) for f in frequencies]) is None
+
+
 def test_margin_of_a_loop_that_stays_below_one():
     print("a loop gain under one everywhere")
     frequencies = sweep()

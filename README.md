@@ -98,7 +98,8 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failur
 | `make doc/tafxc_core.png` | Redraws the picture of the core |
 | `make -j8 datasheet` | Runs the datasheet's sweeps and long transients, outside CI, into `build/datasheet/`, and redraws the plots of `doc/plots/` |
 
-`make` shares every core among the bench runs (`make CORES=2` runs two at a time), and the gain bench also runs its eight
+`make` and `make test` run up to four ngspice at once, or one per core on a smaller machine (`make CORES=2` runs two at a
+time), because eight at once cost more CPU time than they gain. The gain bench also runs its eight
 mismatch samples. It keeps signoff's table in `build/results/table.md`, each bench's own log in
 `build/results/BENCH.log` and the run folders under `build/results/signoff/spec/`. A missed row does not stop it,
 because `signoff run` judges the rows. It fails only when signoff stops before its table or a row reads "not
@@ -288,11 +289,10 @@ DC solution and not to its error amplifier's reference, because the converged ou
 references (`signoff/pending`, lnta-output-reference).
 
 The transients hold RST_N low through the operating point and release it at 10 ns. The gain bench and the one-tone
-part of the iip3 bench run 130 ns with a 20 ps step and measure from 30 ns, the band bench runs 190 ns with a 5 ps
+part of the iip3 bench run 130 ns with a 20 ps step and measure from 30 ns, the band bench runs 190 ns with a 7 ps
 step and measures from 90 ns, and the two-tone part of the iip3 bench runs 250 ns with a 10 ps step and measures
-from 150 ns, each over one IF period (`doc/attempts/transient-length.md`). The gain and iip3 benches integrate with
-ngspice's trapezoidal method, which at those steps stays within 0.03 dB of a 5 ps step; the band bench keeps the
-gear method, since no longer step holds its image rejection. The band bench prints irr_db only where the
+from 150 ns, each over one IF period (`doc/attempts/transient-length.md`). These benches integrate with ngspice's
+trapezoidal method, which at those steps stays within 0.05 dB of a 5 ps step. The band bench prints irr_db only where the
 wanted tone is within 6 dB of 28 dB, P0 pulses once per LO period and the two receivers' I outputs are in phase.
 
 The stability bench opens every loop in a copy of the netlist, the extracted core included: both loops of each TIA

@@ -132,3 +132,50 @@ In the CI run of commit 5b45415, the first with these settings, the gain moved b
 and iip3_dbm by 0.026, 0.013 and 0.011 dB at typical, slow_cold and slow_hot against the run of commit ce7ad7c. At
 fast_cold, which the comparisons did not cover, iip3_dbm moved by 0.32 dB (−4.73 to −4.40 dBm); the row's worst
 corner is slow_hot.
+
+## Band bench at a 7 ps trapezoidal step
+
+The band bench's 5 ps runs of the last section were read again for both receivers, and two runs at a 7 ps step with
+trap were added, on the same netlists and with the same window from 90 to 190 ns. Receiver 2 agrees with receiver 1
+within 0.001 dB in every run.
+
+| Run | irr_db typical, receiver 1 / 2 | irr_db slow_hot, receiver 1 / 2 | idd_ma typical | Steps |
+|---|---|---|---|---|
+| gear 5 ps (bench until now) | 37.943 / 37.942 | 31.748 / 31.747 | 33.981 | 43018 |
+| trap 5 ps | 38.082 / 38.081 | 31.768 / 31.767 | 33.980 | 43018 |
+| trap 7 ps | 38.035 / 38.035 | 31.763 / 31.762 | 33.983 | 31622 |
+| trap 10 ps | 37.815 / 37.814 | 31.772 / 31.771 | 33.988 | 24018 |
+
+Trap at 20, 10 and 5 ps puts the converged image rejection at typical near 38.11 dB, so the 5 ps trap run is the
+closest reference, and gear at 5 ps is itself 0.17 dB low. Against the 5 ps trap run, the 7 ps step moves irr_db by
+0.047 dB at typical and 0.005 dB at slow_hot, and idd_ma by 0.003 mA. Against the bench until now it moves irr_db at
+typical by +0.092 dB, towards the converged figure, and at slow_hot by +0.015 dB. The band bench therefore now
+integrates with trap at 7 ps, which takes 26% fewer steps, and every step costs about the same in both methods (CPU
+times of 972 and 995 s at 5 ps, eight runs side by side).
+
+## Error control and order of the method
+
+These runs, at typical unless noted and on the same netlists, were tried to shorten the runs further and were not
+kept. The step counts include the rejected steps.
+
+| Run | Figure (reference) | Steps (reference) |
+|---|---|---|
+| gain, trap, 40 ps limit | gain_db I / Q 28.027 / 27.927 (28.030 / 27.929) | 9830 (9242 at 20 ps) |
+| gain, gear of order 3, 40 ps limit | gain_db I / Q 28.018 / 27.930 | 15015 |
+| band, trap with trtol=1, 20 or 40 ps limit | irr_db 37.968 (38.082) | 41530 (43018) |
+| band, trap with trtol=2, 10 ps limit | irr_db 37.725 | 29744 |
+| band, gear of order 3, 10 and 20 ps | irr_db 36.909 and 37.336 | 29801 at 20 ps |
+| iip3 two tones, trap with trtol=1, 20 ps limit | IM3 −86.98 dBV (−86.51) | 45514 |
+| iip3 two tones, gear of order 3, 20 ps | IM3 −85.43 dBV | |
+| model LNTA run, trap with trtol=1, 20 ps | product identical to trtol=7 at typical and slow_hot | |
+| model LNTA run, gear of order 3, 20 ps | product −0.03 dB at typical, +0.17 dB at slow_hot (gear 10 ps) | |
+| model LNTA run, trap, 14 ps | product −0.05 dB at typical, +0.15 dB at slow_hot | |
+
+Releasing RST_N at 2 ns instead of 10 ns, with every run and window 8 ns shorter, was also tried at typical and
+slow_hot. It moved the gain by 0.002 dB at most, but image rejection by +0.035 and +0.159 dB and the IM3 at slow_hot
+by +1.31 dB, and the gain run took 8759 steps against 9242, since the time in reset is cheap. It was not kept.
+
+A longer step limit saves nothing where the error control already holds the step under it, and a tighter error
+control makes as many steps as the 5 ps limit. The third-order gear method moved image rejection by 0.6 to 1 dB.
+The LNTA run's product at slow_hot moves by 0.1 to 0.17 dB at every step above 10 ps that was tried, in either
+method, so that run keeps gear at 10 ps.
