@@ -292,14 +292,18 @@ The transients hold RST_N low through the operating point and release it at 10 n
 part of the iip3 bench run 130 ns with a 20 ps step and measure from 30 ns, the band bench runs 190 ns with a 7 ps
 step and measures from 90 ns, and the two-tone part of the iip3 bench runs 250 ns with a 10 ps step and measures
 from 150 ns, each over one IF period (`doc/attempts/transient-length.md`). These benches integrate with ngspice's
-trapezoidal method, which at those steps stays within 0.05 dB of a 5 ps step. The band bench prints irr_db only where the
+trapezoidal method, which at those steps stays within 0.05 dB of a 5 ps step. The band bench pauses at 30 ns and goes on only where
+P0 of both receivers has pulsed ten times since the release, so a divider held in reset costs about 2 minutes
+instead of a whole run. It prints irr_db only where the
 wanted tone is within 6 dB of 28 dB, P0 pulses once per LO period and the two receivers' I outputs are in phase.
 
 The stability bench opens every loop in a copy of the netlist, the extracted core included: both loops of each TIA
 (differential at the input pair's gates, common mode at the sensing transistor's gate), the two error-amplifier
 loops of each LNTA and the constant-gm loop. It takes the loop gain from a voltage and a current injection at the
-break, which holds whatever loads the two sides, and prints the least phase margin. A loop whose gain stays under one
-is reported and has no margin. The start-up bench ramps the supply in 1 µs, waits 300 µs and compares the
+break, which holds whatever loads the two sides, and prints the least phase margin. The phase is unwrapped from the
+lowest frequency, so a loop whose phase passes −180° above unity reads a negative margin, and a loop gain above one
+with positive feedback at the lowest frequency stops the bench. A loop whose gain stays under one is reported and
+has no margin. The start-up bench ramps the supply in 1 µs, waits 300 µs and compares the
 constant-gm resistor voltage, the four LNTA outputs and the four TIA output common modes with the operating point.
 
 Block testbenches for each cell are in `benches/blocks/`.
