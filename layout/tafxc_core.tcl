@@ -28,8 +28,9 @@ set lnta_mos {
     {M17F p   22.5   0.2   4  csp_d    csp_g    VDD     }
     {M17G p   22.5   0.2   4  csp_d    csp_g    VDD     }
     {M17H p   22.5   0.2   4  csp_d    csp_g    VDD     }
-    {M41  p   1.34  0.13   1  vbn_r    ean_a    VDD     }
-    {M19  n      1  0.13   1  vbn_r    vbn_r    VSS     }
+    {M41  p   2.58   0.5   2  vbn_r    ean_a    VDD     }
+    {M44  n      1  0.13   1  vbn_r    vcasn    rep_d   }
+    {M19  n      1  0.13   1  rep_d    vbn_r    VSS     }
     {M20  n     10   0.5   2  IEA      IEA      VSS     }
     {M21  n      4   0.5   1  vcasp    IEA      VSS     }
     {M38  p    3.5  0.13   1  vcasp    vcasp    casp_s  }
@@ -40,16 +41,16 @@ set lnta_mos {
     {M36  p     10     1   2  vretp    pe       VDD     }
     {M37  p     10     1   2  vretn    pe       VDD     }
     {M25  p    120   0.3  24  RFP      eap_g    load_s  }
-    {M26  n     10   0.5   2  eap_a    RFP      eap_t   }
-    {M27  n     10   0.5   2  eap_b    vref     eap_t   }
+    {M26  n      2     1   1  eap_a    RFP      eap_t   }
+    {M27  n      2     1   1  eap_b    vref     eap_t   }
     {M28  n      4   0.5   1  eap_t    IEA      VSS     }
     {M29  p   2.15   0.3   1  eap_a    eap_a    eap_as  }
-    {M30  p   2.15   0.3   1  eap_b    eap_b    eap_bs  }
+    {M30  p   2.15   0.3   1  eap_b    eap_a    eap_bs  }
     {M31  n     20   0.5   4  ean_a    RFN      ean_sa  }
     {M32  n     20   0.5   4  ean_out  vrefn    ean_sb  }
     {M33  n      4   0.5   1  ean_t    IEA      VSS     }
-    {M34  p   0.67  0.13   1  ean_a    ean_a    VDD     }
-    {M35  p   0.67  0.13   1  ean_out  ean_out  VDD     }
+    {M34  p   2.58   0.5   1  ean_a    ean_a    VDD     }
+    {M35  p   2.58   0.5   1  ean_out  ean_out  VDD     }
 }
 
 # LNTA rppd resistors: name, W, L (um), ends
@@ -77,7 +78,7 @@ set lnta_res {
     {R14   0.5   9.458  RFP      vretp   }
     {R15   0.5   19.19  VDD      eap_as  }
     {R16   0.5   19.19  VDD      eap_bs  }
-    {R17   0.5    1946  eap_b    eap_g   }
+    {R17   0.5    3892  eap_b    eap_g   }
     {R18   0.5    3.62  RFN      vretn   }
     {R19   0.5    3.62  ean_sa   ean_t   }
     {R20   0.5    3.62  ean_sb   ean_t   }
@@ -146,7 +147,7 @@ set rows_below {
          {L.M14 1} {L.M14 2} {L.M14 2} {L.M14 1} {L.M15 2} {L.M15 1} {L.M15 1} {L.M15 2}
          {dummy n 5 0.13 4}
          {L.M7 own} {L.M3 own} {L.M4 own} {L.M9 own}
-         {L.M11 own} {L.M12 own} {L.M13 own} {L.M19 own} {L.M20 own}
+         {L.M11 own} {L.M12 own} {L.M13 own} {L.M19 own} {L.M44 own} {L.M20 own}
          {L.M21 own} {L.M22 own} {L.M39 own} {L.M26 own} {L.M27 own}
          {L.M28 own} {L.M31 own} {L.M32 own} {L.M33 own}
          {dummy n 1 0.13 2}}

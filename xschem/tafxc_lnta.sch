@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -1280 0 0 0 {name=p0 lab=VDD}
-C {iopin.sym} -1280 -40 0 0 {name=p1 lab=VSS}
+C {iopin.sym} -1300 0 0 0 {name=p0 lab=VDD}
+C {iopin.sym} -1300 -40 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -300 -240 0 0 {name=p2 lab=RFIN}
 C {opin.sym} -280 -200 0 0 {name=p3 lab=OUTP}
 C {opin.sym} -260 -160 0 0 {name=p4 lab=OUTN}
@@ -149,103 +149,107 @@ C {lab_wire.sym} 20 2120 0 0 {name=l129 lab=ean_a}
 C {lab_wire.sym} -20 2080 0 0 {name=l130 lab=RFN}
 C {lab_wire.sym} 200 2160 0 0 {name=l131 lab=ean_sa}
 C {lab_wire.sym} 420 2140 0 0 {name=l132 lab=ean_out}
-C {lab_wire.sym} 380 2380 0 0 {name=l133 lab=vrefn}
+C {lab_wire.sym} 380 2420 0 0 {name=l133 lab=vrefn}
 C {lab_wire.sym} 600 2180 0 0 {name=l134 lab=ean_sb}
 C {lab_wire.sym} 820 2200 0 0 {name=l135 lab=ean_t}
 C {lab_wire.sym} 780 2060 0 0 {name=l136 lab=IEA}
-C {lab_wire.sym} 1620 2340 0 0 {name=l137 lab=vbn_r}
-C {lab_wire.sym} 2180 2220 0 0 {name=l138 lab=eap_a}
-C {lab_wire.sym} 2140 2100 0 0 {name=l139 lab=RFP}
-C {lab_wire.sym} 2380 2260 0 0 {name=l140 lab=eap_b}
-C {lab_wire.sym} 2340 2360 0 0 {name=l141 lab=vref}
-C {lab_wire.sym} 2580 2320 0 0 {name=l142 lab=eap_t}
-C {lab_wire.sym} 2780 2240 0 0 {name=l143 lab=eap_as}
-C {lab_wire.sym} 3180 2280 0 0 {name=l144 lab=eap_bs}
-C {lab_wire.sym} 3760 2300 0 0 {name=l145 lab=eap_g}
-C {lab_wire.sym} 20 2680 0 0 {name=l146 lab=ean_sa}
-C {lab_wire.sym} 200 2640 0 0 {name=l147 lab=ean_t}
-C {lab_wire.sym} 420 2660 0 0 {name=l148 lab=ean_sb}
-C {lab_wire.sym} 1020 2720 0 0 {name=l149 lab=ean_a}
-C {lab_wire.sym} 1220 2700 0 0 {name=l150 lab=ean_out}
-C {lab_wire.sym} 1420 2500 0 0 {name=l151 lab=vbn_r}
-C {lab_wire.sym} 1800 2740 0 0 {name=l152 lab=csn_g}
-C {lab_wire.sym} 2180 2520 0 0 {name=l153 lab=eap_t}
-C {lab_wire.sym} 2780 2620 0 0 {name=l154 lab=eap_a}
-C {lab_wire.sym} 2960 2600 0 0 {name=l155 lab=eap_as}
-C {lab_wire.sym} 3180 2580 0 0 {name=l156 lab=eap_b}
-C {lab_wire.sym} 3360 2560 0 0 {name=l157 lab=eap_bs}
-C {lab_wire.sym} 3560 2540 0 0 {name=l158 lab=eap_g}
-C {lab_pin.sym} 20 2440 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 420 2440 0 1 {name=l160 lab=VSS}
-C {lab_pin.sym} 820 2470 0 1 {name=l161 lab=VSS}
-C {lab_pin.sym} 820 2440 0 1 {name=l162 lab=VSS}
-C {lab_pin.sym} 1020 2410 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} 1020 2440 0 1 {name=l164 lab=VDD}
-C {lab_pin.sym} 1220 2410 0 1 {name=l165 lab=VDD}
-C {lab_pin.sym} 1220 2440 0 1 {name=l166 lab=VDD}
-C {lab_pin.sym} 1420 2410 0 1 {name=l167 lab=VDD}
-C {lab_pin.sym} 1420 2440 0 1 {name=l168 lab=VDD}
-C {lab_pin.sym} 1620 2470 0 1 {name=l169 lab=VSS}
-C {lab_pin.sym} 1620 2440 0 1 {name=l170 lab=VSS}
-C {lab_pin.sym} 2180 2440 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 2380 2440 0 1 {name=l172 lab=VSS}
-C {lab_pin.sym} 2580 2470 0 1 {name=l173 lab=VSS}
-C {lab_pin.sym} 2580 2440 0 1 {name=l174 lab=VSS}
-C {lab_pin.sym} 2780 2440 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} 2960 2410 0 1 {name=l176 lab=VDD}
-C {lab_pin.sym} 3180 2440 0 1 {name=l177 lab=VDD}
-C {lab_pin.sym} 3360 2410 0 1 {name=l178 lab=VDD}
-C {lab_pin.sym} 3760 2470 0 1 {name=l179 lab=VDD}
+C {lab_wire.sym} 1620 2360 0 0 {name=l137 lab=vbn_r}
+C {lab_wire.sym} 1580 2380 0 0 {name=l138 lab=vcasn}
+C {lab_wire.sym} 1820 2340 0 0 {name=l139 lab=rep_d}
+C {lab_wire.sym} 2380 2220 0 0 {name=l140 lab=eap_a}
+C {lab_wire.sym} 2340 2100 0 0 {name=l141 lab=RFP}
+C {lab_wire.sym} 2580 2260 0 0 {name=l142 lab=eap_b}
+C {lab_wire.sym} 2540 2400 0 0 {name=l143 lab=vref}
+C {lab_wire.sym} 2780 2320 0 0 {name=l144 lab=eap_t}
+C {lab_wire.sym} 2980 2240 0 0 {name=l145 lab=eap_as}
+C {lab_wire.sym} 3380 2280 0 0 {name=l146 lab=eap_bs}
+C {lab_wire.sym} 3960 2300 0 0 {name=l147 lab=eap_g}
+C {lab_wire.sym} 20 2740 0 0 {name=l148 lab=ean_sa}
+C {lab_wire.sym} 200 2700 0 0 {name=l149 lab=ean_t}
+C {lab_wire.sym} 420 2720 0 0 {name=l150 lab=ean_sb}
+C {lab_wire.sym} 1020 2780 0 0 {name=l151 lab=ean_a}
+C {lab_wire.sym} 1220 2760 0 0 {name=l152 lab=ean_out}
+C {lab_wire.sym} 1420 2540 0 0 {name=l153 lab=vbn_r}
+C {lab_wire.sym} 1620 2560 0 0 {name=l154 lab=rep_d}
+C {lab_wire.sym} 2000 2800 0 0 {name=l155 lab=csn_g}
+C {lab_wire.sym} 2380 2580 0 0 {name=l156 lab=eap_t}
+C {lab_wire.sym} 2980 2680 0 0 {name=l157 lab=eap_a}
+C {lab_wire.sym} 3160 2660 0 0 {name=l158 lab=eap_as}
+C {lab_wire.sym} 3380 2640 0 0 {name=l159 lab=eap_b}
+C {lab_wire.sym} 3560 2620 0 0 {name=l160 lab=eap_bs}
+C {lab_wire.sym} 3760 2600 0 0 {name=l161 lab=eap_g}
+C {lab_pin.sym} 20 2480 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 420 2480 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 820 2510 0 1 {name=l164 lab=VSS}
+C {lab_pin.sym} 820 2480 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 1020 2450 0 1 {name=l166 lab=VDD}
+C {lab_pin.sym} 1020 2480 0 1 {name=l167 lab=VDD}
+C {lab_pin.sym} 1220 2450 0 1 {name=l168 lab=VDD}
+C {lab_pin.sym} 1220 2480 0 1 {name=l169 lab=VDD}
+C {lab_pin.sym} 1420 2450 0 1 {name=l170 lab=VDD}
+C {lab_pin.sym} 1420 2480 0 1 {name=l171 lab=VDD}
+C {lab_pin.sym} 1620 2480 0 1 {name=l172 lab=VSS}
+C {lab_pin.sym} 1820 2510 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 1820 2480 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 2380 2480 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 2580 2480 0 1 {name=l176 lab=VSS}
+C {lab_pin.sym} 2780 2510 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 2780 2480 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 2980 2480 0 1 {name=l179 lab=VDD}
+C {lab_pin.sym} 3160 2450 0 1 {name=l180 lab=VDD}
+C {lab_pin.sym} 3380 2480 0 1 {name=l181 lab=VDD}
+C {lab_pin.sym} 3560 2450 0 1 {name=l182 lab=VDD}
+C {lab_pin.sym} 3960 2510 0 1 {name=l183 lab=VDD}
 T {RF- loop} -40 2000 0 0 0.4 0.4 {}
-T {RF+ loop} 2120 2000 0 0 0.4 0.4 {}
-C {lab_wire.sym} 20 3060 0 0 {name=l180 lab=IEA}
-C {lab_wire.sym} 220 3160 0 0 {name=l181 lab=vcasp}
-C {lab_wire.sym} 420 3100 0 0 {name=l182 lab=casp_s}
-C {lab_wire.sym} 1020 3120 0 0 {name=l183 lab=pe}
-C {lab_wire.sym} 1620 3140 0 0 {name=l184 lab=vcasn}
-C {lab_wire.sym} 1800 3080 0 0 {name=l185 lab=casn_s}
-C {lab_wire.sym} 2400 3180 0 0 {name=l186 lab=vref}
-C {lab_wire.sym} 2600 3200 0 0 {name=l187 lab=vrefn}
-C {lab_wire.sym} 3400 3240 0 0 {name=l188 lab=vretp}
-C {lab_wire.sym} 4000 3220 0 0 {name=l189 lab=vretn}
-C {lab_wire.sym} 420 3440 0 0 {name=l190 lab=vcasp}
-C {lab_wire.sym} 600 3500 0 0 {name=l191 lab=casp_s}
-C {lab_wire.sym} 1220 3480 0 0 {name=l192 lab=pe}
-C {lab_wire.sym} 1420 3460 0 0 {name=l193 lab=vcasn}
-C {lab_wire.sym} 1620 3520 0 0 {name=l194 lab=casn_s}
-C {lab_wire.sym} 2200 3420 0 0 {name=l195 lab=vref}
-C {lab_wire.sym} 2400 3400 0 0 {name=l196 lab=vrefn}
-C {lab_wire.sym} 3220 3360 0 0 {name=l197 lab=vretp}
-C {lab_wire.sym} 3820 3380 0 0 {name=l198 lab=vretn}
-C {lab_pin.sym} 20 3330 0 1 {name=l199 lab=VSS}
-C {lab_pin.sym} 20 3300 0 1 {name=l200 lab=VSS}
-C {lab_pin.sym} 220 3330 0 1 {name=l201 lab=VSS}
-C {lab_pin.sym} 220 3300 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 420 3300 0 1 {name=l203 lab=VDD}
-C {lab_pin.sym} 600 3270 0 1 {name=l204 lab=VDD}
-C {lab_pin.sym} 800 3330 0 1 {name=l205 lab=VDD}
-C {lab_pin.sym} 1020 3330 0 1 {name=l206 lab=VSS}
-C {lab_pin.sym} 1020 3300 0 1 {name=l207 lab=VSS}
-C {lab_pin.sym} 1220 3270 0 1 {name=l208 lab=VDD}
-C {lab_pin.sym} 1220 3300 0 1 {name=l209 lab=VDD}
-C {lab_pin.sym} 1420 3270 0 1 {name=l210 lab=VDD}
-C {lab_pin.sym} 1420 3300 0 1 {name=l211 lab=VDD}
-C {lab_pin.sym} 1620 3300 0 1 {name=l212 lab=VSS}
-C {lab_pin.sym} 1800 3330 0 1 {name=l213 lab=VSS}
-C {lab_pin.sym} 2000 3330 0 1 {name=l214 lab=VSS}
-C {lab_pin.sym} 2200 3270 0 1 {name=l215 lab=VDD}
-C {lab_pin.sym} 2600 3330 0 1 {name=l216 lab=VSS}
-C {lab_pin.sym} 2800 3330 0 1 {name=l217 lab=VSS}
-C {lab_pin.sym} 3000 3330 0 1 {name=l218 lab=VSS}
-C {lab_pin.sym} 3220 3270 0 1 {name=l219 lab=VDD}
-C {lab_pin.sym} 3220 3300 0 1 {name=l220 lab=VDD}
-C {lab_pin.sym} 3400 3330 0 1 {name=l221 lab=VSS}
-C {lab_pin.sym} 3600 3330 0 1 {name=l222 lab=VSS}
-C {lab_pin.sym} 3820 3270 0 1 {name=l223 lab=VDD}
-C {lab_pin.sym} 3820 3300 0 1 {name=l224 lab=VDD}
-C {lab_pin.sym} 4000 3330 0 1 {name=l225 lab=VSS}
-C {lab_pin.sym} 4200 3330 0 1 {name=l226 lab=VSS}
-T {Cascode gates and references} -40 3000 0 0 0.4 0.4 {}
+T {RF+ loop} 2320 2000 0 0 0.4 0.4 {}
+C {lab_wire.sym} 20 3120 0 0 {name=l184 lab=IEA}
+C {lab_wire.sym} 220 3220 0 0 {name=l185 lab=vcasp}
+C {lab_wire.sym} 420 3160 0 0 {name=l186 lab=casp_s}
+C {lab_wire.sym} 1020 3180 0 0 {name=l187 lab=pe}
+C {lab_wire.sym} 1620 3200 0 0 {name=l188 lab=vcasn}
+C {lab_wire.sym} 1800 3140 0 0 {name=l189 lab=casn_s}
+C {lab_wire.sym} 2400 3240 0 0 {name=l190 lab=vref}
+C {lab_wire.sym} 2600 3260 0 0 {name=l191 lab=vrefn}
+C {lab_wire.sym} 3400 3300 0 0 {name=l192 lab=vretp}
+C {lab_wire.sym} 4000 3280 0 0 {name=l193 lab=vretn}
+C {lab_wire.sym} 420 3500 0 0 {name=l194 lab=vcasp}
+C {lab_wire.sym} 600 3560 0 0 {name=l195 lab=casp_s}
+C {lab_wire.sym} 1220 3540 0 0 {name=l196 lab=pe}
+C {lab_wire.sym} 1420 3520 0 0 {name=l197 lab=vcasn}
+C {lab_wire.sym} 1620 3580 0 0 {name=l198 lab=casn_s}
+C {lab_wire.sym} 2200 3480 0 0 {name=l199 lab=vref}
+C {lab_wire.sym} 2400 3460 0 0 {name=l200 lab=vrefn}
+C {lab_wire.sym} 3220 3420 0 0 {name=l201 lab=vretp}
+C {lab_wire.sym} 3820 3440 0 0 {name=l202 lab=vretn}
+C {lab_pin.sym} 20 3390 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 20 3360 0 1 {name=l204 lab=VSS}
+C {lab_pin.sym} 220 3390 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 220 3360 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 420 3360 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 600 3330 0 1 {name=l208 lab=VDD}
+C {lab_pin.sym} 800 3390 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 1020 3390 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 1020 3360 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 1220 3330 0 1 {name=l212 lab=VDD}
+C {lab_pin.sym} 1220 3360 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 1420 3330 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 1420 3360 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 1620 3360 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 1800 3390 0 1 {name=l217 lab=VSS}
+C {lab_pin.sym} 2000 3390 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} 2200 3330 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 2600 3390 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 2800 3390 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 3000 3390 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 3220 3330 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 3220 3360 0 1 {name=l224 lab=VDD}
+C {lab_pin.sym} 3400 3390 0 1 {name=l225 lab=VSS}
+C {lab_pin.sym} 3600 3390 0 1 {name=l226 lab=VSS}
+C {lab_pin.sym} 3820 3330 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} 3820 3360 0 1 {name=l228 lab=VDD}
+C {lab_pin.sym} 4000 3390 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 4200 3390 0 1 {name=l230 lab=VSS}
+T {Cascode gates and references} -40 3060 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=C20 model=cparasitic C=40f spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 200 440 0 0 {name=R2 w=0.5u l=48.38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {holds RFIN above 20k when the CG is off} 230 476 0 0 0.18 0.18 {}
@@ -369,99 +373,105 @@ T {CG off in high-Z mode} 4790 1476 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4960 1440 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {tail off in high-Z mode} 4990 1476 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2440 0 0 {name=M31 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2480 0 0 {name=M31 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 200 2440 0 0 {name=R19 w=0.5u l=3.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2440 0 0 {name=M32 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05
+C {sg13g2_pr/rppd.sym} 200 2480 0 0 {name=R19 w=0.5u l=3.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2480 0 0 {name=M32 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 600 2440 0 0 {name=R20 w=0.5u l=3.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2440 0 0 {name=M33 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+C {sg13g2_pr/rppd.sym} 600 2480 0 0 {name=R20 w=0.5u l=3.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2480 0 0 {name=M33 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {EA tail} 830 2476 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2440 0 0 {name=M34 l=0.13u w=0.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.278e-13 ad=2.278e-13 ps=2.02e-06 pd=2.02e-06
+T {EA tail} 830 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2480 0 0 {name=M34 l=0.5u w=2.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=8.772e-13 ad=8.772e-13 ps=5.84e-06 pd=5.84e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2440 0 0 {name=M35 l=0.13u w=0.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.278e-13 ad=2.278e-13 ps=2.02e-06 pd=2.02e-06
+T {L 0.5 so that the copy in M41 barely moves with its drain voltage} 1030 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2480 0 0 {name=M35 l=0.5u w=2.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=8.772e-13 ad=8.772e-13 ps=5.84e-06 pd=5.84e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2440 0 0 {name=M41 l=0.13u w=1.34u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.556e-13 ad=4.556e-13 ps=3.36e-06 pd=3.36e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2480 0 0 {name=M41 l=0.5u w=2.58u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.772e-13 ad=4.386e-13 ps=6.52e-06 pd=3.26e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {copies the RFN side current} 1430 2476 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2440 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+T {equal to M34, centres RF- over the corners with the cascoded replica} 1430 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2480 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {CS NMOS replica, its current set by the loop} 1630 2476 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1800 2440 0 0 {name=R7 w=0.5u l=1945.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {dominant pole of the RF- loop} 1830 2476 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2440 0 0 {name=M26 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
+T {replica cascode, M15 current density} 1630 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2480 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 2440 0 0 {name=M27 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
+T {CS NMOS replica at the M14 drain voltage} 1830 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2000 2480 0 0 {name=R7 w=0.5u l=1945.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {dominant pole of the RF- loop} 2030 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 2480 0 0 {name=M26 l=1.0u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 2440 0 0 {name=M28 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+T {W/L 2 so that the pair stays saturated with eap_b near 0.5 V} 2390 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 2480 0 0 {name=M27 l=1.0u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {EA tail 20 uA} 2590 2476 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2760 2440 0 0 {name=M29 l=0.3u w=2.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=7.31e-13 ad=7.31e-13 ps=4.98e-06 pd=4.98e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 2480 0 0 {name=M28 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 2960 2440 0 0 {name=R15 w=0.5u l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3160 2440 0 0 {name=M30 l=0.3u w=2.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=7.31e-13 ad=7.31e-13 ps=4.98e-06 pd=4.98e-06
+T {EA tail 20 uA} 2790 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 2480 0 0 {name=M29 l=0.3u w=2.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=7.31e-13 ad=7.31e-13 ps=4.98e-06 pd=4.98e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 3360 2440 0 0 {name=R16 w=0.5u l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 3560 2440 0 0 {name=R17 w=0.5u l=1946u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {dominant pole of the RF+ loop} 3590 2476 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3760 2440 0 0 {name=C10 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=M20 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
+C {sg13g2_pr/rppd.sym} 3160 2480 0 0 {name=R15 w=0.5u l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 2480 0 0 {name=M30 l=0.3u w=2.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=7.31e-13 ad=7.31e-13 ps=4.98e-06 pd=4.98e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {IEA diode} 30 3336 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3300 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+T {mirror of M29, so eap_b is a high-gain output} 3390 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3560 2480 0 0 {name=R16 w=0.5u l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3760 2480 0 0 {name=R17 w=0.5u l=3892u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {dominant pole of the RF+ loop, doubled to keep it below the RF- loop} 3790 2516 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3960 2480 0 0 {name=C10 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3360 0 0 {name=M20 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3300 0 0 {name=M38 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.19e-12 ad=1.19e-12 ps=7.68e-06 pd=7.68e-06
+T {IEA diode} 30 3396 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3360 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {PMOS cascode replica} 430 3336 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 600 3300 0 0 {name=R10 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {CS PMOS drop} 630 3336 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 800 3300 0 0 {name=C7 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3300 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3360 0 0 {name=M38 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.19e-12 ad=1.19e-12 ps=7.68e-06 pd=7.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3300 0 0 {name=M23 l=1.0u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
+T {PMOS cascode replica} 430 3396 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 600 3360 0 0 {name=R10 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {CS PMOS drop} 630 3396 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 800 3360 0 0 {name=C7 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3360 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3300 0 0 {name=M24 l=1.0u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3360 0 0 {name=M23 l=1.0u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3300 0 0 {name=M39 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.95e-13 ad=5.95e-13 ps=4.18e-06 pd=4.18e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3360 0 0 {name=M24 l=1.0u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {NMOS cascode replica} 1630 3336 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1800 3300 0 0 {name=R11 w=0.5u l=26.97u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {CS NMOS drain} 1830 3336 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 3300 0 0 {name=C8 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2200 3300 0 0 {name=R26 w=2u l=135u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RF+ reference from a wide divider, matched to 0.1%} 2230 3336 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2400 3300 0 0 {name=R12 w=2u l=83u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2600 3300 0 0 {name=R22 w=2u l=218u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {0.83 V and 0.60 V at 1.2 V, RF+ high enough for the CG cascode} 2630 3336 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 3300 0 0 {name=C9 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3000 3300 0 0 {name=C14 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 3300 0 0 {name=M36 l=1.0u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3360 0 0 {name=M39 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.95e-13 ad=5.95e-13 ps=4.18e-06 pd=4.18e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 3400 3300 0 0 {name=R21 w=0.5u l=58.11u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {return for the output DC paths} 3430 3336 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 3300 0 0 {name=C13 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 3300 0 0 {name=M37 l=1.0u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
+T {NMOS cascode replica} 1630 3396 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1800 3360 0 0 {name=R11 w=0.5u l=26.97u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {CS NMOS drain} 1830 3396 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 3360 0 0 {name=C8 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2200 3360 0 0 {name=R26 w=2u l=135u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RF+ reference from a wide divider, matched to 0.1%} 2230 3396 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2400 3360 0 0 {name=R12 w=2u l=83u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 3360 0 0 {name=R22 w=2u l=218u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {0.83 V and 0.60 V at 1.2 V, RF+ high enough for the CG cascode} 2630 3396 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 3360 0 0 {name=C9 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 3360 0 0 {name=C14 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 3360 0 0 {name=M36 l=1.0u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 4000 3300 0 0 {name=R23 w=0.5u l=53.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 4200 3300 0 0 {name=C15 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3400 3360 0 0 {name=R21 w=0.5u l=58.11u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {return for the output DC paths} 3430 3396 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 3360 0 0 {name=C13 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 3360 0 0 {name=M37 l=1.0u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=1.7e-12 ps=2.136e-05 pd=1.068e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} 4000 3360 0 0 {name=R23 w=0.5u l=53.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 4200 3360 0 0 {name=C15 model=cap_cmim w=57.68u l=57.68u m=1 spiceprefix=X}
 N -300 80 2000 80 {lab=RFIN}
 N 0 410 0 80 {lab=RFIN}
 N 200 410 200 80 {lab=RFIN}
 N 420 410 420 80 {lab=RFIN}
 N 1800 410 1800 80 {lab=RFIN}
 N 2000 410 2000 80 {lab=RFIN}
-N -1120 380 800 380 {lab=vtail}
+N -1140 380 800 380 {lab=vtail}
 N 380 440 380 380 {lab=vtail}
 N 800 410 800 380 {lab=vtail}
-N -920 300 600 300 {lab=tail_s}
+N -940 300 600 300 {lab=tail_s}
 N 600 410 600 300 {lab=tail_s}
 N -340 120 6320 120 {lab=RFP}
 N 1020 410 1020 120 {lab=RFP}
 N 5520 410 5520 120 {lab=RFP}
 N 6120 410 6120 120 {lab=RFP}
 N 6320 410 6320 120 {lab=RFP}
-N -1000 360 980 360 {lab=vcgc}
+N -1020 360 980 360 {lab=vcgc}
 N 980 440 980 360 {lab=vcgc}
 N -400 140 1420 140 {lab=cg_d}
 N 1200 410 1200 140 {lab=cg_d}
@@ -490,12 +500,12 @@ N 3180 410 3180 100 {lab=RFN}
 N 6720 410 6720 100 {lab=RFN}
 N 6920 410 6920 100 {lab=RFN}
 N 7120 410 7120 100 {lab=RFN}
-N -960 320 3140 320 {lab=vcasn}
+N -980 320 3140 320 {lab=vcasn}
 N 3140 440 3140 320 {lab=vcasn}
 N -460 200 3560 200 {lab=csp_d}
 N 3380 410 3380 200 {lab=csp_d}
 N 3560 410 3560 200 {lab=csp_d}
-N -980 340 3340 340 {lab=vcasp}
+N -1000 340 3340 340 {lab=vcasp}
 N 3340 440 3340 340 {lab=vcasp}
 N -780 280 5740 280 {lab=load_s}
 N 5740 410 5740 280 {lab=load_s}
@@ -505,9 +515,9 @@ N -280 60 6520 60 {lab=OUTP}
 N 6520 410 6520 60 {lab=OUTP}
 N -260 40 7320 40 {lab=OUTN}
 N 7320 410 7320 40 {lab=OUTN}
-N -1020 540 200 540 {lab=vhold}
+N -1040 540 200 540 {lab=vhold}
 N 200 470 200 540 {lab=vhold}
-N -920 560 420 560 {lab=tail_s}
+N -940 560 420 560 {lab=tail_s}
 N 420 470 420 560 {lab=tail_s}
 N -400 680 1020 680 {lab=cg_d}
 N 1020 470 1020 680 {lab=cg_d}
@@ -534,11 +544,11 @@ N -340 700 5740 700 {lab=RFP}
 N 5740 470 5740 700 {lab=RFP}
 N -780 580 5920 580 {lab=load_s}
 N 5920 470 5920 580 {lab=load_s}
-N -1100 500 6120 500 {lab=vretp}
+N -1120 500 6120 500 {lab=vretp}
 N 6120 470 6120 500 {lab=vretp}
 N -280 760 6320 760 {lab=OUTP}
 N 6320 470 6320 760 {lab=OUTP}
-N -1080 520 6920 520 {lab=vretn}
+N -1100 520 6920 520 {lab=vretn}
 N 6920 470 6920 520 {lab=vretn}
 N -260 780 7120 780 {lab=OUTN}
 N 7120 470 7120 780 {lab=OUTN}
@@ -548,11 +558,11 @@ N -20 1440 -20 1100 {lab=IGM}
 N 780 1440 780 1100 {lab=IGM}
 N -760 1180 200 1180 {lab=igm_s}
 N 200 1410 200 1180 {lab=igm_s}
-N -1140 1380 2220 1380 {lab=vtail_r}
+N -1160 1380 2220 1380 {lab=vtail_r}
 N 400 1410 400 1380 {lab=vtail_r}
 N 2220 1410 2220 1380 {lab=vtail_r}
 N 2180 1440 2180 1380 {lab=vtail_r}
-N -1120 1360 4980 1360 {lab=vtail}
+N -1140 1360 4980 1360 {lab=vtail}
 N 600 1410 600 1360 {lab=vtail}
 N 4980 1410 4980 1360 {lab=vtail}
 N -820 1220 1980 1220 {lab=pb}
@@ -561,21 +571,21 @@ N 1180 1440 1180 1220 {lab=pb}
 N 1380 1440 1380 1220 {lab=pb}
 N 1800 1410 1800 1220 {lab=pb}
 N 1980 1440 1980 1220 {lab=pb}
-N -880 1260 1000 1260 {lab=sink_s}
+N -900 1260 1000 1260 {lab=sink_s}
 N 1000 1410 1000 1260 {lab=sink_s}
 N -840 1240 1620 1240 {lab=pb_c}
 N 1620 1410 1620 1240 {lab=pb_c}
-N -980 1300 1580 1300 {lab=vcasp}
+N -1000 1300 1580 1300 {lab=vcasp}
 N 1580 1440 1580 1300 {lab=vcasp}
-N -900 1280 2400 1280 {lab=tail_rs}
+N -920 1280 2400 1280 {lab=tail_rs}
 N 2400 1410 2400 1280 {lab=tail_rs}
-N -1000 1320 3160 1320 {lab=vcgc}
+N -1020 1320 3160 1320 {lab=vcgc}
 N 3160 1410 3160 1320 {lab=vcgc}
 N -740 1160 3960 1160 {lab=gcg_r}
 N 3380 1410 3380 1160 {lab=gcg_r}
 N 3340 1440 3340 1160 {lab=gcg_r}
 N 3960 1410 3960 1160 {lab=gcg_r}
-N -1020 1340 3760 1340 {lab=vhold}
+N -1040 1340 3760 1340 {lab=vhold}
 N 3560 1410 3560 1340 {lab=vhold}
 N 3760 1410 3760 1340 {lab=vhold}
 N -720 1140 4780 1140 {lab=gcg}
@@ -590,9 +600,9 @@ N 4740 1440 4740 1200 {lab=modeb}
 N 4940 1440 4940 1200 {lab=modeb}
 N -760 1680 20 1680 {lab=igm_s}
 N 20 1470 20 1680 {lab=igm_s}
-N -1120 1520 400 1520 {lab=vtail}
+N -1140 1520 400 1520 {lab=vtail}
 N 400 1470 400 1520 {lab=vtail}
-N -880 1600 820 1600 {lab=sink_s}
+N -900 1600 820 1600 {lab=sink_s}
 N 820 1470 820 1600 {lab=sink_s}
 N -840 1620 1420 1620 {lab=pb_c}
 N 1220 1470 1220 1620 {lab=pb_c}
@@ -601,145 +611,151 @@ N -820 1640 1620 1640 {lab=pb}
 N 1620 1470 1620 1640 {lab=pb}
 N -480 1740 1800 1740 {lab=csp_g}
 N 1800 1470 1800 1740 {lab=csp_g}
-N -1140 1500 2020 1500 {lab=vtail_r}
+N -1160 1500 2020 1500 {lab=vtail_r}
 N 2020 1470 2020 1500 {lab=vtail_r}
-N -900 1580 2220 1580 {lab=tail_rs}
+N -920 1580 2220 1580 {lab=tail_rs}
 N 2220 1470 2220 1580 {lab=tail_rs}
 N -740 1700 2760 1700 {lab=gcg_r}
 N 2760 1470 2760 1700 {lab=gcg_r}
-N -1000 1560 2960 1560 {lab=vcgc}
+N -1020 1560 2960 1560 {lab=vcgc}
 N 2960 1470 2960 1560 {lab=vcgc}
-N -1020 1540 3380 1540 {lab=vhold}
+N -1040 1540 3380 1540 {lab=vhold}
 N 3380 1470 3380 1540 {lab=vhold}
 N -720 1720 3960 1720 {lab=gcg}
 N 3960 1470 3960 1720 {lab=gcg}
 N -800 1660 4380 1660 {lab=modeb}
 N 4380 1470 4380 1660 {lab=modeb}
 N -500 2120 1380 2120 {lab=ean_a}
-N 20 2410 20 2120 {lab=ean_a}
-N 980 2440 980 2120 {lab=ean_a}
-N 1380 2440 1380 2120 {lab=ean_a}
+N 20 2450 20 2120 {lab=ean_a}
+N 980 2480 980 2120 {lab=ean_a}
+N 1380 2480 1380 2120 {lab=ean_a}
 N -320 2080 -20 2080 {lab=RFN}
-N -20 2440 -20 2080 {lab=RFN}
+N -20 2480 -20 2080 {lab=RFN}
 N -540 2160 200 2160 {lab=ean_sa}
-N 200 2410 200 2160 {lab=ean_sa}
+N 200 2450 200 2160 {lab=ean_sa}
 N -520 2140 1180 2140 {lab=ean_out}
-N 420 2410 420 2140 {lab=ean_out}
-N 1180 2440 1180 2140 {lab=ean_out}
-N -1060 2380 380 2380 {lab=vrefn}
-N 380 2440 380 2380 {lab=vrefn}
+N 420 2450 420 2140 {lab=ean_out}
+N 1180 2480 1180 2140 {lab=ean_out}
+N -1080 2420 380 2420 {lab=vrefn}
+N 380 2480 380 2420 {lab=vrefn}
 N -560 2180 600 2180 {lab=ean_sb}
-N 600 2410 600 2180 {lab=ean_sb}
+N 600 2450 600 2180 {lab=ean_sb}
 N -580 2200 820 2200 {lab=ean_t}
-N 820 2410 820 2200 {lab=ean_t}
-N -200 2060 2540 2060 {lab=IEA}
-N 780 2440 780 2060 {lab=IEA}
-N 2540 2440 2540 2060 {lab=IEA}
-N -940 2340 1800 2340 {lab=vbn_r}
-N 1620 2410 1620 2340 {lab=vbn_r}
-N 1580 2440 1580 2340 {lab=vbn_r}
-N 1800 2410 1800 2340 {lab=vbn_r}
-N -600 2220 2740 2220 {lab=eap_a}
-N 2180 2410 2180 2220 {lab=eap_a}
-N 2740 2440 2740 2220 {lab=eap_a}
-N -340 2100 2140 2100 {lab=RFP}
-N 2140 2440 2140 2100 {lab=RFP}
-N -640 2260 3560 2260 {lab=eap_b}
-N 2380 2410 2380 2260 {lab=eap_b}
-N 3140 2440 3140 2260 {lab=eap_b}
-N 3560 2410 3560 2260 {lab=eap_b}
-N -1040 2360 2340 2360 {lab=vref}
-N 2340 2440 2340 2360 {lab=vref}
-N -700 2320 2580 2320 {lab=eap_t}
-N 2580 2410 2580 2320 {lab=eap_t}
-N -620 2240 2780 2240 {lab=eap_as}
-N 2780 2410 2780 2240 {lab=eap_as}
-N -660 2280 3180 2280 {lab=eap_bs}
-N 3180 2410 3180 2280 {lab=eap_bs}
-N -680 2300 3760 2300 {lab=eap_g}
-N 3760 2410 3760 2300 {lab=eap_g}
-N -540 2680 20 2680 {lab=ean_sa}
-N 20 2470 20 2680 {lab=ean_sa}
-N -580 2640 600 2640 {lab=ean_t}
-N 200 2470 200 2640 {lab=ean_t}
-N 600 2470 600 2640 {lab=ean_t}
-N -560 2660 420 2660 {lab=ean_sb}
-N 420 2470 420 2660 {lab=ean_sb}
-N -500 2720 1020 2720 {lab=ean_a}
-N 1020 2470 1020 2720 {lab=ean_a}
-N -520 2700 1220 2700 {lab=ean_out}
-N 1220 2470 1220 2700 {lab=ean_out}
-N -940 2500 1420 2500 {lab=vbn_r}
-N 1420 2470 1420 2500 {lab=vbn_r}
-N -440 2740 1800 2740 {lab=csn_g}
-N 1800 2470 1800 2740 {lab=csn_g}
-N -700 2520 2380 2520 {lab=eap_t}
-N 2180 2470 2180 2520 {lab=eap_t}
-N 2380 2470 2380 2520 {lab=eap_t}
-N -600 2620 2780 2620 {lab=eap_a}
-N 2780 2470 2780 2620 {lab=eap_a}
-N -620 2600 2960 2600 {lab=eap_as}
-N 2960 2470 2960 2600 {lab=eap_as}
-N -640 2580 3180 2580 {lab=eap_b}
-N 3180 2470 3180 2580 {lab=eap_b}
-N -660 2560 3360 2560 {lab=eap_bs}
-N 3360 2470 3360 2560 {lab=eap_bs}
-N -680 2540 3560 2540 {lab=eap_g}
-N 3560 2470 3560 2540 {lab=eap_g}
-N -200 3060 980 3060 {lab=IEA}
-N 20 3270 20 3060 {lab=IEA}
-N -20 3300 -20 3060 {lab=IEA}
-N 180 3300 180 3060 {lab=IEA}
-N 980 3300 980 3060 {lab=IEA}
-N -980 3160 800 3160 {lab=vcasp}
-N 220 3270 220 3160 {lab=vcasp}
-N 380 3300 380 3160 {lab=vcasp}
-N 800 3270 800 3160 {lab=vcasp}
-N -380 3100 420 3100 {lab=casp_s}
-N 420 3270 420 3100 {lab=casp_s}
-N -860 3120 3780 3120 {lab=pe}
-N 1020 3270 1020 3120 {lab=pe}
-N 1180 3300 1180 3120 {lab=pe}
-N 1380 3300 1380 3120 {lab=pe}
-N 3180 3300 3180 3120 {lab=pe}
-N 3780 3300 3780 3120 {lab=pe}
-N -960 3140 2000 3140 {lab=vcasn}
-N 1620 3270 1620 3140 {lab=vcasn}
-N 1580 3300 1580 3140 {lab=vcasn}
-N 2000 3270 2000 3140 {lab=vcasn}
-N -360 3080 1800 3080 {lab=casn_s}
-N 1800 3270 1800 3080 {lab=casn_s}
-N -1040 3180 2800 3180 {lab=vref}
-N 2400 3270 2400 3180 {lab=vref}
-N 2800 3270 2800 3180 {lab=vref}
-N -1060 3200 3000 3200 {lab=vrefn}
-N 2600 3270 2600 3200 {lab=vrefn}
-N 3000 3270 3000 3200 {lab=vrefn}
-N -1100 3240 3600 3240 {lab=vretp}
-N 3400 3270 3400 3240 {lab=vretp}
-N 3600 3270 3600 3240 {lab=vretp}
-N -1080 3220 4200 3220 {lab=vretn}
-N 4000 3270 4000 3220 {lab=vretn}
-N 4200 3270 4200 3220 {lab=vretn}
-N -980 3440 420 3440 {lab=vcasp}
-N 420 3330 420 3440 {lab=vcasp}
-N -380 3500 600 3500 {lab=casp_s}
-N 600 3330 600 3500 {lab=casp_s}
-N -860 3480 1220 3480 {lab=pe}
-N 1220 3330 1220 3480 {lab=pe}
-N -960 3460 1420 3460 {lab=vcasn}
-N 1420 3330 1420 3460 {lab=vcasn}
-N -360 3520 1620 3520 {lab=casn_s}
-N 1620 3330 1620 3520 {lab=casn_s}
-N -1040 3420 2200 3420 {lab=vref}
-N 2200 3330 2200 3420 {lab=vref}
-N -1060 3400 2400 3400 {lab=vrefn}
-N 2400 3330 2400 3400 {lab=vrefn}
-N -1100 3360 3220 3360 {lab=vretp}
-N 3220 3330 3220 3360 {lab=vretp}
-N -1080 3380 3820 3380 {lab=vretn}
-N 3820 3330 3820 3380 {lab=vretn}
-N -200 -40 -200 3060 {lab=IEA}
+N 820 2450 820 2200 {lab=ean_t}
+N -200 2060 2740 2060 {lab=IEA}
+N 780 2480 780 2060 {lab=IEA}
+N 2740 2480 2740 2060 {lab=IEA}
+N -960 2360 2000 2360 {lab=vbn_r}
+N 1620 2450 1620 2360 {lab=vbn_r}
+N 1780 2480 1780 2360 {lab=vbn_r}
+N 2000 2450 2000 2360 {lab=vbn_r}
+N -980 2380 1580 2380 {lab=vcasn}
+N 1580 2480 1580 2380 {lab=vcasn}
+N -880 2340 1820 2340 {lab=rep_d}
+N 1820 2450 1820 2340 {lab=rep_d}
+N -600 2220 3340 2220 {lab=eap_a}
+N 2380 2450 2380 2220 {lab=eap_a}
+N 2940 2480 2940 2220 {lab=eap_a}
+N 3340 2480 3340 2220 {lab=eap_a}
+N -340 2100 2340 2100 {lab=RFP}
+N 2340 2480 2340 2100 {lab=RFP}
+N -640 2260 3760 2260 {lab=eap_b}
+N 2580 2450 2580 2260 {lab=eap_b}
+N 3760 2450 3760 2260 {lab=eap_b}
+N -1060 2400 2540 2400 {lab=vref}
+N 2540 2480 2540 2400 {lab=vref}
+N -700 2320 2780 2320 {lab=eap_t}
+N 2780 2450 2780 2320 {lab=eap_t}
+N -620 2240 2980 2240 {lab=eap_as}
+N 2980 2450 2980 2240 {lab=eap_as}
+N -660 2280 3380 2280 {lab=eap_bs}
+N 3380 2450 3380 2280 {lab=eap_bs}
+N -680 2300 3960 2300 {lab=eap_g}
+N 3960 2450 3960 2300 {lab=eap_g}
+N -540 2740 20 2740 {lab=ean_sa}
+N 20 2510 20 2740 {lab=ean_sa}
+N -580 2700 600 2700 {lab=ean_t}
+N 200 2510 200 2700 {lab=ean_t}
+N 600 2510 600 2700 {lab=ean_t}
+N -560 2720 420 2720 {lab=ean_sb}
+N 420 2510 420 2720 {lab=ean_sb}
+N -500 2780 1020 2780 {lab=ean_a}
+N 1020 2510 1020 2780 {lab=ean_a}
+N -520 2760 1220 2760 {lab=ean_out}
+N 1220 2510 1220 2760 {lab=ean_out}
+N -960 2540 1420 2540 {lab=vbn_r}
+N 1420 2510 1420 2540 {lab=vbn_r}
+N -880 2560 1620 2560 {lab=rep_d}
+N 1620 2510 1620 2560 {lab=rep_d}
+N -440 2800 2000 2800 {lab=csn_g}
+N 2000 2510 2000 2800 {lab=csn_g}
+N -700 2580 2580 2580 {lab=eap_t}
+N 2380 2510 2380 2580 {lab=eap_t}
+N 2580 2510 2580 2580 {lab=eap_t}
+N -600 2680 2980 2680 {lab=eap_a}
+N 2980 2510 2980 2680 {lab=eap_a}
+N -620 2660 3160 2660 {lab=eap_as}
+N 3160 2510 3160 2660 {lab=eap_as}
+N -640 2640 3380 2640 {lab=eap_b}
+N 3380 2510 3380 2640 {lab=eap_b}
+N -660 2620 3560 2620 {lab=eap_bs}
+N 3560 2510 3560 2620 {lab=eap_bs}
+N -680 2600 3760 2600 {lab=eap_g}
+N 3760 2510 3760 2600 {lab=eap_g}
+N -200 3120 980 3120 {lab=IEA}
+N 20 3330 20 3120 {lab=IEA}
+N -20 3360 -20 3120 {lab=IEA}
+N 180 3360 180 3120 {lab=IEA}
+N 980 3360 980 3120 {lab=IEA}
+N -1000 3220 800 3220 {lab=vcasp}
+N 220 3330 220 3220 {lab=vcasp}
+N 380 3360 380 3220 {lab=vcasp}
+N 800 3330 800 3220 {lab=vcasp}
+N -380 3160 420 3160 {lab=casp_s}
+N 420 3330 420 3160 {lab=casp_s}
+N -860 3180 3780 3180 {lab=pe}
+N 1020 3330 1020 3180 {lab=pe}
+N 1180 3360 1180 3180 {lab=pe}
+N 1380 3360 1380 3180 {lab=pe}
+N 3180 3360 3180 3180 {lab=pe}
+N 3780 3360 3780 3180 {lab=pe}
+N -980 3200 2000 3200 {lab=vcasn}
+N 1620 3330 1620 3200 {lab=vcasn}
+N 1580 3360 1580 3200 {lab=vcasn}
+N 2000 3330 2000 3200 {lab=vcasn}
+N -360 3140 1800 3140 {lab=casn_s}
+N 1800 3330 1800 3140 {lab=casn_s}
+N -1060 3240 2800 3240 {lab=vref}
+N 2400 3330 2400 3240 {lab=vref}
+N 2800 3330 2800 3240 {lab=vref}
+N -1080 3260 3000 3260 {lab=vrefn}
+N 2600 3330 2600 3260 {lab=vrefn}
+N 3000 3330 3000 3260 {lab=vrefn}
+N -1120 3300 3600 3300 {lab=vretp}
+N 3400 3330 3400 3300 {lab=vretp}
+N 3600 3330 3600 3300 {lab=vretp}
+N -1100 3280 4200 3280 {lab=vretn}
+N 4000 3330 4000 3280 {lab=vretn}
+N 4200 3330 4200 3280 {lab=vretn}
+N -1000 3500 420 3500 {lab=vcasp}
+N 420 3390 420 3500 {lab=vcasp}
+N -380 3560 600 3560 {lab=casp_s}
+N 600 3390 600 3560 {lab=casp_s}
+N -860 3540 1220 3540 {lab=pe}
+N 1220 3390 1220 3540 {lab=pe}
+N -980 3520 1420 3520 {lab=vcasn}
+N 1420 3390 1420 3520 {lab=vcasn}
+N -360 3580 1620 3580 {lab=casn_s}
+N 1620 3390 1620 3580 {lab=casn_s}
+N -1060 3480 2200 3480 {lab=vref}
+N 2200 3390 2200 3480 {lab=vref}
+N -1080 3460 2400 3460 {lab=vrefn}
+N 2400 3390 2400 3460 {lab=vrefn}
+N -1120 3420 3220 3420 {lab=vretp}
+N 3220 3390 3220 3420 {lab=vretp}
+N -1100 3440 3820 3440 {lab=vretn}
+N 3820 3390 3820 3440 {lab=vretn}
+N -200 -40 -200 3120 {lab=IEA}
 N -220 -80 -220 1100 {lab=IGM}
 N -240 -120 -240 1120 {lab=MODE}
 N -260 -160 -260 780 {lab=OUTN}
@@ -747,24 +763,24 @@ N -280 -200 -280 760 {lab=OUTP}
 N -300 -240 -300 740 {lab=RFIN}
 N -320 100 -320 2080 {lab=RFN}
 N -340 120 -340 2100 {lab=RFP}
-N -360 3080 -360 3520 {lab=casn_s}
-N -380 3100 -380 3500 {lab=casp_s}
+N -360 3140 -360 3580 {lab=casn_s}
+N -380 3160 -380 3560 {lab=casp_s}
 N -400 140 -400 680 {lab=cg_d}
 N -420 160 -420 660 {lab=csn_d}
-N -440 180 -440 2740 {lab=csn_g}
+N -440 180 -440 2800 {lab=csn_g}
 N -460 200 -460 620 {lab=csp_d}
 N -480 220 -480 1740 {lab=csp_g}
-N -500 2120 -500 2720 {lab=ean_a}
-N -520 2140 -520 2700 {lab=ean_out}
-N -540 2160 -540 2680 {lab=ean_sa}
-N -560 2180 -560 2660 {lab=ean_sb}
-N -580 2200 -580 2640 {lab=ean_t}
-N -600 2220 -600 2620 {lab=eap_a}
-N -620 2240 -620 2600 {lab=eap_as}
-N -640 2260 -640 2580 {lab=eap_b}
-N -660 2280 -660 2560 {lab=eap_bs}
-N -680 240 -680 2540 {lab=eap_g}
-N -700 2320 -700 2520 {lab=eap_t}
+N -500 2120 -500 2780 {lab=ean_a}
+N -520 2140 -520 2760 {lab=ean_out}
+N -540 2160 -540 2740 {lab=ean_sa}
+N -560 2180 -560 2720 {lab=ean_sb}
+N -580 2200 -580 2700 {lab=ean_t}
+N -600 2220 -600 2680 {lab=eap_a}
+N -620 2240 -620 2660 {lab=eap_as}
+N -640 2260 -640 2640 {lab=eap_b}
+N -660 2280 -660 2620 {lab=eap_bs}
+N -680 240 -680 2600 {lab=eap_g}
+N -700 2320 -700 2580 {lab=eap_t}
 N -720 260 -720 1720 {lab=gcg}
 N -740 1160 -740 1700 {lab=gcg_r}
 N -760 1180 -760 1680 {lab=igm_s}
@@ -772,18 +788,19 @@ N -780 280 -780 580 {lab=load_s}
 N -800 1200 -800 1660 {lab=modeb}
 N -820 1220 -820 1640 {lab=pb}
 N -840 1240 -840 1620 {lab=pb_c}
-N -860 3120 -860 3480 {lab=pe}
-N -880 1260 -880 1600 {lab=sink_s}
-N -900 1280 -900 1580 {lab=tail_rs}
-N -920 300 -920 560 {lab=tail_s}
-N -940 2340 -940 2500 {lab=vbn_r}
-N -960 320 -960 3460 {lab=vcasn}
-N -980 340 -980 3440 {lab=vcasp}
-N -1000 360 -1000 1560 {lab=vcgc}
-N -1020 540 -1020 1540 {lab=vhold}
-N -1040 2360 -1040 3420 {lab=vref}
-N -1060 2380 -1060 3400 {lab=vrefn}
-N -1080 520 -1080 3380 {lab=vretn}
-N -1100 500 -1100 3360 {lab=vretp}
-N -1120 380 -1120 1520 {lab=vtail}
-N -1140 1380 -1140 1500 {lab=vtail_r}
+N -860 3180 -860 3540 {lab=pe}
+N -880 2340 -880 2560 {lab=rep_d}
+N -900 1260 -900 1600 {lab=sink_s}
+N -920 1280 -920 1580 {lab=tail_rs}
+N -940 300 -940 560 {lab=tail_s}
+N -960 2360 -960 2540 {lab=vbn_r}
+N -980 320 -980 3520 {lab=vcasn}
+N -1000 340 -1000 3500 {lab=vcasp}
+N -1020 360 -1020 1560 {lab=vcgc}
+N -1040 540 -1040 1540 {lab=vhold}
+N -1060 2400 -1060 3480 {lab=vref}
+N -1080 2420 -1080 3460 {lab=vrefn}
+N -1100 520 -1100 3440 {lab=vretn}
+N -1120 500 -1120 3420 {lab=vretp}
+N -1140 380 -1140 1520 {lab=vtail}
+N -1160 1380 -1160 1500 {lab=vtail_r}

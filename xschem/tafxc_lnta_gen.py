@@ -97,23 +97,24 @@ rfn_loop = [
     nmos("M32", "ean_out", "vrefn", "ean_sb", 20, 0.5, 4),
     res("R20", "ean_sb", "ean_t", 0.5, 3.62),
     nmos("M33", "ean_t", "IEA", "VSS", 4, 0.5, 1, "EA tail"),
-    pmos("M34", "ean_a", "ean_a", "VDD", 0.67, 0.13),
-    pmos("M35", "ean_out", "ean_out", "VDD", 0.67, 0.13),
-    pmos("M41", "vbn_r", "ean_a", "VDD", 1.34, 0.13, 1, "copies the RFN side current"),
-    nmos("M19", "vbn_r", "vbn_r", "VSS", 1, 0.13, 1, "CS NMOS replica, its current set by the loop"),
+    pmos("M34", "ean_a", "ean_a", "VDD", 2.58, 0.5, 1, "L 0.5 so that the copy in M41 barely moves with its drain voltage"),
+    pmos("M35", "ean_out", "ean_out", "VDD", 2.58, 0.5),
+    pmos("M41", "vbn_r", "ean_a", "VDD", 2.58, 0.5, 2, "equal to M34, centres RF- over the corners with the cascoded replica"),
+    nmos("M44", "vbn_r", "vcasn", "rep_d", 1, 0.13, 1, "replica cascode, M15 current density"),
+    nmos("M19", "rep_d", "vbn_r", "VSS", 1, 0.13, 1, "CS NMOS replica at the M14 drain voltage"),
     res("R7", "vbn_r", "csn_g", 0.5, 1945.6, "dominant pole of the RF- loop"),
 ]
 
 # RF+ loop
 rfp_loop = [
-    nmos("M26", "eap_a", "RFP", "eap_t", 10, 0.5, 2),
-    nmos("M27", "eap_b", "vref", "eap_t", 10, 0.5, 2),
+    nmos("M26", "eap_a", "RFP", "eap_t", 2, 1.0, 1, "W/L 2 so that the pair stays saturated with eap_b near 0.5 V"),
+    nmos("M27", "eap_b", "vref", "eap_t", 2, 1.0, 1),
     nmos("M28", "eap_t", "IEA", "VSS", 4, 0.5, 1, "EA tail 20 uA"),
     pmos("M29", "eap_a", "eap_a", "eap_as", 2.15, 0.3),
     res("R15", "VDD", "eap_as", 0.5, 19.19),
-    pmos("M30", "eap_b", "eap_b", "eap_bs", 2.15, 0.3),
+    pmos("M30", "eap_b", "eap_a", "eap_bs", 2.15, 0.3, 1, "mirror of M29, so eap_b is a high-gain output"),
     res("R16", "VDD", "eap_bs", 0.5, 19.19),
-    res("R17", "eap_b", "eap_g", 0.5, 1946, "dominant pole of the RF+ loop"),
+    res("R17", "eap_b", "eap_g", 0.5, 3892, "dominant pole of the RF+ loop, doubled to keep it below the RF- loop"),
     cap("C10", "eap_g", "VDD", 57.68, 57.68),
 ]
 
