@@ -53,7 +53,8 @@ set op_rf1p = "$&op_rf1p"
 set op_rf1n = "$&op_rf1n"
 set op_rf2p = "$&op_rf2p"
 set op_rf2n = "$&op_rf2n"
-let op_pass = (abs(op_block) lt 1) and (op_cg1 ge 0.12) and (op_cg2 ge 0.12)
+let op_on_ref = (abs(op_ref1p) lt 20) and (abs(op_ref1n) lt 20) and (abs(op_ref2p) lt 20) and (abs(op_ref2n) lt 20)
+let op_pass = (abs(op_block) lt 1) and op_on_ref and (op_cg1 ge 0.12) and (op_cg2 ge 0.12)
 set op_ok = "$&op_pass"
 echo "op_ok = $op_ok"
 .endc

@@ -168,7 +168,7 @@ generators, the clock block and the bias.
 
 | Cell | Per | Function |
 |---|---|---|
-| tafxc_lnta | receiver | Balun LNTA. A cascoded common-gate NMOS on RFIN (150/0.2 µm) drives RF+, and a cascoded inverter common-source stage, AC-coupled from RFIN, drives RF−. Its PMOS is eight separate 22.5/0.2 µm units. The CG tail and the CS current follow IGM (200 µA) through degenerated mirrors. Slow error amplifiers hold RF+ through its PMOS load and RF− through the CS NMOS gate. Both outputs reach the mixer through 10 pF |
+| tafxc_lnta | receiver | Balun LNTA. A cascoded common-gate NMOS on RFIN (150/0.2 µm) drives RF+, and a cascoded inverter common-source stage, AC-coupled from RFIN, drives RF−. Its PMOS is eight separate 22.5/0.2 µm units. The CG tail and the CS current follow IGM (200 µA) through degenerated mirrors. Slow error amplifiers hold RF+ through its PMOS load and RF− through the CS NMOS gate, the RF+ one with a mirror load and the RF− one through a CS replica cascoded like M14, so that both outputs sit within 12 mV of their references at every corner. Both outputs reach the mixer through 10 pF |
 | tafxc_mixer | receiver | Eight NMOS switches of 144 µm at minimum length |
 | tafxc_tia | 2 per receiver | Two-stage Miller TIA with a 1200/0.4 µm PMOS input pair, 14.7 pF of baseband capacitance from each input to VSS, Rf of 1.3 kΩ with 3.1 pF for a 40 MHz pole, a push-pull output stage, output common mode at 0.5 V from a filtered reference |
 | tafxc_lo | receiver | Static divide-by-2 reset to I = 1, Q = 0, NOR gating and tapered drivers |
@@ -280,13 +280,12 @@ Every bench that takes an operating point includes `benches/operating_point.cir`
 that the design fixes (each LNTA output at its reference, RFIN at 0.40 V, the TIA inputs at 0.35 V), turns off
 ngspice's fallback to the end of a supply ramp, so that a DC solution that fails in gmin and source stepping stops
 the bench, and prints the DC block's current, RF+ and RF− of both receivers and each CG drain's height above RFIN.
-No figure is printed unless the current is under 1 µA and both CG drains are at least 0.12 V above RFIN. Each
+No figure is printed unless the current is under 1 µA, each LNTA output is within 20 mV of its error amplifier's
+reference (RF+ of vref, RF− of vrefn) and both CG drains are at least 0.12 V above RFIN. Each
 transient bench also reads its own start in a run of 2 ns and gives no figure unless every LNTA output starts within
 20 mV of the DC solution, so an initial condition or a fallback that moves the start cannot pass
 (`tests/test_operating_point.py` starts the gain bench 50 mV off). The noise, stability and model benches take the
-same check through `operating_point` in `tafxc/noise.py`. Note that the check holds each output to its level in the
-DC solution and not to its error amplifier's reference, because the converged outputs sit up to 68 mV from their
-references (`signoff/pending`, lnta-output-reference).
+same check through `operating_point` in `tafxc/noise.py`.
 
 The transients hold RST_N low through the operating point and release it at 10 ns. The gain bench and the one-tone
 part of the iip3 bench run 130 ns with a 20 ps step and measure from 30 ns, the band bench runs 190 ns with a 7 ps
