@@ -28,6 +28,11 @@ from Icarus and the routed logic. Every bench in that run started from a converg
 check (see Benches), and no DC solution fell back to a ramp: at slow_hot the gain, band and iip3 decks and the model
 bench's gain transient converged through source stepping, and every other run through gmin stepping.
 `signoff run signoff/core.toml` read SIGNOFF PASS, and `signoff run signoff/tafxc.toml` read SIGNOFF OPEN, with only the two rows on `signoff/pending` failing and all three planted faults caught.
+They are not yet the figures of the present design. Its LNTA error amplifiers changed after that run, and single
+bench runs of `signoff sim` on them read S11 −10.26, −10.03, −9.08 and −10.66 dB, nf_corr 1.750, 1.541, 1.680 and
+1.592 dB, nf_single 7.065, 6.489, 8.147 and 6.241 dB and a least phase margin of 60.85, 58.73, 61.30 and 50.67° at
+typical, slow_cold, slow_hot and fast_cold (`doc/attempts/lnta-output-reference-2.md`). The band bench's image
+rejection at typical reads 38.03 dB with its new 7 ps step. The whole run of these changes has not finished yet.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
@@ -113,7 +118,7 @@ with nf_single and logic_bench missed.
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
-The last whole `.ci/run` (commit 5b45415, 8 cores, clean clone, empty HOME) was green and took 66.3 minutes, with
+Commits after 5b45415 changed the LNTA error amplifiers, the band bench (trap at 7 ps) and the number of ngspice runs at once, and no whole run of them has finished yet, so the figures and minutes below are those of commit 5b45415. The last whole `.ci/run` (commit 5b45415, 8 cores, clean clone, empty HOME) was green and took 66.3 minutes, with
 350.1 minutes of user time and 2.0 minutes of system time, measured with `time`. Its last lines read SIGNOFF PASS for
 `signoff/core.toml` and SIGNOFF OPEN for `signoff/tafxc.toml`, where only the two rows on `signoff/pending` failed
 (nf_single, out of reach, and logic_bench), all three planted faults of `signoff/tafxc.toml` were caught, and the
