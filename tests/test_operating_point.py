@@ -103,16 +103,18 @@ def test_transient_started_50_mv_off_prints_no_figure(tree, operating_point, off
     assert "gain_db" not in figures
 
 
+REFERENCES = {"rfp": 0.83, "rfn": 0.60}
+
 STAND_IN = """* operating point check on fixed levels
 .param vdd=1.2
 .subckt stand_in_core
-vrf1p xlnta1_rfp 0 {rfp}
-vrf1n xlnta1_rfn 0 {rfn}
+vrf1p xlnta1_rfp 0 {rf1p}
+vrf1n xlnta1_rfn 0 {rf1n}
 vref1p xlnta1_vref 0 0.83
 vref1n xlnta1_vrefn 0 0.60
 vcg1 xlnta1_cg_d 0 0.60
-vrf2p xlnta2_rfp 0 0.83
-vrf2n xlnta2_rfn 0 0.60
+vrf2p xlnta2_rfp 0 {rf2p}
+vrf2n xlnta2_rfn 0 {rf2n}
 vref2p xlnta2_vref 0 0.83
 vref2n xlnta2_vrefn 0 0.60
 vcg2 xlnta2_cg_d 0 0.60
@@ -128,21 +130,22 @@ rblk rfblk 0 1k
 """
 
 
-def checked(tmp_path, rfp, rfn):
-    """The check's figures for both receivers with RF+ and RF- held at fixed levels."""
-    text = STAND_IN.format(rfp=rfp, rfn=rfn, check=ROOT / "benches" / "operating_point.cir")
+def checked(tmp_path, offsets):
+    """The check's figures with each output held at its reference plus an offset in volts."""
+    levels = {f"rf{receiver}{side}": REFERENCES[f"rf{side}"] + offsets.get(f"rf{receiver}{side}", 0.0)
+              for receiver in (1, 2) for side in ("p", "n")}
+    text = STAND_IN.format(check=ROOT / "benches" / "operating_point.cir", **levels)
     deck = tmp_path / "stand_in.sp"
     deck.write_text(text)
     return dict(FIGURE.findall(run_deck(tmp_path, deck)))
 
 
-@pytest.mark.parametrize("rfp, rfn, passes", [(0.845, 0.59, True), (0.812, 0.615, True), (0.855, 0.60, False),
-                                               (0.805, 0.60, False), (0.83, 0.625, False), (0.83, 0.575, False)])
-def test_output_off_its_reference_fails(tmp_path, rfp, rfn, passes):
-    print(f"RF+ {1000 * (rfp - 0.83):+.0f} mV and RF- {1000 * (rfn - 0.60):+.0f} mV from their references")
-    figures = checked(tmp_path, rfp, rfn)
-    assert float(figures["op_rf1p_from_ref_mv"]) == pytest.approx(1000 * (rfp - 0.83), abs=0.01)
-    assert float(figures["op_rf1n_from_ref_mv"]) == pytest.approx(1000 * (rfn - 0.60), abs=0.01)
+@pytest.mark.parametrize("output", ["rf1p", "rf1n", "rf2p", "rf2n"])
+@pytest.mark.parametrize("offset, passes", [(0.015, True), (-0.018, True), (0.025, False), (-0.025, False)])
+def test_output_off_its_reference_fails(tmp_path, output, offset, passes):
+    print(f"{output} {1000 * offset:+.0f} mV from its reference, the other outputs on theirs")
+    figures = checked(tmp_path, {output: offset})
+    assert float(figures[f"op_{output}_from_ref_mv"]) == pytest.approx(1000 * offset, abs=0.01)
     assert figures["op_ok"] == ("1" if passes else "0")
 
 
