@@ -28,6 +28,10 @@ build/%.spice: xschem/%.sch | build
 build:
 	mkdir -p build
 
+# a sheet drawn by a generator is redrawn when the generator changes (the generators are deterministic)
+xschem/%.sch: xschem/%_gen.py xschem/schgen.py
+	$(PYTHON) $<
+
 # draw the core, then its picture
 LAYOUT := build/layout/tafxc_core.gds build/layout/tafxc_core.lvs.spice
 MAGIC_LOG := build/tafxc_core.magic.log

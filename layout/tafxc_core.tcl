@@ -28,9 +28,19 @@ set lnta_mos {
     {M17F p   22.5   0.2   4  csp_d    csp_g    VDD     }
     {M17G p   22.5   0.2   4  csp_d    csp_g    VDD     }
     {M17H p   22.5   0.2   4  csp_d    csp_g    VDD     }
-    {M41  p   2.58   0.5   2  vbn_r    ean_a    VDD     }
-    {M44  n      1  0.13   1  vbn_r    vcasn    rep_d   }
-    {M19  n      1  0.13   1  rep_d    vbn_r    VSS     }
+    {M41  p 170.28   0.5  66  vbn_r    ean_a    VDD     }
+    {M44  n     40  0.13   8  vbn_r    vcasn    rep_d   }
+    {M19A n      5  0.13   1  rep_d    vbn_r    VSS     }
+    {M19B n      5  0.13   1  rep_d    vbn_r    VSS     }
+    {M19C n      5  0.13   1  rep_d    vbn_r    VSS     }
+    {M19D n      5  0.13   1  rep_d    vbn_r    VSS     }
+    {M19E n      5  0.13   1  rep_d    vbn_r    VSS     }
+    {M19F n      5  0.13   1  rep_d    vbn_r    VSS     }
+    {M19G n      5  0.13   1  rep_d    vbn_r    VSS     }
+    {M19H n      5  0.13   1  rep_d    vbn_r    VSS     }
+    {M45  p    5.6   0.2   1  eab_c    pb       VDD     }
+    {M46  p     10  0.13   2  eab      vcasp    eab_c   }
+    {M47  n     20     2   5  eab      eab      VSS     }
     {M20  n     10   0.5   2  IEA      IEA      VSS     }
     {M21  n      4   0.5   1  vcasp    IEA      VSS     }
     {M38  p    3.5  0.13   1  vcasp    vcasp    casp_s  }
@@ -46,11 +56,11 @@ set lnta_mos {
     {M28  n      4   0.5   1  eap_t    IEA      VSS     }
     {M29  p   2.15   0.3   1  eap_a    eap_a    eap_as  }
     {M30  p   2.15   0.3   1  eap_b    eap_a    eap_bs  }
-    {M31  n     20   0.5   4  ean_a    RFN      ean_sa  }
-    {M32  n     20   0.5   4  ean_out  vrefn    ean_sb  }
-    {M33  n      4   0.5   1  ean_t    IEA      VSS     }
-    {M34  p   2.58   0.5   1  ean_a    ean_a    VDD     }
-    {M35  p   2.58   0.5   1  ean_out  ean_out  VDD     }
+    {M31  n     80   0.5  16  ean_a    RFN      ean_sa  }
+    {M32  n     80   0.5  16  ean_out  vrefn    ean_sb  }
+    {M33  n     16     2   4  ean_t    eab      VSS     }
+    {M34  p  10.32   0.5   4  ean_a    ean_a    VDD     }
+    {M35  p  10.32   0.5   4  ean_out  ean_out  VDD     }
 }
 
 # LNTA rppd resistors: name, W, L (um), ends
@@ -80,8 +90,8 @@ set lnta_res {
     {R16   0.5   19.19  VDD      eap_bs  }
     {R17   0.5    3892  eap_b    eap_g   }
     {R18   0.5    3.62  RFN      vretn   }
-    {R19   0.5    3.62  ean_sa   ean_t   }
-    {R20   0.5    3.62  ean_sb   ean_t   }
+    {R19   0.5     1.0  ean_sa   ean_t   }
+    {R20   0.5     1.0  ean_sb   ean_t   }
 }
 
 # LNTA cap_cmim capacitors: name, side (um), top plate, bottom plate
@@ -129,7 +139,7 @@ set rows_above {
          {L.M17A own} {L.M17B other} {L.M17C other} {L.M17D own}
          {L.M17E own} {L.M17F other} {L.M17G other} {L.M17H own}
          {dummy p 11.25 0.2 2}
-         {L.M25 own} {L.M5A own} {L.M5B own} {L.M42 own} {L.M6 own} {L.M41 own}
+         {L.M25 own} {L.M5A own} {L.M5B own} {L.M42 own} {L.M6 own} {L.M45 own} {L.M46 own} {L.M41 own}
          {L.M23 own} {L.M24 own} {L.M36 own} {L.M37 own}
          {L.M38 own} {L.M29 own} {L.M30 own} {L.M34 own} {L.M35 own}
          {L.M10 own} {dummy p 1 0.13 2}}
@@ -147,7 +157,8 @@ set rows_below {
          {L.M14 1} {L.M14 2} {L.M14 2} {L.M14 1} {L.M15 2} {L.M15 1} {L.M15 1} {L.M15 2}
          {dummy n 5 0.13 4}
          {L.M7 own} {L.M3 own} {L.M4 own} {L.M9 own}
-         {L.M11 own} {L.M12 own} {L.M13 own} {L.M19 own} {L.M44 own} {L.M20 own}
+         {L.M11 own} {L.M12 own} {L.M13 own} {L.M19A own} {L.M19B own} {L.M19C own} {L.M19D own}
+         {L.M19E own} {L.M19F own} {L.M19G own} {L.M19H own} {L.M44 own} {L.M47 own} {L.M20 own}
          {L.M21 own} {L.M22 own} {L.M39 own} {L.M26 own} {L.M27 own}
          {L.M28 own} {L.M31 own} {L.M32 own} {L.M33 own}
          {dummy n 1 0.13 2}}

@@ -91,17 +91,24 @@ cg_gate = [
 ]
 
 # RF- loop: the error amplifier steers the CS NMOS replica
+# Each current error in this chain moves RF- by about 1.2 mV per percent, because the diode-loaded pair turns its
+# input into current at I/gm of about 0.12 V, so every device that carries the replica current is sized for matching.
 rfn_loop = [
-    nmos("M31", "ean_a", "RFN", "ean_sa", 20, 0.5, 4),
-    res("R19", "ean_sa", "ean_t", 0.5, 3.62),
-    nmos("M32", "ean_out", "vrefn", "ean_sb", 20, 0.5, 4),
-    res("R20", "ean_sb", "ean_t", 0.5, 3.62),
-    nmos("M33", "ean_t", "IEA", "VSS", 4, 0.5, 1, "EA tail"),
-    pmos("M34", "ean_a", "ean_a", "VDD", 2.58, 0.5, 1, "L 0.5 so that the copy in M41 barely moves with its drain voltage"),
-    pmos("M35", "ean_out", "ean_out", "VDD", 2.58, 0.5),
-    pmos("M41", "vbn_r", "ean_a", "VDD", 2.58, 0.5, 2, "equal to M34, centres RF- over the corners with the cascoded replica"),
-    nmos("M44", "vbn_r", "vcasn", "rep_d", 1, 0.13, 1, "replica cascode, M15 current density"),
-    nmos("M19", "rep_d", "vbn_r", "VSS", 1, 0.13, 1, "CS NMOS replica at the M14 drain voltage"),
+    nmos("M31", "ean_a", "RFN", "ean_sa", 80, 0.5, 16, "wide for weak inversion at 37 uA, 40 um2 against offset"),
+    res("R19", "ean_sa", "ean_t", 0.5, 1.0, "the shortest rppd, about the old gm degeneration at four times the current"),
+    nmos("M32", "ean_out", "vrefn", "ean_sb", 80, 0.5, 16),
+    res("R20", "ean_sb", "ean_t", 0.5, 1.0),
+    nmos("M33", "ean_t", "eab", "VSS", 16, 2.0, 4, "EA tail 74 uA, 32 um2 so that its copy error stays near 1%"),
+    pmos("M45", "eab_c", "pb", "VDD", 5.6, 0.2, 1, "copy of the CS PMOS at its density, so the EA tail tracks the CS current"),
+    pmos("M46", "eab", "vcasp", "eab_c", 10, 0.13, 2, "cascode, puts M45 at the M17 drain voltage"),
+    nmos("M47", "eab", "eab", "VSS", 20, 2.0, 5, "tail diode, M33 takes 4/5 of the copy"),
+    pmos("M34", "ean_a", "ean_a", "VDD", 10.32, 0.5, 4, "L 0.5 so that the copy in M41 barely moves with its drain voltage"),
+    pmos("M35", "ean_out", "ean_out", "VDD", 10.32, 0.5, 4),
+    pmos("M41", "vbn_r", "ean_a", "VDD", 170.28, 0.5, 66, "16.5 times M34, centres RF- over the corners and the mismatch samples"),
+    nmos("M44", "vbn_r", "vcasn", "rep_d", 40, 0.13, 8, "replica cascode, M15 current density"),
+    *[nmos(f"M19{unit}", "rep_d", "vbn_r", "VSS", 5, 0.13, 1,
+           "CS NMOS replica in eight separate 5 um fingers like M14's, so that their length spread averages" if unit == "A" else "")
+      for unit in "ABCDEFGH"],
     res("R7", "vbn_r", "csn_g", 0.5, 1945.6, "dominant pole of the RF- loop"),
 ]
 

@@ -173,7 +173,7 @@ generators, the clock block and the bias.
 
 | Cell | Per | Function |
 |---|---|---|
-| tafxc_lnta | receiver | Balun LNTA. A cascoded common-gate NMOS on RFIN (150/0.2 µm) drives RF+, and a cascoded inverter common-source stage, AC-coupled from RFIN, drives RF−. Its PMOS is eight separate 22.5/0.2 µm units. The CG tail and the CS current follow IGM (200 µA) through degenerated mirrors. Slow error amplifiers hold RF+ through its PMOS load and RF− through the CS NMOS gate, the RF+ one with a mirror load and the RF− one through a CS replica cascoded like M14, so that both outputs sit within 12 mV of their references at every corner. Both outputs reach the mixer through 10 pF |
+| tafxc_lnta | receiver | Balun LNTA. A cascoded common-gate NMOS on RFIN (150/0.2 µm) drives RF+, and a cascoded inverter common-source stage, AC-coupled from RFIN, drives RF−. Its PMOS is eight separate 22.5/0.2 µm units. The CG tail and the CS current follow IGM (200 µA) through degenerated mirrors. Slow error amplifiers hold RF+ through its PMOS load and RF− through the CS NMOS gate, the RF+ one with a mirror load and the RF− one through a CS replica of eight separate units cascoded like M14, with its amplifier's tail copied from the CS PMOS, so that both outputs sit within 14 mV of their references at every corner and within 15 mV in 24 mismatch seeds at typical (operating point runs of the extracted core). Both outputs reach the mixer through 10 pF |
 | tafxc_mixer | receiver | Eight NMOS switches of 144 µm at minimum length |
 | tafxc_tia | 2 per receiver | Two-stage Miller TIA with a 1200/0.4 µm PMOS input pair, 14.7 pF of baseband capacitance from each input to VSS, Rf of 1.3 kΩ with 3.1 pF for a 40 MHz pole, a push-pull output stage, output common mode at 0.5 V from a filtered reference |
 | tafxc_lo | receiver | Static divide-by-2 reset to I = 1, Q = 0, NOR gating and tapered drivers |
