@@ -424,6 +424,10 @@ def deck_text(includes, devices, lo_hz=LO_HZ, harmonics=HARMONICS, gates=(), mod
 
     for mode, alter in modes:
         if alter:
+            # The nodesets hold the first mode's operating point. Where another mode moves many nodes far from it (the
+            # high-impedance mode at slow_hot), each analysis's own operating point went into true gmin stepping for
+            # about 27 minutes, where source stepping from zero takes a few seconds.
+            lines.append("option gminsteps=0")
             lines.append(alter)
 
         # check the held phase

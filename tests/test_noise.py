@@ -542,3 +542,16 @@ def test_flat_extracted_core_is_split_by_gate():
     assert devices["n.xcore.x0.nsg13_lv_nmos"].baseband
     assert not devices["n.xcore.x1.nsg13_lv_nmos"].baseband
     assert not devices["n.xcore.x2.nr1"].baseband
+
+
+def test_other_modes_skip_gmin_stepping():
+    """Only a mode that alters the circuit away from the nodesets turns gmin stepping off, and before its alter."""
+    text = noise.deck_text(["a.spice"], {}, lo_hz=(500e6,), modes=(("matched", None), ("highz", "alter vmode dc = 0")))
+    lines = text.splitlines()
+    first_op = lines.index("op")
+    option = lines.index("option gminsteps=0")
+    assert first_op < option
+    assert lines[option + 1] == "alter vmode dc = 0"
+    assert lines.count("option gminsteps=0") == 1
+    alone = noise.deck_text(["a.spice"], {}, lo_hz=(500e6,))
+    assert "gminsteps" not in alone
