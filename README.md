@@ -20,43 +20,44 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-The figures below come from the CI run of commit 5b45415 on 2026-12-23 (`.ci/run` on a clean clone with an empty
+The figures below come from the CI run of commit 105e107 on 2026-12-23 (`.ci/run` on a clean clone with an empty
 HOME, whole `signoff run` of both configurations). Every bench simulated the drawn core as extracted
 (`build/extracted/`, see The drawn core) with every other block as its schematic, which is why signoff labels them
 "schematic". The model rows come from the model with its parameters from those netlists, and the logic and flow rows
 from Icarus and the routed logic. Every bench in that run started from a converged operating point that passed its
-check (see Benches), and no DC solution fell back to a ramp: at slow_hot the gain, band and iip3 decks and the model
-bench's gain transient converged through source stepping, and every other run through gmin stepping.
+check (see Benches), and no DC solution fell back to a ramp. At slow_hot the DC solution of the gain, band, iip3, s11,
+stability and noise decks and of both runs of the model bench came through source stepping after gmin stepping failed,
+the noise bench's high-impedance mode came through source stepping at typical, slow_cold and slow_hot (32 analyses
+each), and every other run converged directly or through gmin stepping. No source stepping failed, and no run stopped
+at a step too small (the logs of that run, 201 files, read by `grep`).
 `signoff run signoff/core.toml` read SIGNOFF PASS, and `signoff run signoff/tafxc.toml` read SIGNOFF OPEN, with only the two rows on `signoff/pending` failing and all three planted faults caught.
-They are not yet the figures of the present design. Its LNTA error amplifiers changed after that run, and single
-bench runs of `signoff sim` on them read S11 −10.26, −10.03, −9.08 and −10.66 dB, nf_corr 1.750, 1.541, 1.680 and
-1.592 dB, nf_single 7.065, 6.489, 8.147 and 6.241 dB and a least phase margin of 60.85, 58.73, 61.30 and 50.67° at
-typical, slow_cold, slow_hot and fast_cold (`doc/attempts/lnta-output-reference-2.md`). The band bench's image
-rejection at typical reads 38.03 dB with its new 7 ps step. The whole run of these changes has not finished yet.
+
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.76 | 1.55 | 1.70 | 1.57 | met |
-| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.01 | 6.44 | 8.08 | 6.16 | out of reach, on `signoff/pending` |
-| S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.34 | −10.10 | −9.15 | −10.73 | met |
-| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.93 | 26.35 | 25.94 | 28.99 | met |
-| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.15 | | | | met |
-| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −7.71 | −8.13 | −8.58 | −4.40 | met |
-| Supply current, 1 GHz LO | ≤ 45 mA | 33.98 | | | | met |
-| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 37.94 | 34.54 | 31.75 | 37.93 | met |
-| Least phase margin of every loop | ≥ 45° | 59.69 | 56.92 | 61.30 | 46.16 | met |
+| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.77 | 1.54 | 1.68 | 1.63 | met |
+| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.12 | 6.51 | 8.19 | 6.33 | out of reach, on `signoff/pending` |
+| S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.24 | −10.01 | −9.06 | −10.64 | met |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.76 | 26.20 | 25.76 | 28.82 | met |
+| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.18 | | | | met |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −5.11 | −5.96 | −7.46 | −4.82 | met |
+| Supply current, 1 GHz LO | ≤ 45 mA | 35.58 | | | | met |
+| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 38.20 | 34.58 | 31.75 | 38.16 | met |
+| Least phase margin of every loop | ≥ 45° | 60.85 | 59.98 | 61.30 | 57.84 | met |
 | Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0001 | 0.0003 | met |
 | Phase between the receivers' I outputs (own row) | ±10° | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.75 | 0.84 | 0.65 | met |
-| Model against transistors, conversion gain | ≤ 0.5 dB | 0.22 | 0.24 | 0.29 | 0.16 | met |
-| SFDR, 1 MHz RBW, 1000 averages (stretch, model) | ≥ 65 dB | 70.60 | 70.11 | 71.01 | 70.51 | met |
+| Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.73 | 0.78 | 0.69 | met |
+| Model against transistors, conversion gain | ≤ 0.5 dB | 0.25 | 0.25 | 0.31 | 0.18 | met |
+| SFDR, 1 MHz RBW, 1000 averages (stretch, model) | ≥ 65 dB | 70.22 | 69.90 | 70.59 | 69.91 | met |
 | Logic bench failures (Icarus) | 0 | 41 | | | | open, on `signoff/pending` |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
 | Setup and hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.083, 0.094 | | | | met |
 | Route violations | 0 | 0 | | | | met |
-| S11 of the drawn core alone, Magic's whole extraction (`signoff/core.toml`) | ≤ −8 dB | −10.11 | −9.83 | −8.92 | −10.46 | met |
+| S11 of the drawn core alone, Magic's whole extraction (`signoff/core.toml`) | ≤ −8 dB | −10.05 | −9.78 | −8.86 | −10.41 | met |
 
-The gain, IIP3 and image rejection columns give the worse receiver and path. Every NF figure is an estimate (see
+The gain, IIP3 and image rejection columns give the worse receiver and path. Against the run of commit 5b45415, the
+IIP3 rose by 2.6, 2.2 and 1.1 dB at typical, slow_cold and slow_hot and fell by 0.4 dB at fast_cold, after the LNTA's
+error amplifiers were changed; the cause was not analysed. Every NF figure is an estimate (see
 Noise estimate) and gives the worst of the 100 MHz, 500 MHz and 1 GHz LO. The IIP3 figures are likely pessimistic by
 several dB, because the bench's IM3 window also takes the drift of the output offset after the release
 (`doc/failures/benches-iip3-drift.md`).
@@ -76,15 +77,15 @@ bench's transient figure at a 500 MHz LO it reads:
 
 | Corner | Gain bench, transient, 500 MHz LO | Estimate, 100 MHz LO | Estimate, 500 MHz LO | Estimate, 1 GHz LO |
 |---|---|---|---|---|
-| typical | 27.93 to 28.03 dB | 28.01 dB | 27.47 dB | 27.17 dB |
-| slow_cold | 26.35 to 26.47 dB | 26.51 dB | 26.05 dB | 25.66 dB |
-| slow_hot | 25.94 to 26.03 dB | 25.97 dB | 25.78 dB | 25.30 dB |
-| fast_cold | 28.99 to 29.09 dB | 29.09 dB | 28.34 dB | 28.09 dB |
+| typical | 27.76 to 27.88 dB | 27.86 dB | 27.31 dB | 26.98 dB |
+| slow_cold | 26.20 to 26.32 dB | 26.37 dB | 25.89 dB | 25.48 dB |
+| slow_hot | 25.76 to 25.86 dB | 25.80 dB | 25.60 dB | 25.10 dB |
+| fast_cold | 28.82 to 28.93 dB | 28.99 dB | 28.17 dB | 27.90 dB |
 
-Over the eight mismatch samples the gain difference between the receivers ranges from 0.05 to 0.15 dB. The single
+Over the eight mismatch samples the gain difference between the receivers ranges from 0.06 to 0.18 dB. The single
 row is held back by the receivers' own TIAs and CS stages (`doc/attempts/nf_single-*.md`), and the locked limits mark
-it out of reach. At slow_hot and a 1 GHz LO the ten largest shares of its noise factor of 6.43 are printed in the
-noise bench's log, with the CS NMOS at 1.20 and the TIA's Rf and input pair at 0.35 and 0.30 each.
+it out of reach. At slow_hot and a 1 GHz LO the ten largest shares of its noise factor of 6.59 are printed in the
+noise bench's log, with the CS NMOS at 1.21 and the TIA's Rf and input pair at 0.36 and 0.32 each.
 
 ## Getting started
 
@@ -118,34 +119,34 @@ with nf_single and logic_bench missed.
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
-Commits after 5b45415 changed the LNTA error amplifiers, the band bench (trap at 7 ps) and the number of ngspice runs at once, and no whole run of them has finished yet, so the figures and minutes below are those of commit 5b45415. The last whole `.ci/run` (commit 5b45415, 8 cores, clean clone, empty HOME) was green and took 66.3 minutes, with
-350.1 minutes of user time and 2.0 minutes of system time, measured with `time`. Its last lines read SIGNOFF PASS for
-`signoff/core.toml` and SIGNOFF OPEN for `signoff/tafxc.toml`, where only the two rows on `signoff/pending` failed
-(nf_single, out of reach, and logic_bench), all three planted faults of `signoff/tafxc.toml` were caught, and the
-figures were those of the Results table. The minutes of each run in it, with eight to eleven ngspice runs side by
-side:
+The last whole `.ci/run` (commit 105e107, 8 cores, clean clone, empty HOME) was green and took 56.6 minutes, with
+216.9 minutes of user time and 0.9 minutes of system time, measured with `time`. `make -j3 datasheet` ran on the same
+machine for the first 43 minutes of it, so its minutes and user time may read somewhat high. Its last lines read SIGNOFF
+PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/tafxc.toml`, where only the two rows on `signoff/pending`
+failed (nf_single, out of reach, and logic_bench), all three planted faults of `signoff/tafxc.toml` were caught, and
+the figures were those of the Results table. The user time is over the bound of 150 minutes, and stays on
+`signoff/pending` (`doc/attempts/ci-user-time-3.md`). The minutes of each run in it, with at most four ngspice runs
+side by side (the first and last file that each run wrote):
 
 | Bench | Minutes per run | Runs |
 |---|---|---|
-| iip3 | 19.5 to 22.5 | 4 |
-| band | 17.0 to 21.7 | 4, and 1 at typical for the planted divider fault (20.9) |
-| model | 7.0 to 9.2, with two ngspice runs at once | 4, and 4 more for the planted model fault (7.2 to 8.9) |
-| gain | 4.3 to 5.8 | 4 corners and 8 mismatch samples |
-| noise | 1.1 to 2.9 | 4 |
-| startup | 1.7 to 2.2 | 4 |
-| stability | 0.8 to 1.3 | 4 |
-| s11 | 0.2 to 0.5 | 4 |
-| flow, logic | 1.8 and 0.1 | 1 |
-| core_match of `signoff/core.toml` | 0.3 to 0.5 | 4 |
+| iip3 | 12.2 to 14.1 | 4 |
+| band | 9.5 to 10.6 | 4, and 1 at typical for the planted divider fault (1.8, stopped at its 30 ns check) |
+| model | 4.7 to 5.1, with two ngspice runs at once | 4, and 1 at typical for the planted model fault (4.5) |
+| gain | 3.8 to 5.2 | 4 corners and 8 mismatch samples |
+| noise | 1.4 to 3.6 | 4 |
+| s11 | 0.3 to 4.4 (4.4 at slow_hot, through source stepping) | 4 |
+| startup | 0.9 to 1.0 | 4 |
+| stability | 0.6 to 1.0 | 4 |
+| flow, logic | 0.9 and 0.0 | 1 |
+| core_match of `signoff/core.toml` | 0.4 to 0.6 | 4 |
 
-The spec check of `signoff/tafxc.toml` took 42.4 minutes and its fault check 21.3 minutes; `signoff/core.toml`
-took 2.3 minutes in all. Against the run of commit ce7ad7c (74.9 minutes, 427.8 minutes of user time), the
-trapezoidal integration of the gain and iip3 runs and KLU in the core's match deck, which had taken 5 to 9 minutes
-per corner, saved 78 minutes of user time. The band bench, still with gear at 5 ps, is now the largest item. Eight ngspice runs side by
-side cost 1.56 times the CPU time of two or four on this machine (one gain deck, run 8, 4, 2 and 1 at a time), so
-those 350 minutes would be about 225 at the CPU time of two side by side. Even so a 2-core machine would need close
-to two hours, against the 120 minutes of landing, so the CI does not yet fit two cores (`signoff/pending`,
-ci-user-time; `doc/attempts/ci-user-time-*.md`).
+The spec check of `signoff/tafxc.toml` took 48.7 minutes and its fault check 4.8 minutes; `signoff/core.toml`
+took 2.9 minutes in all. Against the run of commit 5b45415 (66.3 minutes, 350.1 minutes of user time), at most four
+ngspice runs at once, the model fault on one corner, the band bench at a 7 ps trapezoidal step and its pause that
+stops a divider fault after 30 ns saved 133 minutes of user time, while the LNTA change added no bench. At full use of
+two cores the 217 minutes would take about 110 minutes, near the 120 minutes of landing, so the CI does not yet fit
+two cores with margin (`signoff/pending`, ci-user-time; `doc/attempts/ci-user-time-*.md`).
 
 ## Pins
 

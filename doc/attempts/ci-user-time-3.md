@@ -20,15 +20,26 @@
 
 ## Figures
 
-Not measured yet. A whole `.ci/run` of commit 452aa4e, which carries these changes and the new LNTA error
-amplifiers, was started on a clean clone with an empty HOME and had not finished when this record was written, so
-the user time of this attempt is unknown. From the per-run minutes of the CI run of commit 5b45415, the changes
-remove three of the eight model runs, about a quarter of each band run and most of the fault's band run, and the
-four-at-once limit takes away the 1.56 times CPU cost of eight side by side. That estimate gives about 180 minutes,
-still over the bound of 150.
+The whole `.ci/run` of commit 452aa4e did not finish here, and the CI of the submission of commit e5c9797 failed on
+the gain_match row after 50 minutes, so neither measured this attempt. The whole `.ci/run` of commit 105e107, which
+carries these changes and the RF− chain resized for matching, took 56.6 minutes on 8 cores with 216.9 minutes of user
+time and 0.9 minutes of system time (`time`, clean clone, empty HOME, green). `make -j3 datasheet` ran on the same
+machine during its first 43 minutes, so seven of the eight cores were busy then, and the figure may read somewhat
+high. The run of commit 5b45415 had taken 66.3 minutes with 350.1 minutes of user time.
+
+| Bench | Minutes per run, commit 5b45415 | Minutes per run, commit 105e107 |
+|---|---|---|
+| iip3 | 19.5 to 22.5 | 12.2 to 14.1 |
+| band | 17.0 to 21.7, and 20.9 for the divider fault | 9.5 to 10.6, and 1.8 for the divider fault |
+| model | 7.0 to 9.2, and four more runs for the model fault | 4.7 to 5.1, and one run (4.5) for the model fault |
+| gain | 4.3 to 5.8 | 3.8 to 5.2 |
+
+The per-run minutes fell most in the iip3 and band benches, whose decks did not change in this attempt beyond the
+band step; running four ngspice at once in place of eight to eleven accounts for most of that.
 
 ## Outcome
 
-Open until the whole run is measured. The levers tried in the three attempts are each worth 2 to 30%, and what is
-left costs about 180 minutes by the estimate above. Meeting 150 minutes on this machine needs a decision on the bench
-set or its accuracy.
+Unmet: 216.9 minutes against the aim of 100 and the bound of 150, from 350.1. The estimate of about 180 minutes made
+before the run was 37 minutes off. The levers of the three attempts are each worth 2 to 40%, and what is left is
+spread over iip3 (about 52 minutes), band (40), gain (49 over twelve runs) and model (four runs of 20 minutes in all, each with two ngspice at once). Meeting 150 minutes needs
+a decision on the bench set or its accuracy, and the row stays on `signoff/pending`.

@@ -71,3 +71,27 @@ Operating point runs, 24 seeds:
 
 `signoff sim signoff/tafxc.toml stability` with 68 fingers: pm_min_deg 60.85, 59.98, 61.30, 57.13 at typical,
 slow_cold, slow_hot and fast_cold (50.67 at fast_cold before).
+
+Single bench runs of `signoff sim signoff/tafxc.toml` with 66 fingers (the landed design) at typical, slow_cold,
+slow_hot and fast_cold:
+
+| Figure | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| s11_db | −10.24 | −10.01 | −9.06 | −10.64 |
+| pm_min_deg | 60.85 | 59.98 | 61.30 | 57.84 |
+| nf_corr_db | 1.770 | 1.543 | 1.684 | 1.627 |
+| nf_single_db | 7.116 | 6.506 | 8.191 | 6.331 |
+| nf_corr_highz_db | 0.719 | 0.729 | 0.782 | 0.694 |
+| startup error_pct | 7.8e-5 | 9.9e-5 | 7.9e-5 | 3.1e-4 |
+
+The `gain` bench with `--samples 8` at typical gave op_ok = 1 in all nine runs, gain 27.76 to 27.88 dB and
+gain_diff_db 0.065 to 0.185 dB over the samples (0.5 allowed). The band and iip3 benches were left to the whole CI
+run. The noise bench at slow_hot first stalled in the high-impedance mode
+(`doc/failures/noise-highz-convergence.md`); its figures above come from the rerun after that fix.
+
+## Outcome
+
+The whole CI run of commit 105e107 passed the gain_match row with every sample: gain_diff_db 0.065 to 0.185 dB over
+the eight samples, each from an operating point that passed its check. Its other figures are in the README's Results
+table: against the run of commit 5b45415, the supply current rose from 33.98 to 35.58 mA, the gain fell by 0.17 to
+0.18 dB at every corner, and nf_single rose by 0.07 to 0.17 dB.
