@@ -93,5 +93,5 @@ run. The noise bench at slow_hot first stalled in the high-impedance mode
 
 The whole CI run of commit 105e107 passed the gain_match row with every sample: gain_diff_db 0.065 to 0.185 dB over
 the eight samples, each from an operating point that passed its check. Its other figures are in the README's Results
-table: against the run of commit 5b45415, the supply current rose from 33.98 to 35.58 mA, the gain fell by 0.17 to
+table: against the run of commit 5b45415, the supply current rose from 33.98 to 35.58 mA, the gain fell by 0.15 to
 0.18 dB at every corner, and nf_single rose by 0.07 to 0.17 dB.
