@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tafxc_lnta tafxc_mixer tafxc_tia tafxc_lo tafxc_clk tafxc_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := noise s11 gain iip3 band stability startup model logic flow
+BENCHES := noise s11 gain iip3 band stability stability_drawn startup model logic flow
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -51,12 +51,16 @@ $(LAYOUT) &: layout/tafxc_core.tcl spice/tafxc_core.spice build/tafxc_lnta.spice
 	  test -s $$file || { tail -20 $(MAGIC_LOG); rm -f $(LAYOUT); echo "magic wrote no $$file"; exit 1; }; \
 	done
 
-# extract the drawn core, then merge its fingers and ground its smallest couplings for simulation
-extracted: build/extracted/tafxc_core.reduced.spice
+# extract the drawn core, then merge its fingers and ground its smallest couplings for simulation, once with the
+# segments of each resistor joined and once with them as drawn
+EXTRACTED := build/extracted/tafxc_core.reduced.spice build/extracted/tafxc_core.segments.spice
 
-build/extracted/tafxc_core.reduced.spice: $(LAYOUT) tafxc/extraction.py
+extracted: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUT) tafxc/extraction.py
 	signoff extract signoff/core.toml tafxc_core
-	$(PYTHON) -m tafxc.extraction build/extracted/tafxc_core.spice $@ --schematic build/layout/tafxc_core.lvs.spice
+	$(PYTHON) -m tafxc.extraction build/extracted/tafxc_core.spice build/extracted/tafxc_core.reduced.spice \
+	  --segments build/extracted/tafxc_core.segments.spice --schematic build/layout/tafxc_core.lvs.spice
 
 doc/tafxc_core.png: build/layout/tafxc_core.gds layout/tafxc_core_png.py
 	klayout -zz -r layout/tafxc_core_png.py
@@ -75,7 +79,7 @@ results: $(RESULTS)/table.md
 
 # Fail only where signoff stopped before its table or marks a row "not measured", which is how it shows
 # a bench that could not run. A missed row also makes signoff sim exit 1, and signoff run judges those.
-$(RESULTS)/table.md: $(NETLISTS) $(LAYOUT) build/extracted/tafxc_core.reduced.spice $(BENCH_SOURCES)
+$(RESULTS)/table.md: $(NETLISTS) $(LAYOUT) $(EXTRACTED) $(BENCH_SOURCES)
 	@rm -rf $(RESULTS) && mkdir -p $(RESULTS)
 	@echo "== $(BENCHES) at typical, up to $(CORES) runs at a time, in $(RESULTS)/signoff/spec"
 	signoff sim signoff/tafxc.toml $(BENCHES) --corner typical -j $(CORES) --out $(RESULTS)/signoff 2>&1 \

@@ -275,6 +275,7 @@ def main():
     parser.add_argument("target")
     parser.add_argument("--schematic", help="the cell's schematic, whose device count on each set of nets is kept")
     parser.add_argument("--cell", default="tafxc_core")
+    parser.add_argument("--segments", help="a second netlist, reduced the same way but with every resistor segment as drawn")
     options = parser.parse_args()
     try:
         source = Path(options.source)
@@ -287,7 +288,9 @@ def main():
             if not schematic.is_file():
                 raise MergeError(f"{schematic} is missing")
             instances = schematic_instances(schematic.read_text(), options.cell)
-        result = lump(join_resistors(merge(text, instances)))
+        merged = merge(text, instances)
+        result = lump(join_resistors(merged))
+        drawn = lump(merged) if options.segments else None
     except MergeError as error:
         print(f"extraction: error: {error}", file=sys.stderr)
         sys.exit(1)
@@ -296,6 +299,10 @@ def main():
     couplings = sum(1 for line in result.splitlines() if line.startswith("Cl"))
     Path(options.target).write_text(f"* reduced from {source.name} by tafxc.extraction\n{result}")
     print(f"extraction: {before} MOS fingers into {after} devices, {couplings} nets with small couplings grounded")
+    if drawn is not None:
+        Path(options.segments).write_text(f"* reduced from {source.name} by tafxc.extraction, resistor segments as drawn\n{drawn}")
+        segments = sum(1 for line in drawn.splitlines() if line.split()[4:5] and line.split()[4].lower() in RESISTORS)
+        print(f"extraction: {segments} resistor segments kept as drawn in {options.segments}")
 
 
 if __name__ == "__main__":

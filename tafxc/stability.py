@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tafxc.extraction import RESISTORS, MergeError, number as extracted_number
 from tafxc.noise import NO_FALLBACK, EstimateError, check_gates, model_of, operating_point, subcircuit_blocks, with_includes
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -169,6 +170,37 @@ def break_points(extra, loops, prefix="brk_"):
     return found
 
 
+def same_extraction(signed, drawn, cell="tafxc_core"):
+    """Refuse a drawn core that is not the signed one with its resistors in other segments.
+
+    Both must hold the same MOS and capacitors, and the resistors of each model and width must add up to the same length.
+    """
+    for name, cells in (("signed", signed), ("drawn", drawn)):
+        if cell not in cells:
+            raise StabilityError(f"the {name} netlist has no subcircuit {cell}")
+    kept, lengths = [], []
+    for cells in (signed, drawn):
+        header, body = cells[cell]
+        devices, total = [], {}
+        for words in body:
+            model = model_of(words) if words[0].lower().startswith("x") else ""
+            if model in RESISTORS:
+                params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+                try:
+                    key = (model, round(extracted_number(params["w"]), 12))
+                    total[key] = total.get(key, 0.0) + extracted_number(params["l"])
+                except (KeyError, MergeError):
+                    raise StabilityError(f"resistor {words[0]} of the {cell} has no readable w and l") from None
+            elif model:
+                devices.append(" ".join(words[1:]).lower())
+        kept.append((header[2:], sorted(devices)))
+        lengths.append(total)
+    if kept[0] != kept[1]:
+        raise StabilityError(f"the drawn core differs from the signed {cell} in its ports, MOS or capacitors")
+    if lengths[0].keys() != lengths[1].keys() or any(abs(lengths[0][key] - lengths[1][key]) > 1e-9 * lengths[0][key] for key in lengths[0]):
+        raise StabilityError(f"the resistors of the drawn core do not add up to those of the signed {cell}")
+
+
 # return ratio from the two injections
 
 def return_ratio(voltage_run, current_run):
@@ -302,6 +334,7 @@ def run(arguments):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None)
     parser.add_argument("--root", default=str(Path(__file__).resolve().parent.parent))
+    parser.add_argument("--core", help="a netlist of the drawn core to take in place of the one in the netlist")
     options = parser.parse_args(arguments)
     for what in ("header", "netlist", "vdd"):
         if getattr(options, what) is None:
@@ -309,13 +342,21 @@ def run(arguments):
     root, folder = Path(options.root), Path(options.folder).resolve()
     paths = {"header": Path(options.header).resolve(), "netlist": Path(options.netlist).resolve(), "core": root / "spice/tafxc_core.spice",
              "top": root / "spice/tafxc_top.spice", "bench": root / "benches/stability.cir"}
+    if options.core:
+        paths["drawn core"] = Path(options.core).resolve()
     for what, path in paths.items():
         if not path.is_file() or path.stat().st_size == 0:
             raise StabilityError(f"the {what} file {path} is missing or empty")
 
     # open every loop and probe it at the top
     # a drawn core in the netlist stands in the place of the schematic one
-    found = subcircuits([paths[what].read_text() for what in ("core", "netlist", "top")])
+    texts = [paths[what].read_text() for what in ("core", "netlist")]
+    if options.core:
+        drawn = paths["drawn core"].read_text()
+        same_extraction(subcircuits(texts[1:]), subcircuits([drawn]))
+        texts.append(drawn)
+        print(f"stability: core taken from {paths['drawn core']}", flush=True)
+    found = subcircuits([*texts, paths["top"].read_text()])
     loops = loops_of(found)
     opened, extra, top_ports = open_hierarchy(found, "tafxc_top", loops)
     points = break_points(extra, loops)

@@ -197,3 +197,19 @@ def test_schematic_without_the_cell_fails():
     print("a schematic that lacks the cell")
     with pytest.raises(MergeError):
         extraction.schematic_instances(HIERARCHY, "tafxc_missing")
+
+
+def test_command_writes_the_segments_apart_beside_the_joined_netlist(tmp_path):
+    print("the command with --segments on a three-segment chain")
+    source = tmp_path / "cell.spice"
+    source.write_text(CHAIN)
+    done = subprocess.run([sys.executable, "-m", "tafxc.extraction", str(source), str(tmp_path / "joined.spice"),
+                           "--segments", str(tmp_path / "drawn.spice")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    joined = resistors((tmp_path / "joined.spice").read_text())
+    drawn = resistors((tmp_path / "drawn.spice").read_text())
+    assert "X1" not in joined and {"X0", "X1", "X2"} <= set(drawn)
+    length = sum(extraction.number(dict(word.split("=") for word in drawn[name][5:])["l"]) for name in ("X0", "X1", "X2"))
+    assert length == pytest.approx(60e-6, rel=1e-6, abs=1e-21)
+    lines = (tmp_path / "drawn.spice").read_text().splitlines()
+    assert "Cw2 j1 j2 1e-15" in lines and "Cw0 j1 VSS 2e-15" in lines

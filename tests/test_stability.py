@@ -221,3 +221,54 @@ def test_subcircuit_without_a_name_fails():
     print("a .subckt line with no name is a stability error, not a crash")
     with pytest.raises(StabilityError):
         stability.subcircuits([".subckt\nxm1 a b c d sg13_lv_nmos\n.ends\n"])
+
+
+# drawn core in place of the signed one
+
+SIGNED = """.subckt tafxc_core a b VSS
+X1 a g VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+X2 a b cap_cmim w=10u l=10u
+X3 g b VSS rppd w=0.5u l=60u
+Cw0 g VSS 1f
+.ends tafxc_core
+"""
+DRAWN = """.subckt tafxc_core a b VSS
+X1 a g VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+X2 a b cap_cmim w=10u l=10u
+X3 g j1 VSS rppd w=0.5u l=20u
+X4 j1 j2 VSS rppd w=0.5u l=20u
+X5 j2 b VSS rppd w=0.5u l=20u
+Cw0 j1 VSS 1f
+.ends tafxc_core
+"""
+
+
+def test_drawn_core_with_the_same_devices_is_taken():
+    print("a drawn core whose resistor is the signed one in three segments")
+    stability.same_extraction(stability.subcircuits([SIGNED]), stability.subcircuits([DRAWN]))
+
+
+@pytest.mark.parametrize("change, problem", [
+    (("l=20u\nX5", "l=25u\nX5"), "add up"),
+    (("w=0.5u l=20u\nX4", "w=1u l=20u\nX4"), "add up"),
+    (("w=2u l=0.13u", "w=3u l=0.13u"), "MOS"),
+    (("X2 a b cap_cmim", "X2 a VSS cap_cmim"), "capacitors"),
+    ((".subckt tafxc_core", ".subckt tafxc_other"), "no subcircuit"),
+])
+def test_drawn_core_from_another_extraction_fails(change, problem):
+    print(f"a drawn core with {change[1].split()[0]!r} changed")
+    drawn = DRAWN.replace(*change)
+    assert drawn != DRAWN
+    with pytest.raises(StabilityError, match=problem):
+        stability.same_extraction(stability.subcircuits([SIGNED]), stability.subcircuits([drawn]))
+
+
+def test_bench_with_a_missing_drawn_core_fails(tmp_path):
+    print("the bench pointed at a drawn core that was not written")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SIGNED)
+    done = subprocess.run(["python3", "-m", "tafxc.stability", "--header", str(netlist), "--netlist", str(netlist),
+                           "--vdd", "1.2", "--folder", str(tmp_path), "--core", str(tmp_path / "none.spice")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "drawn core" in done.stderr
