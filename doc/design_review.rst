@@ -333,6 +333,11 @@ were then found in the plan as revised by these cases, by hand calculation only 
        a bench could not run.
      - ``make`` on a clean clone of commit 82e5fb5 ran all ten benches at typical in 25.5 minutes, printed the
        table and the open list, and exited 0 with nf_single and logic_bench missed.
+   * - E9
+     - major
+     - R7 and R17, drawn in segments, act as RC lines, which left the RF− loop 28° at fast_cold.
+     - Dominant poles set by C4 and C10 behind shorter resistors, and a lower DC load on RF−.
+     - ``stability_drawn`` row.
    * - F1
      - major
      - A fixed CMOS delay from a CK edge cannot keep 30 ps inside the divider's clean window over the

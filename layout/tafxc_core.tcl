@@ -49,7 +49,7 @@ set lnta_mos {
     {M24  p     10     1   2  vcasn    pe       VDD     }
     {M39  n   1.75  0.13   1  vcasn    vcasn    casn_s  }
     {M36  p     10     1   2  vretp    pe       VDD     }
-    {M37  p     10     1   2  vretn    pe       VDD     }
+    {M37  p    100     1  20  vretn    pe       VDD     }
     {M25  p    120   0.3  24  RFP      eap_g    load_s  }
     {M26  n      2     1   1  eap_a    RFP      eap_t   }
     {M27  n      2     1   1  eap_b    vref     eap_t   }
@@ -75,7 +75,7 @@ set lnta_res {
     {R29   0.5   194.3  VDD      vcgc    }
     {R5      2      60  vhold    VSS     }
     {R6    0.5   194.3  gcg_r    gcg     }
-    {R7    0.5  1945.6  vbn_r    csn_g   }
+    {R7    0.5   972.8  vbn_r    csn_g   }
     {R8    0.5    1946  pb       csp_g   }
     {R10   0.5      50  VDD      casp_s  }
     {R11   0.5   26.97  casn_s   VSS     }
@@ -83,12 +83,12 @@ set lnta_res {
     {R12     2      83  vref     vrefn   }
     {R22     2     218  vrefn    VSS     }
     {R21   0.5   58.11  vretp    VSS     }
-    {R23   0.5   53.25  vretn    VSS     }
+    {R23   0.5   5.325  vretn    VSS     }
     {R13     4   2.812  VDD      load_s  }
     {R14   0.5   9.458  RFP      vretp   }
     {R15   0.5   19.19  VDD      eap_as  }
     {R16   0.5   19.19  VDD      eap_bs  }
-    {R17   0.5    3892  eap_b    eap_g   }
+    {R17   0.5     973  eap_b    eap_g   }
     {R18   0.5    3.62  RFN      vretn   }
     {R19   0.5     1.0  ean_sa   ean_t   }
     {R20   0.5     1.0  ean_sb   ean_t   }
@@ -100,7 +100,7 @@ set lnta_cap {
     {C16   57.68  vcgc     VSS     }
     {C2    36.46  vhold    VSS     }
     {C3    57.68  gcg      VSS     }
-    {C4    36.46  RFIN     csn_g   }
+    {C4    51.56  RFIN     csn_g   }
     {C5     44.0  RFIN     csp_g   }
     {C7    57.68  vcasp    VDD     }
     {C8    57.68  vcasn    VSS     }
@@ -108,7 +108,7 @@ set lnta_cap {
     {C14   57.68  vrefn    VSS     }
     {C13   57.68  vretp    VSS     }
     {C15   57.68  vretn    VSS     }
-    {C10   57.68  eap_g    VDD     }
+    {C10   81.57  eap_g    VDD     }
     {C11    81.6  RFP      OUTP    }
     {C12    81.6  RFN      OUTN    }
 }

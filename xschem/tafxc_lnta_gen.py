@@ -25,7 +25,7 @@ input_stage = [
     wire("C31", "cg_d", "10f"),
     nmos("M1", "cg_d", "gcg", "RFIN", 150, 0.2, 30, "CG 10 mS near weak inversion, L 0.2 so that 2 nm of length spread moves its threshold little"),
     wire("C27", "gcg", "15f"),
-    cap("C4", "RFIN", "csn_g", 36.46, 36.46, "bottom plate on the gate side"),
+    cap("C4", "RFIN", "csn_g", 51.56, 51.56, "bottom plate on the gate side, with R7 the RF- loop's dominant pole"),
     cap("C5", "RFIN", "csp_g", 44.0, 44.0, "bottom plate on the gate side"),
     wire("C25", "csn_g", "25f"),
     wire("C26", "csp_g", "30f"),
@@ -109,7 +109,7 @@ rfn_loop = [
     *[nmos(f"M19{unit}", "rep_d", "vbn_r", "VSS", 5, 0.13, 1,
            "CS NMOS replica in eight separate 5 um fingers like M14's, so that their length spread averages" if unit == "A" else "")
       for unit in "ABCDEFGH"],
-    res("R7", "vbn_r", "csn_g", 0.5, 1945.6, "dominant pole of the RF- loop"),
+    res("R7", "vbn_r", "csn_g", 0.5, 972.8, "0.5M, short so that its body capacitance adds little phase to the RF- loop"),
 ]
 
 # RF+ loop
@@ -121,8 +121,8 @@ rfp_loop = [
     res("R15", "VDD", "eap_as", 0.5, 19.19),
     pmos("M30", "eap_b", "eap_a", "eap_bs", 2.15, 0.3, 1, "mirror of M29, so eap_b is a high-gain output"),
     res("R16", "VDD", "eap_bs", 0.5, 19.19),
-    res("R17", "eap_b", "eap_g", 0.5, 3892, "dominant pole of the RF+ loop, doubled to keep it below the RF- loop"),
-    cap("C10", "eap_g", "VDD", 57.68, 57.68),
+    res("R17", "eap_b", "eap_g", 0.5, 973, "short so that its body capacitance adds little phase to the RF+ loop"),
+    cap("C10", "eap_g", "VDD", 81.57, 81.57, "10 pF sets the RF+ loop's dominant pole"),
 ]
 
 # cascode gates and references from IEA
@@ -146,8 +146,8 @@ references = [
     pmos("M36", "vretp", "pe", "VDD", 10, 1.0, 2),
     res("R21", "vretp", "VSS", 0.5, 58.11, "return for the output DC paths"),
     cap("C13", "vretp", "VSS", 57.68, 57.68),
-    pmos("M37", "vretn", "pe", "VDD", 10, 1.0, 2),
-    res("R23", "vretn", "VSS", 0.5, 53.25),
+    pmos("M37", "vretn", "pe", "VDD", 100, 1.0, 20, "0.2 mA into a low R23, so that RF- sees a low DC load and the RF- loop less gain"),
+    res("R23", "vretn", "VSS", 0.5, 5.325),
     cap("C15", "vretn", "VSS", 57.68, 57.68),
 ]
 
