@@ -303,8 +303,9 @@ were then found in the plan as revised by these cases, by hand calculation only 
        shortest settling that a comparison at typical and slow_hot shows to move no figure by more than
        0.05 dB (``doc/attempts/transient-length.md``).
      - The README keeps the minutes of every bench and the user time of the last whole run. Not met yet: the
-       run of commit 105e107 took 217 minutes of user time (350 for commit 5b45415, 428 for commit ce7ad7c),
-       listed in ``signoff/pending`` (ci-user-time), with three attempts in ``doc/attempts/ci-user-time-*.md``.
+       run of commit 39950c9 took 238 minutes of user time (217 for commit 105e107, 350 for commit 5b45415, 428
+       for commit ce7ad7c), listed in ``signoff/pending`` (ci-user-time), with three attempts in
+       ``doc/attempts/ci-user-time-*.md``.
    * - E5
      - minor
      - With PYTHON_EXE unset the Magic script stopped after writing the GDS, magic still exited 0, and the

@@ -20,44 +20,50 @@ IBIAS ------> tafxc_bias (constant-gm loop, shared mirrors) --> both receivers
 
 ## Results
 
-The figures below come from the CI run of commit 105e107 on 2026-12-23 (`.ci/run` on a clean clone with an empty
+The figures below come from the CI run of commit 39950c9 on 2026-12-24 (`.ci/run` on a clean clone with an empty
 HOME, whole `signoff run` of both configurations). Every bench simulated the drawn core as extracted
 (`build/extracted/`, see The drawn core) with every other block as its schematic, which is why signoff labels them
 "schematic". The model rows come from the model with its parameters from those netlists, and the logic and flow rows
 from Icarus and the routed logic. Every bench in that run started from a converged operating point that passed its
-check (see Benches), and no DC solution fell back to a ramp. At slow_hot the DC solution of the gain, band, iip3, s11,
-stability and noise decks and of both runs of the model bench came through source stepping after gmin stepping failed,
-the noise bench's high-impedance mode came through source stepping at typical, slow_cold and slow_hot (32 analyses
-each), and every other run converged directly or through gmin stepping. No source stepping failed, and no run stopped
-at a step too small (the logs of that run, 201 files, read by `grep`).
-`signoff run signoff/core.toml` read SIGNOFF PASS, and `signoff run signoff/tafxc.toml` read SIGNOFF OPEN, with only the two rows on `signoff/pending` failing and all three planted faults caught.
+check (see Benches), and no DC solution fell back to a ramp. At slow_hot the DC solution of the s11, startup,
+stability and stability_drawn decks, of the noise bench's operating point and of the model bench's estimate came
+through source stepping after gmin stepping failed, the noise bench's high-impedance mode came through source
+stepping at slow_cold, slow_hot and fast_cold (32 analyses each), and every other run converged directly or through
+gmin stepping. No source stepping failed, and no run stopped at a step too small (the 202 log and error files of that run, read
+by `grep`). `signoff run signoff/core.toml` read SIGNOFF PASS, and `signoff run signoff/tafxc.toml` read SIGNOFF
+OPEN, with only the two rows on `signoff/pending` failing and all three planted faults caught.
 
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.77 | 1.54 | 1.68 | 1.63 | met |
-| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.12 | 6.51 | 8.19 | 6.33 | out of reach, on `signoff/pending` |
-| S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.24 | −10.01 | −9.06 | −10.64 | met |
-| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.76 | 26.20 | 25.76 | 28.82 | met |
-| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.18 | | | | met |
-| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −5.11 | −5.96 | −7.46 | −4.82 | met |
-| Supply current, 1 GHz LO | ≤ 45 mA | 35.58 | | | | met |
-| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 38.20 | 34.58 | 31.75 | 38.16 | met |
-| Least phase margin of every loop | ≥ 45° | 60.85 | 59.98 | 61.30 | 57.84 | met |
-| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0001 | 0.0003 | met |
+| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.86 | 1.61 | 1.76 | 1.72 | met |
+| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 6.78 | 6.26 | 7.84 | 6.05 | out of reach, on `signoff/pending` |
+| S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.39 | −10.17 | −9.22 | −10.74 | met |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 28.28 | 26.67 | 26.26 | 29.39 | met |
+| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.20 | | | | met |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −6.97 | −7.74 | −9.23 | −7.02 | met |
+| Supply current, 1 GHz LO | ≤ 45 mA | 36.01 | | | | met |
+| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 35.20 | 32.22 | 30.27 | 34.78 | met |
+| Least phase margin of every loop | ≥ 45° | 60.85 | 59.98 | 61.30 | 60.76 | met |
+| The same, with the core's resistors in their drawn segments (own row) | ≥ 45° | 60.85 | 59.98 | 61.30 | 60.76 | met |
+| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0005 | 0.0003 | met |
 | Phase between the receivers' I outputs (own row) | ±10° | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.73 | 0.78 | 0.69 | met |
-| Model against transistors, conversion gain | ≤ 0.5 dB | 0.25 | 0.25 | 0.31 | 0.18 | met |
-| SFDR, 1 MHz RBW, 1000 averages (stretch, model) | ≥ 65 dB | 70.22 | 69.90 | 70.59 | 69.91 | met |
+| Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.71 | 0.73 | 0.78 | 0.69 | met |
+| Model against transistors, conversion gain | ≤ 0.5 dB | 0.28 | 0.29 | 0.34 | 0.22 | met |
+| SFDR, 1 MHz RBW, 1000 averages (stretch, model) | ≥ 65 dB | 69.70 | 69.41 | 70.16 | 69.33 | met |
 | Logic bench failures (Icarus) | 0 | 41 | | | | open, on `signoff/pending` |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
 | Setup and hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.083, 0.094 | | | | met |
 | Route violations | 0 | 0 | | | | met |
-| S11 of the drawn core alone, Magic's whole extraction (`signoff/core.toml`) | ≤ −8 dB | −10.05 | −9.78 | −8.86 | −10.41 | met |
+| S11 of the drawn core alone, Magic's whole extraction (`signoff/core.toml`) | ≤ −8 dB | −9.87 | −9.64 | −8.75 | −10.20 | met |
 
-The gain, IIP3 and image rejection columns give the worse receiver and path. Against the run of commit 5b45415, the
-IIP3 rose by 2.6, 2.2 and 1.1 dB at typical, slow_cold and slow_hot and fell by 0.4 dB at fast_cold, after the LNTA's
-error amplifiers were changed; the cause was not analysed. Every NF figure is an estimate (see
+The gain, IIP3 and image rejection columns give the worse receiver and path. The two stability rows read the same
+because the TIA loops have the least margin. The LNTA loops have 63.3° to 80.8° on the joined netlist and 60.9° to
+77.1° with the resistor segments as drawn. Against the run of commit 105e107, the change of the LNTA loops in commit
+39950c9 (`doc/failures/tafxc_lnta-loop-resistor-lines.md`) raised the gain by 0.5 to 0.6 dB, lowered the IIP3 by 1.8
+to 2.2 dB at every corner and the image rejection by 1.5 to 3.4 dB, and added 0.43 mA of supply current. The model
+bench's block runs at typical, with P0 held, put the IIP3 loss at 0.75 dB (`doc/attempts/stability-2.md`). Every NF
+figure is an estimate (see
 Noise estimate) and gives the worst of the 100 MHz, 500 MHz and 1 GHz LO. The IIP3 figures are likely pessimistic by
 several dB, because the bench's IM3 window also takes the drift of the output offset after the release
 (`doc/failures/benches-iip3-drift.md`).
@@ -77,15 +83,15 @@ bench's transient figure at a 500 MHz LO it reads:
 
 | Corner | Gain bench, transient, 500 MHz LO | Estimate, 100 MHz LO | Estimate, 500 MHz LO | Estimate, 1 GHz LO |
 |---|---|---|---|---|
-| typical | 27.76 to 27.88 dB | 27.86 dB | 27.31 dB | 26.98 dB |
-| slow_cold | 26.20 to 26.32 dB | 26.37 dB | 25.89 dB | 25.48 dB |
-| slow_hot | 25.76 to 25.86 dB | 25.80 dB | 25.60 dB | 25.10 dB |
-| fast_cold | 28.82 to 28.93 dB | 28.99 dB | 28.17 dB | 27.90 dB |
+| typical | 28.28 to 28.45 dB | 28.43 dB | 27.88 dB | 27.57 dB |
+| slow_cold | 26.67 to 26.85 dB | 26.87 dB | 26.41 dB | 26.02 dB |
+| slow_hot | 26.26 to 26.41 dB | 26.34 dB | 26.15 dB | 25.66 dB |
+| fast_cold | 29.39 to 29.56 dB | 29.60 dB | 28.79 dB | 28.53 dB |
 
-Over the eight mismatch samples the gain difference between the receivers ranges from 0.06 to 0.18 dB. The single
+Over the eight mismatch samples the gain difference between the receivers ranges from 0.04 to 0.20 dB. The single
 row is held back by the receivers' own TIAs and CS stages (`doc/attempts/nf_single-*.md`), and the locked limits mark
-it out of reach. At slow_hot and a 1 GHz LO the ten largest shares of its noise factor of 6.59 are printed in the
-noise bench's log, with the CS NMOS at 1.21 and the TIA's Rf and input pair at 0.36 and 0.32 each.
+it out of reach. At slow_hot and a 1 GHz LO the ten largest shares of its noise factor of 6.08 are printed in the
+noise bench's log, with the CS NMOS at 1.10, the TIA's Rf at 0.32 and each device of its input pair at 0.29.
 
 ## Getting started
 
@@ -119,34 +125,35 @@ with nf_single and logic_bench missed.
 `benches/blocks/crossings.sh` runs block testbenches at the crossings of the supply, temperature and process ranges
 (`doc/crossings.md`).
 
-The last whole `.ci/run` (commit 105e107, 8 cores, clean clone, empty HOME) was green and took 56.6 minutes, with
-216.9 minutes of user time and 0.9 minutes of system time, measured with `time`. `make -j3 datasheet` ran on the same
-machine for the first 43 minutes of it, so its minutes and user time may read somewhat high. Its last lines read SIGNOFF
-PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/tafxc.toml`, where only the two rows on `signoff/pending`
-failed (nf_single, out of reach, and logic_bench), all three planted faults of `signoff/tafxc.toml` were caught, and
-the figures were those of the Results table. The user time is over the bound of 150 minutes, and stays on
-`signoff/pending` (`doc/attempts/ci-user-time-3.md`). The minutes of each run in it, with at most four ngspice runs
-side by side (the first and last file that each run wrote):
+The last whole `.ci/run` (commit 39950c9, 8 cores, clean clone, empty HOME) was green and took 61.0 minutes, with
+237.5 minutes of user time and 1.3 minutes of system time, measured with `time`. `make -j3 datasheet` ran on the same
+machine for the first 46 minutes of it, so its minutes and user time may read somewhat high. Its last lines read
+SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/tafxc.toml`, where only the two rows on
+`signoff/pending` failed (nf_single, out of reach, and logic_bench), all three planted faults of `signoff/tafxc.toml`
+were caught, and the figures were those of the Results table. The user time is over the bound of 150 minutes, and
+stays on `signoff/pending` (`doc/attempts/ci-user-time-3.md`). The minutes of each run in it, with at most four
+ngspice runs side by side (the first and last file that each run wrote):
 
 | Bench | Minutes per run | Runs |
 |---|---|---|
-| iip3 | 12.2 to 14.1 | 4 |
-| band | 9.5 to 10.6 | 4, and 1 at typical for the planted divider fault (1.8, stopped at its 30 ns check) |
-| model | 4.7 to 5.1, with two ngspice runs at once | 4, and 1 at typical for the planted model fault (4.5) |
-| gain | 3.8 to 5.2 | 4 corners and 8 mismatch samples |
-| noise | 1.4 to 3.6 | 4 |
-| s11 | 0.3 to 4.4 (4.4 at slow_hot, through source stepping) | 4 |
-| startup | 0.9 to 1.0 | 4 |
-| stability | 0.6 to 1.0 | 4 |
-| flow, logic | 0.9 and 0.0 | 1 |
-| core_match of `signoff/core.toml` | 0.4 to 0.6 | 4 |
+| iip3 | 14.3 to 16.2 | 4 |
+| band | 10.8 to 11.9 | 4, and 1 at typical for the planted divider fault (2.1, stopped at its 30 ns check) |
+| model | 4.6 to 5.7, with two ngspice runs at once | 4, and 1 at typical for the planted model fault (4.8) |
+| gain | 3.2 to 5.6 | 4 corners and 8 mismatch samples |
+| noise | 1.4 to 3.5 | 4 |
+| s11 | 0.4 to 2.5 (2.5 at slow_hot, through source stepping) | 4 |
+| stability_drawn | 1.6 to 2.3 | 4 |
+| startup | 1.0 to 1.2 | 4 |
+| stability | 0.7 to 1.5 | 4 |
+| flow, logic | 1.2 and 0.1 | 1 |
+| core_match of `signoff/core.toml` | 0.5 to 0.7 | 4 |
 
-The spec check of `signoff/tafxc.toml` took 48.7 minutes and its fault check 4.8 minutes; `signoff/core.toml`
-took 2.9 minutes in all. Against the run of commit 5b45415 (66.3 minutes, 350.1 minutes of user time), at most four
-ngspice runs at once, the model fault on one corner, the band bench at a 7 ps trapezoidal step and its pause that
-stops a divider fault after 30 ns saved 133 minutes of user time, while the LNTA change added no bench. At full use of
-two cores the 217 minutes would take about 110 minutes, near the 120 minutes of landing, so the CI does not yet fit
-two cores with margin (`signoff/pending`, ci-user-time; `doc/attempts/ci-user-time-*.md`).
+The spec check of `signoff/tafxc.toml` took 52.6 minutes and its fault check 4.8 minutes, and the checks of
+`signoff/core.toml` printed 3.8 minutes in all. Against the run of commit 105e107 (56.6 minutes, 216.9 minutes of
+user time), the stability_drawn bench adds about 8 minutes of user time, and the iip3 and band runs each took about
+one to two minutes longer, which was not traced. At full use of two cores the 238 minutes would take about
+120 minutes, the limit of landing, so the CI does not fit two cores (`signoff/pending`, ci-user-time;
+`doc/attempts/ci-user-time-*.md`).
 
 ## Pins
 
@@ -174,7 +181,7 @@ generators, the clock block and the bias.
 
 | Cell | Per | Function |
 |---|---|---|
-| tafxc_lnta | receiver | Balun LNTA. A cascoded common-gate NMOS on RFIN (150/0.2 µm) drives RF+, and a cascoded inverter common-source stage, AC-coupled from RFIN, drives RF−. Its PMOS is eight separate 22.5/0.2 µm units. The CG tail and the CS current follow IGM (200 µA) through degenerated mirrors. Slow error amplifiers hold RF+ through its PMOS load and RF− through the CS NMOS gate, the RF+ one with a mirror load and the RF− one through a CS replica of eight separate units cascoded like M14, with its amplifier's tail copied from the CS PMOS, so that both outputs sit within 14 mV of their references at every corner and within 15 mV in 24 mismatch seeds at typical (operating point runs of the extracted core). Both outputs reach the mixer through 10 pF |
+| tafxc_lnta | receiver | Balun LNTA. A cascoded common-gate NMOS on RFIN (150/0.2 µm) drives RF+, and a cascoded inverter common-source stage, AC-coupled from RFIN, drives RF−. Its PMOS is eight separate 22.5/0.2 µm units. The CG tail and the CS current follow IGM (200 µA) through degenerated mirrors. Slow error amplifiers hold RF+ through its PMOS load and RF− through the CS NMOS gate, the RF+ one with a mirror load and the RF− one through a CS replica of eight separate units cascoded like M14, with its amplifier's tail copied from the CS PMOS, so that both outputs sit within 13 mV of their references at every corner and within 14.5 mV in the 8 mismatch samples of the gain bench at typical (CI run of commit 39950c9). Each loop's dominant pole is set by a capacitor (the 4 pF C4 on the CS NMOS gate, the 10 pF C10 on the load's gate) behind a rppd of about 0.5 MΩ, short enough that its body capacitance adds little phase. Both outputs reach the mixer through 10 pF |
 | tafxc_mixer | receiver | Eight NMOS switches of 144 µm at minimum length |
 | tafxc_tia | 2 per receiver | Two-stage Miller TIA with a 1200/0.4 µm PMOS input pair, 14.7 pF of baseband capacitance from each input to VSS, Rf of 1.3 kΩ with 3.1 pF for a 40 MHz pole, a push-pull output stage, output common mode at 0.5 V from a filtered reference |
 | tafxc_lo | receiver | Static divide-by-2 reset to I = 1, Q = 0, NOR gating and tapered drivers |
@@ -201,10 +208,16 @@ Every bench of `signoff/tafxc.toml` simulates the extracted core. `make extracte
 Magic's netlist and then `tafxc/extraction.py` reduces it for simulation: the MOS fingers of each schematic device
 are merged back into as many devices as the schematic has on those nets, chains of rppd segments are joined, and the
 wiring capacitors under 0.1 fF are moved to VSS at both ends. The reduced netlist still matches the schematic and
-keeps all of the wiring capacitance, and an AC sweep of it runs twenty times faster than of Magic's. Note that in the
-core's own match bench at typical the reduced netlist showed 2.02 pF on RFIN against 2.13 pF for Magic's whole
-extraction, so the top-level s11 row reads the input match slightly better than the core alone does. The RFIN
-capacitance is over the architecture's budget of 2.0 pF in both, and under the 2.4 pF at which S11 fails.
+keeps all of the wiring capacitance, and an AC sweep of it runs twenty times faster than of Magic's.
+
+Note that a joined chain puts the resistor's whole body capacitance at its two ends, so the reduced netlist shows a
+long rppd as a lumped resistor where the drawn one acts as an RC line. The extraction therefore writes a second
+netlist, `build/extracted/tafxc_core.segments.spice`, reduced the same way with every resistor segment as drawn, and
+the `stability_drawn` bench runs the loops on it. Every other bench reads the joined netlist. In the core's own match
+bench at typical the joined netlist showed 2.11 pF on RFIN, the one with the segments as drawn 1.90 pF and Magic's
+whole extraction 2.22 pF (scratch configurations of `signoff/core.toml` that point at each, commit 39950c9), so the
+top-level s11 row reads the input match slightly better than the core alone does. Magic's whole extraction is over
+the architecture's budget of 2.0 pF, and under the 2.4 pF at which S11 fails.
 
 ## Noise estimate
 
@@ -277,6 +290,7 @@ latency and every capturing element's window. The reset test counts every output
 | iip3 | transient, tones at +20 and +30 MHz at −40 dBm, then one tone at +10 MHz | iip3_dbm of each receiver |
 | band | transient, 1 GHz LO, tone at +10 MHz | irr_db of each receiver, idd_ma |
 | stability | command, `python3 -m tafxc.stability`, AC with RST_N low | pm_min_deg |
+| stability_drawn | the same on the core with its resistor segments as drawn (`--core`) | pm_min_deg |
 | startup | transient, supply ramp from 0 V with RST_N low and no clock | error_pct |
 | model | command, `python3 -m tafxc.model`, AC, noise, two short block transients and one gain transient, then the model in Icarus | gain_error_db, sfdr_db, model_iip3_dbm |
 | logic | command, `benches/logic/run.sh`, Icarus, no corners | failures, reset_unknowns |
@@ -308,8 +322,10 @@ loops of each LNTA and the constant-gm loop. It takes the loop gain from a volta
 break, which holds whatever loads the two sides, and prints the least phase margin. The phase is unwrapped from the
 lowest frequency, so a loop whose phase passes −180° above unity reads a negative margin, and a loop gain above one
 with positive feedback at the lowest frequency stops the bench. A loop whose gain stays under one is reported and
-has no margin. The start-up bench ramps the supply in 1 µs, waits 300 µs and compares the
-constant-gm resistor voltage, the four LNTA outputs and the four TIA output common modes with the operating point.
+has no margin. With `--core` it takes the drawn core from another netlist, and refuses one whose MOS and capacitors
+differ from the signed core's or whose resistors add up to other lengths. The start-up bench ramps the supply in
+1 µs, waits 300 µs and compares the constant-gm resistor voltage, the four LNTA outputs and the four TIA output
+common modes with the operating point.
 
 Block testbenches for each cell are in `benches/blocks/`.
 

@@ -23,29 +23,32 @@ testbenches do.
 
 ## Specification
 
-The figures below come from the whole `signoff run` of `signoff/tafxc.toml` in the CI run of commit 105e107 on
-2026-12-23 (`.ci/run` on a clean clone). "Schematic, extracted core" means that the drawn core was simulated as
-extracted and every other block as its schematic. The gain, IIP3 and image-rejection columns give the worse receiver
-and path, the noise figures the worst of the 100 MHz, 500 MHz and 1 GHz LO, and the logic and flow rows are judged
-once, at the typical corner. Every bench started from a converged operating point that passed its check. The S11 of
-the drawn core alone (`signoff/core.toml`) read −10.05, −9.78, −8.86 and −10.41 dB in the same run.
+The figures below come from the whole `signoff run` of `signoff/tafxc.toml` in the CI run of commit 39950c9 on
+2026-12-24 (`.ci/run` on a clean clone). "Schematic, extracted core" means that the drawn core was simulated as
+extracted and every other block as its schematic. The extracted netlist joins the segments of each resistor into one
+device, except for the row with the resistors in their drawn segments, which keeps them as drawn. The gain, IIP3 and
+image-rejection columns give the worse receiver and path, the noise figures the worst of the 100 MHz, 500 MHz and 1
+GHz LO, and the logic and flow rows are judged once, at the typical corner. Every bench started from a converged
+operating point that passed its check. The S11 of the drawn core alone (`signoff/core.toml`) read −9.87, −9.64, −8.75
+and −10.20 dB in the same run.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | From |
 |---|---|---|---|---|---|---|
-| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.77 | 1.54 | 1.68 | 1.63 | schematic, extracted core |
-| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 7.12 | 6.51 | 8.19 | 6.33 | schematic, extracted core |
-| S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.24 | −10.01 | −9.06 | −10.64 | extracted core |
-| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 27.76 | 26.20 | 25.76 | 28.82 | schematic, extracted core |
-| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.18 |  |  |  | schematic, extracted core |
-| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −5.11 | −5.96 | −7.46 | −4.82 | schematic, extracted core |
-| Supply current, 1 GHz LO | ≤ 45 mA | 35.58 |  |  |  | schematic, extracted core |
-| Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.72 | 0.73 | 0.78 | 0.69 | schematic, extracted core |
-| SFDR, 1 MHz RBW, 1000 averages (stretch) | ≥ 65 dB | 70.22 | 69.90 | 70.59 | 69.91 | model |
-| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 38.20 | 34.58 | 31.75 | 38.16 | schematic, extracted core |
-| Least phase margin of every loop | ≥ 45° | 60.85 | 59.98 | 61.30 | 57.84 | schematic, extracted core |
-| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0001 | 0.0003 | schematic, extracted core |
-| Model against transistors, conversion gain | ≤ 0.5 dB | 0.25 | 0.25 | 0.31 | 0.18 | model and schematic |
-| Phase between the receivers' I outputs (own row) | ±10° | 0.0000 | −0.0001 | −0.0001 | 0.0001 | schematic, extracted core |
+| Correlated NF, 100 Ω mode, 10 MHz IF (estimate) | ≤ 3.0 dB | 1.86 | 1.61 | 1.76 | 1.72 | schematic, extracted core |
+| Single-receiver NF, 100 Ω mode (estimate) | ≤ 6.0 dB | 6.78 | 6.26 | 7.84 | 6.05 | schematic, extracted core |
+| S11, 0.1 to 1 GHz, P0 held | ≤ −8 dB | −10.39 | −10.17 | −9.22 | −10.74 | extracted core |
+| Conversion gain, 500 MHz LO, +10 MHz | 24 to 32 dB | 28.28 | 26.67 | 26.26 | 29.39 | schematic, extracted core |
+| Receiver gain difference, 8 mismatch samples | ≤ 0.5 dB | 0.20 |  |  |  | schematic, extracted core |
+| In-band IIP3, tones at +20 and +30 MHz | ≥ −10 dBm | −6.97 | −7.74 | −9.23 | −7.02 | schematic, extracted core |
+| Supply current, 1 GHz LO | ≤ 45 mA | 36.01 |  |  |  | schematic, extracted core |
+| Correlated NF, high-impedance mode (stretch, estimate) | ≤ 1.0 dB | 0.71 | 0.73 | 0.78 | 0.69 | schematic, extracted core |
+| SFDR, 1 MHz RBW, 1000 averages (stretch) | ≥ 65 dB | 69.70 | 69.41 | 70.16 | 69.33 | model |
+| Image rejection, 1 GHz LO, +10 MHz | ≥ 25 dB | 35.20 | 32.22 | 30.27 | 34.78 | schematic, extracted core |
+| Least phase margin of every loop | ≥ 45° | 60.85 | 59.98 | 61.30 | 60.76 | schematic, extracted core |
+| The same, resistors in their drawn segments (own row) | ≥ 45° | 60.85 | 59.98 | 61.30 | 60.76 | schematic, extracted core |
+| Start-up error after a supply ramp | ≤ 5% | 0.0001 | 0.0001 | 0.0005 | 0.0003 | schematic, extracted core |
+| Model against transistors, conversion gain | ≤ 0.5 dB | 0.28 | 0.29 | 0.34 | 0.22 | model and schematic |
+| Phase between the receivers' I outputs (own row) | ±10° | 0.0011 | 0.0013 | 0.0013 | 0.0010 | schematic, extracted core |
 | Logic bench failures (Icarus) | 0 | 41 |  |  |  | logic model |
 | Outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | RTL |
 | Setup slack, slow and fast, 5% derate | ≥ 0 ns | 0.08 |  |  |  | routed logic |
@@ -69,7 +72,8 @@ written by `doc/plots/datasheet.py`, which records in the file the runs and the 
 
 The noise estimate of `tafxc/noise.py` ran at LO frequencies from 100 MHz to 1 GHz in 100 MHz steps at each corner
 (`doc/plots/lo_sweep.py`, on the extracted core). The gain is the one that its held-phase transfers imply, which
-reads 0.46 to 0.84 dB below the running mixer at a 500 MHz LO (the model bench's mixer correction over the corners in the CI run of commit 105e107). The
+reads 0.46 to 0.82 dB below the running mixer at a 500 MHz LO (the model bench's mixer correction over the corners in
+the CI run of commit 39950c9). The
 correlated figure falls with the LO because the common-gate noise that reaches both receivers falls. The
 single-receiver figure stays above the specification's 6.0 dB at every corner.
 
@@ -88,8 +92,8 @@ corner. The deck's run is refused unless it prints `held = 1`.
 LO + 20 and LO + 30 MHz and a 500 MHz LO, and the plot is the Hann-windowed spectrum of OUT1 I + jQ over the last
 500 ns. The circuit puts the upper sideband at negative frequencies of I + jQ, so the tones sit at −20 and −30 MHz,
 their images at +20 and +30 MHz, and the third-order products at −10 and −40 MHz. The line at 0 Hz is the output's
-DC offset. In this record the tones read −22.8 and −23.6 dBV and the product at −10 MHz −100.4 dBV, which gives an IIP3
-of about −1.4 dBm. The iip3 bench measures over one 100 ns period of the IF and reads lower, because its window also
+DC offset. In this record the tones read −22.2 and −23.1 dBV and the product at −10 MHz −95.9 dBV, which gives an IIP3
+of about −3.3 dBm. The iip3 bench measures over one 100 ns period of the IF and reads lower, because its window also
 takes the drift of that DC offset (`doc/failures/benches-iip3-drift.md`).
 
 ### Crosscorrelated spectrum of the model
@@ -111,11 +115,11 @@ The drawn core holds both LNTAs and their mixers as a common centroid (see the R
 
 | Curve | Run | Commit |
 |---|---|---|
-| Gain and NF against LO | `doc/plots/lo_sweep.py`, four corners, 10 LO frequencies | 105e107 |
-| S11 | `benches/datasheet/s11_sweep.sp`, four corners | 105e107 |
-| Two-tone spectrum | `benches/datasheet/twotone.sp`, typical, 650 ns | 105e107 |
-| Crosscorrelated spectrum | model bench at typical | 105e107 |
+| Gain and NF against LO | `doc/plots/lo_sweep.py`, four corners, 10 LO frequencies | 39950c9 |
+| S11 | `benches/datasheet/s11_sweep.sp`, four corners | 39950c9 |
+| Two-tone spectrum | `benches/datasheet/twotone.sp`, typical, 650 ns | 39950c9 |
+| Crosscorrelated spectrum | model bench at typical | 39950c9 |
 
-`make -j3 datasheet` on a clean clone of commit 105e107 took 43 minutes, beside a whole CI run on the same machine,
+`make -j3 datasheet` on a clean clone of commit 39950c9 took 46 minutes, beside a whole CI run on the same machine,
 and every run succeeded. The S11 sweep and the two-tone deck include the operating point check, and
 `doc/plots/corner_deck.py` refuses a run whose check fails.
